@@ -1,0 +1,208 @@
+abitx carrier loss and enable toggle, high range
+
+.include circuits/abitx.sp
+.include circuits/network.sp
+.include circuits/wires.sp
+
+.param f0=433.92e6
+.param period={1/f0}
+
+* TIMELINE, IN CARRIER PERIODS FROM T = 0
+.param enable_on=9
+.param first_drop=90
+.param spacing=92.75        ; drop to drop, moves the drop phase by 270 deg
+.param gap=62.5             ; carrier off, restores 180 deg from the drop
+.param enable_off=460
+.param enable_back=482
+.param cycles=520
+.csparam f0={f0}
+.csparam enable_on={enable_on}
+.csparam first_drop={first_drop}
+.csparam spacing={spacing}
+.csparam gap={gap}
+.csparam enable_off={enable_off}
+.csparam enable_back={enable_back}
+.csparam cycles={cycles}
+
+* SUPPLIES
+vsupply supply 0 {vdd}
+vfeed supply feed_board 0
+vchip supply vdd_board 0
+
+* CARRIER, 0 DBM AVAILABLE FROM 50 OHM
+* The envelope edges are 100 ps long and centred on the drop and restore instants.
+vcarrier carrier_free 0 sin(0 0.632 {f0})
+venvelope envelope 0 pwl(0 1
++ {(first_drop)*period-50p} 1 {(first_drop)*period+50p} 0
++ {(first_drop+gap)*period-50p} 0 {(first_drop+gap)*period+50p} 1
++ {(first_drop+spacing)*period-50p} 1 {(first_drop+spacing)*period+50p} 0
++ {(first_drop+spacing+gap)*period-50p} 0 {(first_drop+spacing+gap)*period+50p} 1
++ {(first_drop+2*spacing)*period-50p} 1 {(first_drop+2*spacing)*period+50p} 0
++ {(first_drop+2*spacing+gap)*period-50p} 0 {(first_drop+2*spacing+gap)*period+50p} 1
++ {(first_drop+3*spacing)*period-50p} 1 {(first_drop+3*spacing)*period+50p} 0
++ {(first_drop+3*spacing+gap)*period-50p} 0 {(first_drop+3*spacing+gap)*period+50p} 1)
+bcarrier carrier 0 v=v(carrier_free)*v(envelope)
+rsource carrier rf_board 50
+
+* CONTROL
+vlogic logic vss {vdd}
+venable enable_step vss pwl(0 0
++ {enable_on*period-50p} 0 {enable_on*period+50p} {vdd}
++ {enable_off*period-50p} {vdd} {enable_off*period+50p} 0
++ {enable_back*period-50p} 0 {enable_back*period+50p} {vdd})
+vrange range_step vss pwl(0 0 1n 0 1.1n {vdd})
+xenable en enable_step logic vss sg13g2_buf_1
+xrange range_hi range_step logic vss sg13g2_buf_1
+
+xdut rf_in en range_hi drain tank trap vdd vss abitx
+xnetwork drain tank trap vdd vss rf_in out feed_board vdd_board rf_board 0 network
+xwires drain xdut.g_hi xdut.g_lo xdut.xswitch.mid_hi xdut.xswitch.mid_lo xdut.cg_hi xdut.cg_lo
++ xdut.buffered xdut.pump xdut.pumpb vss abitx_wires
+rload out 0 50
+
+.include benches/stress_devices.sp
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+
+set lv_drain = ( $lv_drain_driver $lv_drain_buffer $lv_drain_bias $lv_drain_switch )
+set lv_source = ( $lv_source_driver $lv_source_buffer $lv_source_bias $lv_source_switch )
+
+save v(vss) i(vfeed) i(vchip) v(xdut.cg_hi)
+foreach node $lv_drain $lv_source $hv_drain $hv_gate $hv_source
+  save v($node)
+end
+
+let period = 1/f0
+let t_stop = cycles*period
+tran 5p $&t_stop 0 5p
+
+let t_end = time[length(time) - 1]
+if t_end lt t_stop - 1e-12
+  echo run ended early
+  quit 1
+end
+
+* EVENTS
+let event_cycles = vector(11)
+let event_cycles[0] = enable_on
+let gap_index = 0
+while gap_index lt 4
+  let event_cycles[2*gap_index + 1] = first_drop + gap_index*spacing
+  let event_cycles[2*gap_index + 2] = first_drop + gap_index*spacing + gap
+  let gap_index = gap_index + 1
+end
+let event_cycles[9] = enable_off
+let event_cycles[10] = enable_back
+let event_times = event_cycles*period
+set event_kinds = ( enable_rise carrier_drop carrier_restore carrier_drop carrier_restore carrier_drop carrier_restore carrier_drop carrier_restore enable_fall enable_rise )
+
+* IDLE SUPPLY CURRENT
+* Taken over the last 40 ns of each gap, and the largest of the four is printed.
+let supply_current = i(vfeed) + i(vchip)
+let idle_worst = -1
+let gap_index = 0
+while gap_index lt 4
+  let t_restore = event_times[2*gap_index + 2]
+  let t_from = t_restore - 45e-9
+  let t_to = t_restore - 5e-9
+  let idle = -1e3
+  meas tran idle avg supply_current from=$&t_from to=$&t_to > /dev/null
+  if idle eq -1e3
+    echo no idle current in gap $&gap_index
+    quit 1
+  end
+  let idle_gap_ma = idle*1e3
+  echo idle current in gap $&gap_index: $&idle_gap_ma mA
+  if idle_gap_ma gt idle_worst
+    let idle_worst = idle_gap_ma
+  end
+  let gap_index = gap_index + 1
+end
+
+* DEVICE STRESS
+let vds_lv_worst = 0
+let vds_hv_worst = 0
+let vdg_hv_worst = 0
+set vds_lv_pair = ( none none )
+set vds_hv_pair = ( none none )
+set vdg_hv_pair = ( none none )
+
+let index = 0
+foreach node $lv_drain
+  let index = index + 1
+  set other = $lv_source[$&index]
+  let peak = vecmax(abs(v($node) - v($other)))
+  if peak gt vds_lv_worst
+    let vds_lv_worst = peak
+    set vds_lv_pair = ( $node $other )
+  end
+end
+
+let index = 0
+foreach node $hv_drain
+  let index = index + 1
+  set other = $hv_source[$&index]
+  set gate = $hv_gate[$&index]
+  let peak = vecmax(abs(v($node) - v($other)))
+  if peak gt vds_hv_worst
+    let vds_hv_worst = peak
+    set vds_hv_pair = ( $node $other )
+  end
+  let peak = vecmax(abs(v($node) - v($gate)))
+  if peak gt vdg_hv_worst
+    let vdg_hv_worst = peak
+    set vdg_hv_pair = ( $node $gate )
+  end
+  let peak = vecmax(abs(v($other) - v($gate)))
+  if peak gt vdg_hv_worst
+    let vdg_hv_worst = peak
+    set vdg_hv_pair = ( $other $gate )
+  end
+end
+
+* WORST PAIRS BY EVENT
+* Peak of each worst pair from one event to the next, so that a failure can be traced to its event.
+set pairs = ( $vds_lv_pair $vds_hv_pair $vdg_hv_pair )
+set first = $pairs[1]
+set second = $pairs[2]
+let stress_lv = abs(v($first) - v($second))
+echo worst vds_lv from $first to $second
+set first = $pairs[3]
+set second = $pairs[4]
+let stress_hv = abs(v($first) - v($second))
+echo worst vds_hv from $first to $second
+set first = $pairs[5]
+set second = $pairs[6]
+let stress_dg = abs(v($first) - v($second))
+echo worst vdg_hv from $first to $second
+echo peaks of these three pairs after each event in V
+
+let k = 0
+while k lt length(event_times)
+  let t_from = event_times[k]
+  let t_to = t_stop
+  if k lt length(event_times) - 1
+    let t_to = event_times[k + 1]
+  end
+  let peak_lv = -1
+  let peak_hv = -1
+  let peak_dg = -1
+  meas tran peak_lv max stress_lv from=$&t_from to=$&t_to > /dev/null
+  meas tran peak_hv max stress_hv from=$&t_from to=$&t_to > /dev/null
+  meas tran peak_dg max stress_dg from=$&t_from to=$&t_to > /dev/null
+  let t_from_ns = t_from*1e9
+  let phase_deg = floor(360*(event_cycles[k] - floor(event_cycles[k] + 1e-6)) + 0.5)
+  let slot = k + 1
+  set kind = $event_kinds[$&slot]
+  echo from $&t_from_ns ns $kind at carrier phase $&phase_deg deg peaks $&peak_lv $&peak_hv $&peak_dg V
+  let k = k + 1
+end
+
+echo vds_lv_max_v = $&vds_lv_worst
+echo vds_hv_max_v = $&vds_hv_worst
+echo vdg_hv_max_v = $&vdg_hv_worst
+echo idle_ma = $&idle_worst
+.endc
+.end

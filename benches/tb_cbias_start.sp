@@ -1,0 +1,144 @@
+abitx cascode gate settling after enable, high range
+
+.include circuits/abitx.sp
+.include circuits/network.sp
+.include circuits/wires.sp
+
+.param f0=433.92e6
+.param t_range=20n
+.param t_enable=120n
+.csparam f0={f0}
+.csparam t_enable={t_enable}
+
+* SUPPLIES
+vsupply supply 0 {vdd}
+vfeed supply feed_board 0
+vchip supply vdd_board 0
+
+* CARRIER, 0 DBM AVAILABLE FROM 50 OHM
+vcarrier carrier 0 sin(0 0.632 {f0})
+rsource carrier rf_board 50
+
+* CONTROL
+* Range is loaded 100 ns ahead of en, as the control logic does.
+vlogic logic vss {vdd}
+venable enable_step vss pwl(0 0 {t_enable-50p} 0 {t_enable+50p} {vdd})
+vrange range_step vss pwl(0 0 {t_range-50p} 0 {t_range+50p} {vdd})
+xenable en enable_step logic vss sg13g2_buf_1
+xrange range_hi range_step logic vss sg13g2_buf_1
+
+xdut rf_in en range_hi drain tank trap vdd vss abitx
+xnetwork drain tank trap vdd vss rf_in out feed_board vdd_board rf_board 0 network
+xwires drain xdut.g_hi xdut.g_lo xdut.xswitch.mid_hi xdut.xswitch.mid_lo xdut.cg_hi xdut.cg_lo
++ xdut.buffered xdut.pump xdut.pumpb vss abitx_wires
+rload out 0 50
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+
+save v(en) v(vss) v(xdut.cg_hi)
+
+* The output step is exactly 1/64 of a carrier period, so that linearize puts
+* every 64th point at the same carrier phase.
+let period = 1/f0
+let t_step = period/64
+let t_stop = 620n
+let band = 0.02
+let final_count = 10
+tran $&t_step $&t_stop 0 5p
+
+let t_end = time[length(time) - 1]
+if t_end lt t_stop - 1e-12
+  echo run ended early
+  quit 1
+end
+
+* ENABLE AT THE MACRO PIN
+let enable_chip = v(en) - v(vss)
+let t_before = t_enable - 20e-9
+let enable_low = -1
+let enable_high = -1
+meas tran enable_low find enable_chip at=$&t_before > /dev/null
+meas tran enable_high find enable_chip at=$&t_stop > /dev/null
+let enable_half = (enable_low + enable_high)/2
+let t_en = -1
+meas tran t_en when enable_chip=$&enable_half rise=1 > /dev/null
+set t_en_found = 0
+if t_en gt t_before and enable_high - enable_low gt 0.5
+  set t_en_found = 1
+  set t_en_value = $&t_en
+end
+
+* STROBES
+linearize
+let gate = v(xdut.cg_hi) - v(vss)
+let samples = length(gate)
+
+* STROBE PHASE
+* The strobe sits on the flattest stretch of the last full period, in the switch's on phase,
+* where the gate moves least over 6 samples. On the ripple's edges a few ps of drift in the
+* switching instants reads as tens of mV.
+let base = 64*(floor(samples/64) - 2)
+let flattest = 1e3
+let phase_index = 0
+let p = 0
+while p lt 64
+  let travel = 0
+  let i = base + p - 3
+  while i lt base + p + 3
+    let travel = travel + abs(gate[i + 1] - gate[i])
+    let i = i + 1
+  end
+  if travel lt flattest
+    let flattest = travel
+    let phase_index = p
+  end
+  let p = p + 1
+end
+
+let strobes = floor((samples - 1 - phase_index)/64) + 1
+let expected = floor((t_stop - phase_index*t_step)/period + 1e-6) + 1
+let t_last = time[64*(strobes - 1) + phase_index]
+let t_last_expected = (strobes - 1)*period + phase_index*t_step
+
+set strobes_ok = 0
+if strobes eq expected and abs(t_last - t_last_expected) lt 1e-12
+  set strobes_ok = 1
+end
+
+if $t_en_found = 1 and $strobes_ok = 1
+  * final value
+  let final = 0
+  let k = strobes - final_count
+  while k lt strobes
+    let final = final + gate[64*k + phase_index]
+    let k = k + 1
+  end
+  let final = final/final_count
+
+  * last strobe outside the band after en
+  let first = ceil(($t_en_value - phase_index*t_step)/period)
+  let last_outside = first - 1
+  let k = first
+  while k lt strobes
+    if abs(gate[64*k + phase_index] - final) gt band*final
+      let last_outside = k
+    end
+    let k = k + 1
+  end
+  let settled = last_outside + 1
+  let after_en = strobes - first
+
+  echo $&after_en strobes after en at phase $&phase_index of 64 with the gate settling to $&final V from strobe $&settled
+  if settled lt strobes - final_count and after_en gt 100
+    let settle_ns = (time[64*settled + phase_index] - $t_en_value)*1e9
+    echo settle_ns = $&settle_ns
+  else
+    echo cascode gate not settled before the final strobes
+  end
+else
+  echo no enable edge or wrong strobe count
+end
+.endc
+.end

@@ -1,0 +1,194 @@
+abitx class E amplifier, high and low range
+
+.include circuits/abitx.sp
+.include circuits/network.sp
+.include circuits/wires.sp
+
+.param range=1
+.param f0=433.92e6
+.csparam f0={f0}
+
+* SUPPLIES
+vsupply supply 0 {vdd}
+vfeed supply feed_board 0
+vchip supply vdd_board 0
+
+* CARRIER, 0 DBM AVAILABLE FROM 50 OHM
+vcarrier carrier 0 sin(0 0.632 {f0})
+rsource carrier rf_board 50
+
+* CONTROL
+* en and range_hi come from standard cells on their own supply, as from the control logic.
+vlogic logic vss {vdd}
+venable enable_step vss pwl(0 0 60n 0 60.1n {vdd})
+vrange range_step vss pwl(0 0 1n 0 1.1n {vdd*range})
+xenable en enable_step logic vss sg13g2_buf_1
+xrange range_hi range_step logic vss sg13g2_buf_1
+
+xdut rf_in en range_hi drain tank trap vdd vss abitx
+xnetwork drain tank trap vdd vss rf_in out feed_board vdd_board rf_board 0 network
+xwires drain xdut.g_hi xdut.g_lo xdut.xswitch.mid_hi xdut.xswitch.mid_lo xdut.cg_hi xdut.cg_lo
++ xdut.buffered xdut.pump xdut.pumpb vss abitx_wires
+rload out 0 50
+
+.include benches/stress_devices.sp
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+
+set lv_drain = ( $lv_drain_driver $lv_drain_buffer $lv_drain_bias $lv_drain_switch )
+set lv_source = ( $lv_source_driver $lv_source_buffer $lv_source_bias $lv_source_switch )
+
+save v(out) v(drain) v(vss) v(supply) i(vfeed) i(vchip) v(xdut.g_hi) v(xdut.g_lo) v(xdut.cg_hi) v(xdut.cg_lo)
+foreach node $lv_drain $lv_source $hv_drain $hv_gate $hv_source
+  save v($node)
+end
+
+let periods = 40
+let t_stop = 340n
+let t_start = t_stop - periods/f0
+set vds_lv_worst = 0
+set vds_hv_worst = 0
+set vdg_hv_worst = 0
+set failed = 0
+
+foreach range 1 0
+  if $range = 1
+    set side = hi
+  else
+    set side = lo
+  end
+  alterparam range = $range
+  reset
+  tran 5p $&t_stop 0 5p
+
+  * FUNDAMENTAL AND SECOND HARMONIC AT THE LOAD
+  let window = t_stop - t_start
+  let w0 = 2*pi*f0
+  let out_c1 = v(out)*cos(w0*time)
+  let out_s1 = v(out)*sin(w0*time)
+  let out_c2 = v(out)*cos(2*w0*time)
+  let out_s2 = v(out)*sin(2*w0*time)
+  let c1 = 0
+  let s1 = 0
+  let c2 = 0
+  let s2 = 0
+  meas tran c1 integ out_c1 from=$&t_start to=$&t_stop > /dev/null
+  meas tran s1 integ out_s1 from=$&t_start to=$&t_stop > /dev/null
+  meas tran c2 integ out_c2 from=$&t_start to=$&t_stop > /dev/null
+  meas tran s2 integ out_s2 from=$&t_start to=$&t_stop > /dev/null
+  let amp1 = 2*sqrt(c1^2 + s1^2)/window
+  let amp2 = 2*sqrt(c2^2 + s2^2)/window
+  let pout = amp1^2/(2*50)
+
+  * SUPPLY
+  let i_feed = -1
+  let i_chip = -1
+  let v_supply = -1
+  meas tran i_feed avg i(vfeed) from=$&t_start to=$&t_stop > /dev/null
+  meas tran i_chip avg i(vchip) from=$&t_start to=$&t_stop > /dev/null
+  meas tran v_supply avg v(supply) from=$&t_start to=$&t_stop > /dev/null
+
+  * FREQUENCY, 30 PERIODS OF ZERO CROSSINGS
+  let t_first = -1
+  let t_last = -1
+  meas tran t_first when v(out)=0 rise=1 td=$&t_start > /dev/null
+  meas tran t_last when v(out)=0 rise=31 td=$&t_start > /dev/null
+
+  * TURN-ON
+  * Drain voltage and slope, both against chip vss, as the switch gate crosses half the rail.
+  let drain_chip = v(drain) - v(vss)
+  let drain_slope = deriv(drain_chip)
+  let gate_chip = v(xdut.g_$side) - v(vss)
+  let t_on = -1
+  meas tran t_on when gate_chip=0.5 rise=last > /dev/null
+  let drain_on = -1
+  let slope_on = 0
+  meas tran drain_on find drain_chip at=$&t_on > /dev/null
+  meas tran slope_on find drain_slope at=$&t_on > /dev/null
+  let cascode_on = (v(xdut.cg_$side) - v(vss))*(gate_chip gt 0.5) + 10*(gate_chip le 0.5)
+  let cascode_min = -1
+  meas tran cascode_min min cascode_on from=$&t_start to=$&t_stop > /dev/null
+
+  * DEVICE STRESS
+  let index = 0
+  foreach node $lv_drain
+    let index = index + 1
+    set other = $lv_source[$&index]
+    let peak = vecmax(abs(v($node) - v($other)))
+    if peak > $vds_lv_worst
+      set vds_lv_worst = $&peak
+      set vds_lv_where = "$node to $other"
+    end
+  end
+  let index = 0
+  foreach node $hv_drain
+    let index = index + 1
+    set other = $hv_source[$&index]
+    set gate = $hv_gate[$&index]
+    let peak = vecmax(abs(v($node) - v($other)))
+    if peak > $vds_hv_worst
+      set vds_hv_worst = $&peak
+      set vds_hv_where = "$node to $other"
+    end
+    let peak = vecmax(abs(v($node) - v($gate)))
+    if peak > $vdg_hv_worst
+      set vdg_hv_worst = $&peak
+    end
+    let peak = vecmax(abs(v($other) - v($gate)))
+    if peak > $vdg_hv_worst
+      set vdg_hv_worst = $&peak
+    end
+  end
+
+  if amp1 > 0 and i_feed > 0 and i_chip > 0 and v_supply > 0
+    let pout_dbm = 10*log10(pout/1e-3)
+    let h2_dbc = 20*log10(amp2/amp1)
+    echo pout_{$side}_dbm = $&pout_dbm
+    echo h2_{$side}_dbc = $&h2_dbc
+    if $range = 1
+      set pout_hi_dbm = $&pout_dbm
+      let de_hi_pct = 100*pout/(v_supply*i_feed)
+      let psupply = v_supply*(i_feed + i_chip)
+      let pae_hi_pct = 100*(pout - 1e-3)/psupply
+      let psupply_hi_mw = psupply*1e3
+      echo de_hi_pct = $&de_hi_pct
+      echo pae_hi_pct = $&pae_hi_pct
+      echo psupply_hi_mw = $&psupply_hi_mw
+    else
+      let step_db = $pout_hi_dbm - pout_dbm
+      echo step_db = $&step_db
+    end
+  else
+    echo no output or no supply current in the $side range
+    set failed = 1
+  end
+  if t_first > 0 and t_last > t_first
+    let fout_mhz = 30/(t_last - t_first)/1e6
+    echo fout_{$side}_mhz = $&fout_mhz
+  else
+    echo no zero crossings at the load in the $side range
+    set failed = 1
+  end
+  if t_on > 0 and cascode_min > 0
+    let slope_on_v_ns = slope_on*1e-9
+    echo drain_on_{$side}_v = $&drain_on
+    echo drain_slope_on_{$side}_v_ns = $&slope_on_v_ns
+    echo cascode_on_min_{$side}_v = $&cascode_min
+  else
+    echo no switch turn-on in the $side range
+    set failed = 1
+  end
+  destroy all
+end
+
+if $failed = 0
+  echo worst lv device from $vds_lv_where
+  echo worst hv device from $vds_hv_where
+  echo vds_lv_max_v = $vds_lv_worst
+  echo vds_hv_max_v = $vds_hv_worst
+  echo vdg_hv_max_v = $vdg_hv_worst
+end
+.endc
+.end

@@ -1,0 +1,16 @@
+.subckt abitx rf_in en range_hi drain tank trap vdd vss
+
+xinbuf rf_in buffered en vq vss inbuf
+xdriver buffered en range_hi g_hi g_lo pump pumpb vq vdd vss driver
+xswitch g_hi g_lo cg_hi cg_lo drain vss switch
+xcbias cg_hi cg_lo drain pump pumpb en range_hi vdd vss casc_bias
+xoutcaps drain tank trap vss outcaps
+
+* SUPPLY DECOUPLING
+* The 1 nH supply bond rings with the chip's own capacitance, so a few pF hold vdd during each switch edge.
+xcdec1 vdd vss cap_cmim w=58u l=58u
+xcdec2 vdd vss cap_cmim w=58u l=58u
+xcdec3 vdd vss cap_cmim w=58u l=58u
+xcdec4 vdd vss cap_cmim w=58u l=58u
+
+.ends abitx

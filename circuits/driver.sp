@@ -1,0 +1,93 @@
+.subckt driver in en range_hi g_hi g_lo pump pumpb vq vdd vss
+
+* QUIET RAIL
+* Enabled, the buffer and pump currents keep a standing drop across the rppd that is larger
+* than the worst Miller overshoot. Disabled, nothing flows, so the rail is cut off and a
+* divider holds it near 0.8 VDD, to keep every lv device on it under 1.32 V at the top supply.
+xenrailp en_rail en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1    ; hv, it sits on the bare supply
+xenrailn en_rail en vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xrailsw rail_in en_rail vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32 ; 20 ohm at ss, sees only the divider's drop when off
+xrrail rail_in vq vss rppd w=10u l=3.6u       ; about 100 ohm
+xrstandby vdd vq vss rhigh w=0.5u l=60u      ; about 160 kohm
+xrbleed vq vss vss rhigh w=0.5u l=240u       ; about 620 kohm, 2 uA from the supply when disabled
+xcrail1 vq vss cap_cmim w=70u l=70u         ; 5 x 7.3 pF, about 20 mV ripple in the high range
+xcrail2 vq vss cap_cmim w=70u l=70u
+xcrail3 vq vss cap_cmim w=70u l=70u
+xcrail4 vq vss cap_cmim w=70u l=70u
+xcrail5 vq vss cap_cmim w=70u l=70u
+
+* INPUT
+xrin in in_filtered vss rppd w=1u l=8u      ; 2 kohm into both NAND inputs softens the buffer's edge and the kick on the NAND outputs
+
+* SEGMENT SELECT
+* Fast standard-cell edges at VDD kicked the select nodes past vq, so en and
+* range_hi pass through an RC of about 2 ns before any gate sees them.
+xren en en_filtered vss rhigh w=0.5u l=30u            ; about 80 kohm
+xrrange range_hi range_filtered vss rhigh w=0.5u l=30u
+xcen vss en_filtered vss vss sg13_lv_nmos w=2u l=1u ng=1       ; gate capacitor
+xcrange vss range_filtered vss vss sg13_lv_nmos w=2u l=1u ng=1
+
+
+xselhip1 sel_hi_n en_filtered vq vq sg13_lv_pmos w=1u l=0.13u ng=1
+xselhip2 sel_hi_n range_filtered vq vq sg13_lv_pmos w=1u l=0.13u ng=1
+xselhin1 sel_hi_n en_filtered sel_hi_stack vss sg13_lv_nmos w=1u l=0.13u ng=1
+xselhin2 sel_hi_stack range_filtered vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xselhip sel_hi sel_hi_n vq vq sg13_lv_pmos w=1u l=0.13u ng=1
+xselhin sel_hi sel_hi_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+
+xcselhi vss sel_hi vss vss sg13_lv_nmos w=1u l=1u ng=1        ; holds sel against kickback from the NANDs
+
+xenp en_n en_filtered vq vq sg13_lv_pmos w=1u l=0.13u ng=1
+xenn en_n en_filtered vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* STACK KEEPERS
+* A NAND whose bottom device is off leaves its stack node floating, and the buffer's last
+* edges after en falls kicked it 0.15 V below vss. These hold it at vss while the chain is off.
+xkeephi nand_hi_stack sel_hi_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xkeeplo nand_lo_stack en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xkeeppump nand_pump_stack en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* HIGH CHAIN
+* in sits on the top NMOS of each NAND. On the bottom one, the stack node floated
+* below vss with the segment off and the top device saw 1.36 V.
+xnhip1 nand_hi in_filtered vq vq sg13_lv_pmos w=2.2u l=0.13u ng=1     ; matches the NMOS stack, duty
+xnhip2 nand_hi sel_hi vq vq sg13_lv_pmos w=2u l=0.13u ng=1             ; holds nand_hi high when off
+xnhin1 nand_hi in_filtered nand_hi_stack vss sg13_lv_nmos w=2u l=0.13u ng=1
+xnhin2 nand_hi_stack sel_hi vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xcnandhi vss nand_hi vss vss sg13_lv_nmos w=2u l=1u ng=1       ; gate capacitor, loads the node against the kick from in
+
+xhi1p hi_1 nand_hi vq vq sg13_lv_pmos w=9.2u l=0.13u ng=2      ; P/N 2.3 for equal edges
+xhi1n hi_1 nand_hi vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xhi2p hi_2 hi_1 vq vq sg13_lv_pmos w=27.6u l=0.13u ng=6        ; fan-out 3
+xhi2n hi_2 hi_1 vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+xhi3p g_hi hi_2 vq vq sg13_lv_pmos w=82.8u l=0.13u ng=17       ; 1.05 pF in 85 ps at tt
+xhi3n g_hi hi_2 vss vss sg13_lv_nmos w=36u l=0.13u ng=7
+
+* LOW CHAIN
+* The low segment switches in both ranges. Left off in the high range, its mid node crept up
+* to the cascode gate and put 1.7 V across its lv switch.
+xnlop1 nand_lo in_filtered vq vq sg13_lv_pmos w=4.4u l=0.13u ng=1      ; twice the high NAND, fast nand_lo for g_lo edges
+xnlop2 nand_lo en_filtered vq vq sg13_lv_pmos w=2u l=0.13u ng=1
+xnlon1 nand_lo in_filtered nand_lo_stack vss sg13_lv_nmos w=4u l=0.13u ng=1
+xnlon2 nand_lo_stack en_filtered vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xcnandlo vss nand_lo vss vss sg13_lv_nmos w=3u l=1u ng=1       ; gate capacitor
+
+xlop g_lo nand_lo vq vq sg13_lv_pmos w=13.8u l=0.13u ng=3      ; 100 fF in 75 ps at tt
+xlon g_lo nand_lo vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+
+* PUMP CLOCKS
+* The cascode lift runs in both ranges, so only en gates these.
+xnpp1 nand_pump in_filtered vq vq sg13_lv_pmos w=2.2u l=0.13u ng=1
+xnpp2 nand_pump en_filtered vq vq sg13_lv_pmos w=2u l=0.13u ng=1
+xnpn1 nand_pump in_filtered nand_pump_stack vss sg13_lv_nmos w=2u l=0.13u ng=1
+xnpn2 nand_pump_stack en_filtered vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+xpump1p pump_n nand_pump vq vq sg13_lv_pmos w=13.8u l=0.13u ng=3
+xpump1n pump_n nand_pump vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+xpump2p pump pump_n vq vq sg13_lv_pmos w=36.8u l=0.13u ng=8     ; 1 pF of flying cap in about 150 ps
+xpump2n pump pump_n vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+xpump3p pumpb pump vq vq sg13_lv_pmos w=36.8u l=0.13u ng=8
+xpump3n pumpb pump vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+
+.ends
