@@ -7,7 +7,7 @@ xcbias cg_hi cg_lo drain pump pumpb en range_hi vdd vss casc_bias
 xoutcaps drain tank trap vss outcaps
 
 * SUPPLY DECOUPLING
-* The 1 nH supply bond rings with the chip's own capacitance, so a few pF hold vdd during each switch edge.
+* The 1 nH supply bond cannot follow the switch edges, so 20 pF of cmim holds vdd through them.
 xcdec1 vdd vss cap_cmim w=58u l=58u
 xcdec2 vdd vss cap_cmim w=58u l=58u
 xcdec3 vdd vss cap_cmim w=58u l=58u

@@ -23,7 +23,7 @@ xpre lift en vdd lift sg13_hv_pmos w=160u l=0.45u ng=16
 * One hv and one lv diode hold the lift near 1.55 V at tt, 1.37 V at ff and 1.73 V at ss,
 * so an idle mid node (the gate less one hv threshold) stays near 1.1 V at the fast corner.
 xcl1 lift lift clamp1 vss sg13_hv_nmos w=40u l=0.45u ng=4   ; hv, its gate sits on the lift
-xcl2 clamp1 clamp1 clamp2 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xcl2 clamp1 clamp1 clamp2 vss sg13_lv_nmos w=20u l=0.13u ng=4 ; lv, its lower threshold pulls the clamp down at ff
 xcl_en clamp2 en vss vss sg13_hv_nmos w=40u l=0.45u ng=4 ; no standby current through the clamp
 
 * LOW CASCODE GATE

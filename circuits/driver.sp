@@ -6,11 +6,11 @@
 * divider holds it near 0.8 VDD, to keep every lv device on it under 1.32 V at the top supply.
 xenrailp en_rail en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1    ; hv, it sits on the bare supply
 xenrailn en_rail en vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-xrailsw rail_in en_rail vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32 ; 20 ohm at ss, sees only the divider's drop when off
+xrailsw rail_in en_rail vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32 ; about 20 ohm at ss, sees only the divider's drop when off
 xrrail rail_in vq vss rppd w=10u l=3.6u       ; about 100 ohm
 xrstandby vdd vq vss rhigh w=0.5u l=60u      ; about 160 kohm
 xrbleed vq vss vss rhigh w=0.5u l=240u       ; about 620 kohm, 2 uA from the supply when disabled
-xcrail1 vq vss cap_cmim w=70u l=70u         ; 5 x 7.3 pF, about 20 mV ripple in the high range
+xcrail1 vq vss cap_cmim w=70u l=70u         ; 5 x 7.3 pF, rail time constant about 4 ns
 xcrail2 vq vss cap_cmim w=70u l=70u
 xcrail3 vq vss cap_cmim w=70u l=70u
 xcrail4 vq vss cap_cmim w=70u l=70u
@@ -78,14 +78,14 @@ xlon g_lo nand_lo vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 
 * PUMP CLOCKS
 * The cascode lift runs in both ranges, so only en gates these.
-xnpp1 nand_pump in_filtered vq vq sg13_lv_pmos w=2.2u l=0.13u ng=1
+xnpp1 nand_pump in_filtered vq vq sg13_lv_pmos w=2.2u l=0.13u ng=1      ; same as the high NAND
 xnpp2 nand_pump en_filtered vq vq sg13_lv_pmos w=2u l=0.13u ng=1
 xnpn1 nand_pump in_filtered nand_pump_stack vss sg13_lv_nmos w=2u l=0.13u ng=1
 xnpn2 nand_pump_stack en_filtered vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 xpump1p pump_n nand_pump vq vq sg13_lv_pmos w=13.8u l=0.13u ng=3
 xpump1n pump_n nand_pump vss vss sg13_lv_nmos w=6u l=0.13u ng=1
-xpump2p pump pump_n vq vq sg13_lv_pmos w=36.8u l=0.13u ng=8     ; 1 pF of flying cap in about 150 ps
+xpump2p pump pump_n vq vq sg13_lv_pmos w=36.8u l=0.13u ng=8     ; drives 1 pF of flying cap through 200 ohm
 xpump2n pump pump_n vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 xpump3p pumpb pump vq vq sg13_lv_pmos w=36.8u l=0.13u ng=8
 xpump3n pumpb pump vss vss sg13_lv_nmos w=16u l=0.13u ng=4

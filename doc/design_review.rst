@@ -94,7 +94,7 @@ and every row named here runs in CI through ``signoff run``.
      - serious
      - Project rows on tb_carrier at every corner and 1.32 V: the three stress limits
        through carrier stops at four phases and an en toggle, and a no-carrier current of
-       at most 2 mA. The current is met (1.02 mA at most), but the drain rings to 4.8 V
+       at most 2 mA. The current is met (1.02 mA at most), but the hv cascode sees up to 4.8 V
        after a stop and the three stress rows are still open.
      - carrier_vds_lv, carrier_vds_hv, carrier_vdg_hv (pending), carrier_idle
    * - 12

@@ -89,4 +89,4 @@ benches/stress_devices.sp lists the terminals of every lv and hv device of the m
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its figure and reason, and every part not built yet. The largest open item is a carrier stop at 1.32 V: the switch stops open while L_feed still carries current, and the drain rings to 4 to 4.8 V, past the hv limit (doc/failures/carrier_stop_ring.md). The drawn core and its extracted simulation, the Verilog-A model, pa_ctrl and the datasheet come next. Design failures met on the way are in doc/failures/, and the review of the plan is in doc/design_review.rst.
+signoff/pending lists every row that is not met yet, with its figure and reason, and every part not built yet. The largest open item is a carrier stop at 1.32 V: the switch stops open while L_feed still carries current, and the hv cascode sees 3.8 to 4.8 V, past the 3.6 V limit (doc/failures/carrier_stop_ring.md). The drawn core and its extracted simulation, the Verilog-A model, pa_ctrl and the datasheet come next. Design failures met on the way are in doc/failures/, and the review of the plan is in doc/design_review.rst.

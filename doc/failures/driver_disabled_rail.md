@@ -11,4 +11,4 @@ Disabled, nothing flows through the rail's rppd, so the quiet rail sits at the f
 ## Fix
 
 - The rail is cut by an lv pmos switch when en is low, and a 160 k and 620 k rhigh divider holds it near 0.8 VDD for 2 uA.
-- About 120 ohm of rppd sits between each pump inverter and its flying cap, to keep the doubler's kick off the inverter.
+- About 200 ohm of rppd sits between each pump inverter and its flying cap, to keep the doubler's kick off the inverter.

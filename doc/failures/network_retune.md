@@ -11,4 +11,4 @@ The stack's own drain capacitance, with the low segment's hv device, already exc
 
 ## Fix
 
-L_feed is 30 nH and the trim is the smallest cmim. At tt the drain is at about 0.43 V with a slope near zero at turn-on, and drain efficiency is about 56%.
+L_feed is 30 nH and the trim is the smallest cmim. In the sign-off run on the schematic at tt the drain is at 0.40 V with a slope near zero at turn-on, and drain efficiency is 56.7%.

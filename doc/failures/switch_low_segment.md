@@ -11,4 +11,4 @@ The low hv cascode at VDD gate barely conducts at ss, and in series with 55 ohm 
 
 ## Fix
 
-The low cascode gate is lifted like the high one, and the rppd is about 38 ohm. The step is 8.4 to 8.9 dB over the three corners in the last runs.
+The low cascode gate is lifted like the high one, and the rppd is about 34 ohm. The step is 8.3 to 8.8 dB over the three corners in the sign-off run on the schematic.
