@@ -24,11 +24,6 @@ abitx carrier loss and enable toggle, high range
 .csparam enable_back={enable_back}
 .csparam cycles={cycles}
 
-* SUPPLIES
-vsupply supply 0 {vdd}
-vfeed supply feed_board 0
-vchip supply vdd_board 0
-
 * CARRIER, 0 DBM AVAILABLE FROM 50 OHM
 * The envelope edges are 100 ps long and centred on the drop and restore instants.
 vcarrier carrier_free 0 sin(0 0.632 {f0})
@@ -42,32 +37,20 @@ venvelope envelope 0 pwl(0 1
 + {(first_drop+3*spacing)*period-50p} 1 {(first_drop+3*spacing)*period+50p} 0
 + {(first_drop+3*spacing+gap)*period-50p} 0 {(first_drop+3*spacing+gap)*period+50p} 1)
 bcarrier carrier 0 v=v(carrier_free)*v(envelope)
-rsource carrier rf_board 50
 
 * CONTROL
-vlogic logic vss {vdd}
 venable enable_step vss pwl(0 0
 + {enable_on*period-50p} 0 {enable_on*period+50p} {vdd}
 + {enable_off*period-50p} {vdd} {enable_off*period+50p} 0
 + {enable_back*period-50p} 0 {enable_back*period+50p} {vdd})
 vrange range_step vss pwl(0 0 1n 0 1.1n {vdd})
-xenable en enable_step logic vss sg13g2_buf_1
-xrange range_hi range_step logic vss sg13g2_buf_1
 
-xdut rf_in en range_hi drain tank trap vdd vss abitx
-xnetwork drain tank trap vdd vss rf_in out feed_board vdd_board rf_board 0 network
-xwires drain xdut.g_hi xdut.g_lo xdut.xswitch.mid_hi xdut.xswitch.mid_lo xdut.cg_hi xdut.cg_lo
-+ xdut.buffered xdut.pump xdut.pumpb vss abitx_wires
-rload out 0 50
-
+.include benches/harness.sp
 .include benches/stress_devices.sp
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-
-set lv_drain = ( $lv_drain_driver $lv_drain_buffer $lv_drain_bias $lv_drain_switch )
-set lv_source = ( $lv_source_driver $lv_source_buffer $lv_source_bias $lv_source_switch )
 
 save v(vss) i(vfeed) i(vchip) v(xdut.cg_hi)
 foreach node $lv_drain $lv_source $hv_drain $hv_gate $hv_source

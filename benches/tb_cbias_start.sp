@@ -10,34 +10,21 @@ abitx cascode gate settling after enable, high range
 .csparam f0={f0}
 .csparam t_enable={t_enable}
 
-* SUPPLIES
-vsupply supply 0 {vdd}
-vfeed supply feed_board 0
-vchip supply vdd_board 0
-
 * CARRIER, 0 DBM AVAILABLE FROM 50 OHM
 vcarrier carrier 0 sin(0 0.632 {f0})
-rsource carrier rf_board 50
 
 * CONTROL
 * Range is loaded 100 ns ahead of en, as the control logic does.
-vlogic logic vss {vdd}
 venable enable_step vss pwl(0 0 {t_enable-50p} 0 {t_enable+50p} {vdd})
 vrange range_step vss pwl(0 0 {t_range-50p} 0 {t_range+50p} {vdd})
-xenable en enable_step logic vss sg13g2_buf_1
-xrange range_hi range_step logic vss sg13g2_buf_1
 
-xdut rf_in en range_hi drain tank trap vdd vss abitx
-xnetwork drain tank trap vdd vss rf_in out feed_board vdd_board rf_board 0 network
-xwires drain xdut.g_hi xdut.g_lo xdut.xswitch.mid_hi xdut.xswitch.mid_lo xdut.cg_hi xdut.cg_lo
-+ xdut.buffered xdut.pump xdut.pumpb vss abitx_wires
-rload out 0 50
+.include benches/harness.sp
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 
-save v(en) v(vss) v(xdut.cg_hi)
+save v(en) v(vss) v(vdd) v(xdut.cg_hi)
 
 * The output step is exactly 1/64 of a carrier period, so that linearize puts
 * every 64th point at the same carrier phase.
@@ -73,6 +60,7 @@ end
 * STROBES
 linearize
 let gate = v(xdut.cg_hi) - v(vss)
+let supply_chip = v(vdd) - v(vss)
 let samples = length(gate)
 
 * STROBE PHASE
@@ -116,6 +104,7 @@ if $t_en_found = 1 and $strobes_ok = 1
     let k = k + 1
   end
   let final = final/final_count
+  let supply_final = mean(supply_chip[samples - 64*final_count, samples - 1])
 
   * last strobe outside the band after en
   let first = ceil(($t_en_value - phase_index*t_step)/period)
@@ -131,12 +120,22 @@ if $t_en_found = 1 and $strobes_ok = 1
   let after_en = strobes - first
 
   echo $&after_en strobes after en at phase $&phase_index of 64 with the gate settling to $&final V from strobe $&settled
-  if settled lt strobes - final_count and after_en gt 100
-    let settle_ns = (time[64*settled + phase_index] - $t_en_value)*1e9
-    echo settle_ns = $&settle_ns
+
+  * The gate starts at VDD from the precharge. A settling time counts only when that
+  * start lies outside the band, so a lift that never rises reads as a failure.
+  let start_offset = abs(gate[64*first + phase_index] - final)
+  if start_offset le band*final
+    echo the gate starts inside the band, so no settling is timed
   else
-    echo cascode gate not settled before the final strobes
+    if settled lt strobes - final_count and after_en gt 100
+      let settle_ns = (time[64*settled + phase_index] - $t_en_value)*1e9
+      echo settle_ns = $&settle_ns
+    else
+      echo cascode gate not settled before the final strobes
+    end
   end
+  let lift_mv = (final - supply_final)*1e3
+  echo lift_mv = $&lift_mv
 else
   echo no enable edge or wrong strobe count
 end

@@ -8,40 +8,23 @@ abitx class E amplifier, high and low range
 .param f0=433.92e6
 .csparam f0={f0}
 
-* SUPPLIES
-vsupply supply 0 {vdd}
-vfeed supply feed_board 0
-vchip supply vdd_board 0
-
-* CARRIER, 0 DBM AVAILABLE FROM 50 OHM
+* CARRIER, 0 DBM AVAILABLE
 vcarrier carrier 0 sin(0 0.632 {f0})
-rsource carrier rf_board 50
 
 * CONTROL
-* en and range_hi come from standard cells on their own supply, as from the control logic.
-vlogic logic vss {vdd}
-venable enable_step vss pwl(0 0 60n 0 60.1n {vdd})
+* Range is set first and en follows at 15 ns, so the window opens 233 ns after en.
+venable enable_step vss pwl(0 0 15n 0 15.1n {vdd})
 vrange range_step vss pwl(0 0 1n 0 1.1n {vdd*range})
-xenable en enable_step logic vss sg13g2_buf_1
-xrange range_hi range_step logic vss sg13g2_buf_1
 
-xdut rf_in en range_hi drain tank trap vdd vss abitx
-xnetwork drain tank trap vdd vss rf_in out feed_board vdd_board rf_board 0 network
-xwires drain xdut.g_hi xdut.g_lo xdut.xswitch.mid_hi xdut.xswitch.mid_lo xdut.cg_hi xdut.cg_lo
-+ xdut.buffered xdut.pump xdut.pumpb vss abitx_wires
-rload out 0 50
-
+.include benches/harness.sp
 .include benches/stress_devices.sp
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 
-set lv_drain = ( $lv_drain_driver $lv_drain_buffer $lv_drain_bias $lv_drain_switch )
-set lv_source = ( $lv_source_driver $lv_source_buffer $lv_source_bias $lv_source_switch )
-
 save v(out) v(drain) v(vss) v(supply) i(vfeed) i(vchip) v(xdut.g_hi) v(xdut.g_lo) v(xdut.cg_hi) v(xdut.cg_lo)
-foreach node $lv_drain $lv_source $hv_drain $hv_gate $hv_source
+foreach node $lv_drain $lv_gate $lv_source $lv_bulk $hv_drain $hv_gate $hv_source
   save v($node)
 end
 
@@ -51,13 +34,19 @@ let t_start = t_stop - periods/f0
 set vds_lv_worst = 0
 set vds_hv_worst = 0
 set vdg_hv_worst = 0
+set bulk_lv_worst = 0
 set failed = 0
 
+* FLOORS FOR A DELIVERED CARRIER
+* A working amplifier clears these at every corner by several dB. With the output path
+* open or the switch idle the load sees -30 dBm or less, and no frequency is printed.
 foreach range 1 0
   if $range = 1
     set side = hi
+    set floor_dbm = 0
   else
     set side = lo
+    set floor_dbm = -10
   end
   alterparam range = $range
   reset
@@ -107,36 +96,52 @@ foreach range 1 0
   let slope_on = 0
   meas tran drain_on find drain_chip at=$&t_on > /dev/null
   meas tran slope_on find drain_slope at=$&t_on > /dev/null
-  let cascode_on = (v(xdut.cg_$side) - v(vss))*(gate_chip gt 0.5) + 10*(gate_chip le 0.5)
+  let cascode_chip = v(xdut.cg_$side) - v(vss)
+  let cascode_on = cascode_chip*(gate_chip gt 0.5) + 10*(gate_chip le 0.5)
   let cascode_min = -1
   meas tran cascode_min min cascode_on from=$&t_start to=$&t_stop > /dev/null
+
+  * DRAIN COUPLING INTO THE CASCODE GATE
+  let cascode_pp = -1
+  let drain_pp = -1
+  meas tran cascode_pp pp cascode_chip from=$&t_start to=$&t_stop > /dev/null
+  meas tran drain_pp pp drain_chip from=$&t_start to=$&t_stop > /dev/null
 
   * DEVICE STRESS
   let index = 0
   foreach node $lv_drain
     let index = index + 1
-    set other = $lv_source[$&index]
-    let peak = vecmax(abs(v($node) - v($other)))
+    set source = $lv_source[$&index]
+    set gate = $lv_gate[$&index]
+    set bulk = $lv_bulk[$&index]
+    let peak = vecmax(abs(v($node) - v($source)))
     if peak > $vds_lv_worst
       set vds_lv_worst = $&peak
-      set vds_lv_where = "$node to $other"
+      set vds_lv_where = "$node to $source"
+    end
+    let peak = vecmax(abs(v($node) - v($bulk)))
+    let peak = max(peak, vecmax(abs(v($gate) - v($bulk))))
+    let peak = max(peak, vecmax(abs(v($source) - v($bulk))))
+    if peak > $bulk_lv_worst
+      set bulk_lv_worst = $&peak
+      set bulk_lv_where = "terminal of the device from $node to $source, against $bulk"
     end
   end
   let index = 0
   foreach node $hv_drain
     let index = index + 1
-    set other = $hv_source[$&index]
+    set source = $hv_source[$&index]
     set gate = $hv_gate[$&index]
-    let peak = vecmax(abs(v($node) - v($other)))
+    let peak = vecmax(abs(v($node) - v($source)))
     if peak > $vds_hv_worst
       set vds_hv_worst = $&peak
-      set vds_hv_where = "$node to $other"
+      set vds_hv_where = "$node to $source"
     end
     let peak = vecmax(abs(v($node) - v($gate)))
     if peak > $vdg_hv_worst
       set vdg_hv_worst = $&peak
     end
-    let peak = vecmax(abs(v($other) - v($gate)))
+    let peak = vecmax(abs(v($source) - v($gate)))
     if peak > $vdg_hv_worst
       set vdg_hv_worst = $&peak
     end
@@ -160,15 +165,20 @@ foreach range 1 0
       let step_db = $pout_hi_dbm - pout_dbm
       echo step_db = $&step_db
     end
+    if pout_dbm < $floor_dbm
+      echo no carrier delivered in the $side range: $&pout_dbm dBm at the load
+      set failed = 1
+    else
+      if t_first > 0 and t_last > t_first
+        let fout_mhz = 30/(t_last - t_first)/1e6
+        echo fout_{$side}_mhz = $&fout_mhz
+      else
+        echo no zero crossings at the load in the $side range
+        set failed = 1
+      end
+    end
   else
     echo no output or no supply current in the $side range
-    set failed = 1
-  end
-  if t_first > 0 and t_last > t_first
-    let fout_mhz = 30/(t_last - t_first)/1e6
-    echo fout_{$side}_mhz = $&fout_mhz
-  else
-    echo no zero crossings at the load in the $side range
     set failed = 1
   end
   if t_on > 0 and cascode_min > 0
@@ -180,15 +190,24 @@ foreach range 1 0
     echo no switch turn-on in the $side range
     set failed = 1
   end
+  if cascode_pp > 0 and drain_pp > 0
+    let share_pct = 100*cascode_pp/drain_pp
+    echo coupling_{$side}_pct = $&share_pct
+  else
+    echo no cascode gate or drain swing in the $side range
+    set failed = 1
+  end
   destroy all
 end
 
 if $failed = 0
   echo worst lv device from $vds_lv_where
   echo worst hv device from $vds_hv_where
+  echo worst lv bulk pair at the $bulk_lv_where
   echo vds_lv_max_v = $vds_lv_worst
   echo vds_hv_max_v = $vds_hv_worst
   echo vdg_hv_max_v = $vdg_hv_worst
+  echo bulk_lv_max_v = $bulk_lv_worst
 end
 .endc
 .end
