@@ -6,8 +6,8 @@
 xr_floor vdd lift vss rhigh w=1u l=12u                   ; about 17 kohm, floor and start-up path
 xcf1 p1 pump_r cap_cmim w=26u l=26u                        ; 1 pF, lift settled within 200 ns of en at ss
 xcf2 p2 pumpb_r cap_cmim w=26u l=26u
-xrp1 pump pump_r vss rppd w=10u l=7.4u                   ; about 200 ohm, keeps the doubler's kick off the pump inverters
-xrp2 pumpb pumpb_r vss rppd w=10u l=7.4u
+xrp1 pump pump_r vss rppd w=10u l=14.8u                  ; about 400 ohm, keeps the doubler's kick off the pump inverters
+xrp2 pumpb pumpb_r vss rppd w=10u l=14.8u
 xn1 vdd p2 p1 vss sg13_lv_nmos w=16u l=0.13u ng=4        ; lv so the doubler starts at ss and 1.08 V
 xn2 vdd p1 p2 vss sg13_lv_nmos w=16u l=0.13u ng=4
 xp1 lift p2 p1 lift sg13_lv_pmos w=32u l=0.13u ng=8
@@ -24,17 +24,36 @@ xpre lift en vdd lift sg13_hv_pmos w=160u l=0.45u ng=16
 * so an idle mid node (the gate less one hv threshold) stays near 1.1 V at the fast corner.
 xcl1 lift lift clamp1 vss sg13_hv_nmos w=40u l=0.45u ng=4   ; hv, its gate sits on the lift
 xcl2 clamp1 clamp1 clamp2 vss sg13_lv_nmos w=20u l=0.13u ng=4 ; lv, its lower threshold pulls the clamp down at ff
-xcl_en clamp2 en vss vss sg13_hv_nmos w=40u l=0.45u ng=4 ; no standby current through the clamp
+xcl_en clamp2 active vss vss sg13_hv_nmos w=40u l=0.45u ng=4 ; no standby current through the clamp
+
+* PUMP ACTIVITY
+* The clamp conducts only while the pump runs. After a carrier stop the lift then decays
+* through the floor alone, and a carrier that returns within a few hundred ns finds the
+* cascode gates still lifted, which keeps the hv devices' restart peaks under 3.6 V.
+xactive active pump vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; charges while pump is low
+xr_active active vss vss rhigh w=0.5u l=80u               ; about 220 kohm, 20 ns with the clamp gate
 
 * LOW CASCODE GATE
-xcb_lo1 cg_lo vss cap_cmim w=58u l=58u                   ; 5 pF right at the gate, against the low segment's Cgd
+xcb_lo1 cg_lo vss cap_cmim w=29u l=29u                   ; 4 x 1.28 pF right at the gate, against the low segment's Cgd
+xcb_lo2 cg_lo vss cap_cmim w=29u l=29u
+xcb_lo3 cg_lo vss cap_cmim w=29u l=29u
+xcb_lo4 cg_lo vss cap_cmim w=29u l=29u
 xcc_lo drain cg_lo cap_cmim w=6u l=6u                     ; drain coupling
 xr_lo lift cg_lo vss rppd w=2u l=1u                      ; keeps the two bypass banks apart at RF
 
 * HIGH CASCODE GATE
-xcb_hi1 cg_hi vss cap_cmim w=58u l=58u                   ; 3 x 5 pF, about 20 times the hv Cgd and the coupling
-xcb_hi2 cg_hi vss cap_cmim w=58u l=58u
-xcb_hi3 cg_hi vss cap_cmim w=58u l=58u
+xcb_hi1 cg_hi vss cap_cmim w=29u l=29u                   ; 12 x 1.28 pF, about 20 times the hv Cgd and the coupling
+xcb_hi2 cg_hi vss cap_cmim w=29u l=29u
+xcb_hi3 cg_hi vss cap_cmim w=29u l=29u
+xcb_hi4 cg_hi vss cap_cmim w=29u l=29u
+xcb_hi5 cg_hi vss cap_cmim w=29u l=29u
+xcb_hi6 cg_hi vss cap_cmim w=29u l=29u
+xcb_hi7 cg_hi vss cap_cmim w=29u l=29u
+xcb_hi8 cg_hi vss cap_cmim w=29u l=29u
+xcb_hi9 cg_hi vss cap_cmim w=29u l=29u
+xcb_hi10 cg_hi vss cap_cmim w=29u l=29u
+xcb_hi11 cg_hi vss cap_cmim w=29u l=29u
+xcb_hi12 cg_hi vss cap_cmim w=29u l=29u
 xcc_hi drain cg_hi cap_cmim w=6u l=6u                    ; drain coupling
 
 * RANGE GATING

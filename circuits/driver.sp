@@ -10,11 +10,31 @@ xrailsw rail_in en_rail vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32 ; about 20 ohm
 xrrail rail_in vq vss rppd w=10u l=3.6u       ; about 100 ohm
 xrstandby vdd vq vss rhigh w=0.5u l=60u      ; about 160 kohm
 xrbleed vq vss vss rhigh w=0.5u l=240u       ; about 620 kohm, 2 uA from the supply when disabled
-xcrail1 vq vss cap_cmim w=70u l=70u         ; 5 x 7.3 pF, rail time constant about 4 ns
-xcrail2 vq vss cap_cmim w=70u l=70u
-xcrail3 vq vss cap_cmim w=70u l=70u
-xcrail4 vq vss cap_cmim w=70u l=70u
-xcrail5 vq vss cap_cmim w=70u l=70u
+xcrail1 vq vss cap_cmim w=30u l=30u         ; 25 x 1.37 pF, rail time constant about 3.5 ns
+xcrail2 vq vss cap_cmim w=30u l=30u
+xcrail3 vq vss cap_cmim w=30u l=30u
+xcrail4 vq vss cap_cmim w=30u l=30u
+xcrail5 vq vss cap_cmim w=30u l=30u
+xcrail6 vq vss cap_cmim w=30u l=30u
+xcrail7 vq vss cap_cmim w=30u l=30u
+xcrail8 vq vss cap_cmim w=30u l=30u
+xcrail9 vq vss cap_cmim w=30u l=30u
+xcrail10 vq vss cap_cmim w=30u l=30u
+xcrail11 vq vss cap_cmim w=30u l=30u
+xcrail12 vq vss cap_cmim w=30u l=30u
+xcrail13 vq vss cap_cmim w=30u l=30u
+xcrail14 vq vss cap_cmim w=30u l=30u
+xcrail15 vq vss cap_cmim w=30u l=30u
+xcrail16 vq vss cap_cmim w=30u l=30u
+xcrail17 vq vss cap_cmim w=30u l=30u
+xcrail18 vq vss cap_cmim w=30u l=30u
+xcrail19 vq vss cap_cmim w=30u l=30u
+xcrail20 vq vss cap_cmim w=30u l=30u
+xcrail21 vq vss cap_cmim w=30u l=30u
+xcrail22 vq vss cap_cmim w=30u l=30u
+xcrail23 vq vss cap_cmim w=30u l=30u
+xcrail24 vq vss cap_cmim w=30u l=30u
+xcrail25 vq vss cap_cmim w=30u l=30u
 
 * INPUT
 xrin in in_filtered vss rppd w=1u l=8u      ; 2 kohm into both NAND inputs softens the buffer's edge and the kick on the NAND outputs
@@ -48,13 +68,30 @@ xkeephi nand_hi_stack sel_hi_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xkeeplo nand_lo_stack en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xkeeppump nand_pump_stack en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
+* ON-TIME LIMIT
+* When the carrier stops, the buffer can leave in high for up to half a period longer than
+* usual, and the high segment then winds L_feed up to 45 mA before it opens. fresh falls
+* about 1.2 ns after in rises and ends the high segment's pulse. The low segment still
+* follows in, and its rppd bounds the current.
+xinp in_n in_filtered vq vq sg13_lv_pmos w=2u l=0.13u ng=1
+xinn in_n in_filtered vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xlatep late_r in_n vq vq sg13_lv_pmos w=1u l=0.13u ng=1
+xrlate late_r late vss rppd w=0.5u l=40u       ; about 21 kohm, sets the limit with the gate below
+xlaten late in_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; fast reset while in is low
+xclate vss late vss vss sg13_lv_nmos w=4u l=1u ng=1     ; gate capacitor
+xfreshp fresh late vq vq sg13_lv_pmos w=2u l=0.13u ng=1
+xfreshn fresh late vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
 * HIGH CHAIN
 * in sits on the top NMOS of each NAND. On the bottom one, the stack node floated
 * below vss with the segment off and the top device saw 1.36 V.
 xnhip1 nand_hi in_filtered vq vq sg13_lv_pmos w=2.2u l=0.13u ng=1     ; matches the NMOS stack, duty
 xnhip2 nand_hi sel_hi vq vq sg13_lv_pmos w=2u l=0.13u ng=1             ; holds nand_hi high when off
-xnhin1 nand_hi in_filtered nand_hi_stack vss sg13_lv_nmos w=2u l=0.13u ng=1
-xnhin2 nand_hi_stack sel_hi vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xnhip3 nand_hi fresh vq vq sg13_lv_pmos w=2u l=0.13u ng=1
+xnhin1 nand_hi in_filtered nand_hi_stack vss sg13_lv_nmos w=3u l=0.13u ng=1 ; three in series, widened to keep the duty
+xnhin3 nand_hi_stack fresh nand_hi_stack2 vss sg13_lv_nmos w=3u l=0.13u ng=1
+xnhin2 nand_hi_stack2 sel_hi vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xkeephi2 nand_hi_stack2 sel_hi_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xcnandhi vss nand_hi vss vss sg13_lv_nmos w=2u l=1u ng=1       ; gate capacitor, loads the node against the kick from in
 
 xhi1p hi_1 nand_hi vq vq sg13_lv_pmos w=9.2u l=0.13u ng=2      ; P/N 2.3 for equal edges
