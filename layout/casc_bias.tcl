@@ -11,12 +11,6 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc stack {layers x0 y0 x1 y1} {
-    foreach layer $layers {
-        rect $layer $x0 $y0 $x1 $y1
-    }
-}
-
 proc tag {name layer x0 y0 x1 y1 {port 0}} {
     box values [snap $x0] [snap $y0] [snap $x1] [snap $y1]
     label $name c $layer
@@ -82,8 +76,6 @@ proc mos {name device cx yd side args} {
 # centres of the drain and source straps.
 proc straps {cx yd w nf pitch drain} {
     set s [expr {$drain eq "up" ? 1 : -1}]
-    set near [expr {$yd + $s * 0.4}]
-    set far [expr {$yd + $s * ($w / 2.0 - 0.15)}]
     set x0 [expr {$cx - $nf * $pitch / 2.0}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$x0 + $k * $pitch}]
@@ -120,7 +112,7 @@ proc tap {kind x0 y0 x1 y1} {
     rect m1 $x0 $y0 $x1 $y1
 }
 
-# Rows of via2 to via4 along a resistor's metal2 terminal strip
+# Rows of vias from a resistor's metal2 terminal strip up to metal `to`
 proc terminal {cx y half to} {
     for {set level 2} {$level < $to} {incr level} {
         via $level [expr {$cx - $half}] [expr {$y - 0.1}] [expr {$cx + $half}] [expr {$y + 0.1}]
@@ -152,7 +144,6 @@ set fly_dx 22.6
 set fet_dx 3.6
 set nmos_y [expr {$fly_y - 3.0}]
 set pmos_y [expr {$fly_y + 3.0}]
-set pump_res_y 98.1
 
 # supply buses across the top
 set vdd_bus 105.75
@@ -223,7 +214,7 @@ foreach {cy s bank_edge} [list $lo_y -1 [expr {$gap_left - 2.1}] $hi_y 1 [expr {
 # Every shape of the doubler is drawn once per side with x mirrored about
 # the axis. Only the two gate crossings differ: p1 crosses above p2, on
 # tracks of equal length.
-foreach {side s own other} {1 -1 p1 p2 2 1 p2 p1} {
+foreach {side s own} {1 -1 p1 2 1 p2} {
     set cap_x [expr {$axis + $s * $fly_dx}]
     set fet_x [expr {$axis + $s * $fet_dx}]
     set spine [expr {$fet_x + $s * 0.7}]
@@ -231,7 +222,7 @@ foreach {side s own other} {1 -1 p1 p2 2 1 p2 p1} {
     set cross_y [expr {$side == 1 ? $fly_y + 0.9 : $fly_y - 0.9}]
 
     unit xcf$side cap_cmim $cap_x $fly_y w 26 l 26
-    unit xrp$side rppd $cap_x $pump_res_y w 10 l 7.4 bar 0
+    unit xrp$side rppd $cap_x $fly_y w 10 l 14.8 bar 0
     mos xn$side sg13_lv_nmos $fet_x $nmos_y bottom w 4 l 0.13 nf 4
     mos xp$side sg13_lv_pmos $fet_x $pmos_y top w 4 l 0.13 nf 8
 
@@ -263,18 +254,16 @@ foreach {side s own other} {1 -1 p1 p2 2 1 p2 p1} {
     rect m6 [expr {min($plate_edge + $s * 0.7, $pad)}] [expr {$fly_y - 1.13}] [expr {max($plate_edge + $s * 0.7, $pad)}] [expr {$fly_y + 1.13}]
     tag $own metal5 [expr {$pad - 0.2}] [expr {$fly_y - 0.2}] [expr {$pad + 0.2}] [expr {$fly_y + 0.2}]
 
-    # pump resistor: bottom end to the bottom plate, top end to the port
-    set bottom_end [expr {$pump_res_y - 3.98}]
-    set top_end [expr {$pump_res_y + 3.98}]
+    # The pump resistor lies under its flying capacitor. Its lower end
+    # rises straight into the bottom plate, the upper end goes to the port.
+    set bottom_end [expr {$fly_y - 7.98}]
+    set top_end [expr {$fly_y + 7.98}]
     terminal $cap_x $bottom_end 4.8 5
-    rect m5 [expr {$cap_x - 4.9}] [expr {$fly_y + 13.0}] [expr {$cap_x + 4.9}] [expr {$bottom_end + 0.16}]
     terminal $cap_x $top_end 4.8 4
     vwire m4 $cap_x $top_end [expr {$top_edge - 0.25}]
-
-    # guard ring to the vss bus, under the flying capacitor
     set ring_x [expr {$cap_x + $s * 5.5}]
-    riser $ring_x $pump_res_y 1 4
-    vwire m4 $ring_x 62.1 $pump_res_y
+    riser $ring_x $fly_y 1 4
+    vwire m4 $ring_x 62.1 $fly_y
     riser $ring_x 62.1 4 5
 
     # pmos drains to the lift, nwell tap on the same line
@@ -285,8 +274,8 @@ foreach {side s own other} {1 -1 p1 p2 2 1 p2 p1} {
     vwire m4 $lift_x [expr {$pmos_y + 1.1}] $lift_bus
     riser $lift_x $lift_bus 3 4
 }
-tag pump_r metal5 [expr {$axis - $fly_dx - 1}] 92.6 [expr {$axis - $fly_dx + 1}] 93.6
-tag pumpb_r metal5 [expr {$axis + $fly_dx - 1}] 92.6 [expr {$axis + $fly_dx + 1}] 93.6
+tag pump_r metal5 [expr {$axis - $fly_dx - 1}] 66.0 [expr {$axis - $fly_dx + 1}] 67.0
+tag pumpb_r metal5 [expr {$axis + $fly_dx - 1}] 66.0 [expr {$axis + $fly_dx + 1}] 67.0
 
 # nmos drains to vdd on the axis, substrate tap below
 rect m3 [expr {$axis - $fet_dx - 1.2}] [expr {$nmos_y - 1.95}] [expr {$axis + $fet_dx + 1.2}] [expr {$nmos_y - 0.25}]
@@ -394,15 +383,73 @@ hwire m4 36.7 $clamp_vss [expr {$row_y - 6.6}]
 vwire m4 $clamp_vss 62.1 $clen_source
 riser $clamp_vss 62.1 4 5
 
-# enable to the switch and the precharge gate
-set en_y 100.9
-riser [expr {$clen_x + 0.5}] $clen_gate 1 4
-vwire m4 [expr {$clen_x + 0.5}] $clen_gate $en_y
-riser [expr {$clen_x + 0.5}] $en_y 3 4
+# enable to the precharge gate
 riser $pre_x $pre_gate 1 4
 vwire m4 $pre_x $pre_gate [expr {$top_edge - 0.25}]
-riser $pre_x $en_y 3 4
-hwire m3 [expr {$clen_x + 0.5}] $pre_x $en_y
+
+# PUMP ACTIVITY
+
+# The detector pmos sits above a five-segment rhigh string (5 x 16 um in
+# series), and the active net runs on metal3 to the clamp switch gate.
+set active_y 97.5
+set pump_y 103.0
+set act_x 30.5
+set act_y 94.0
+mos xactive sg13_hv_pmos $act_x $act_y top w 2 l 0.45 nf 1
+lassign [straps $act_x $act_y 2 1 $hv down] act_drain act_source
+set act_gate [gate_bar $act_y 2 top [expr {$act_x - 0.3}] [expr {$act_x + 0.3}]]
+riser $act_x $act_gate 1 4
+vwire m4 $act_x $act_gate $pump_y
+riser $act_x $pump_y 3 4
+hwire m3 $act_x [expr {$axis - $fly_dx}] $pump_y
+riser [expr {$axis - $fly_dx}] $pump_y 3 4
+
+set act_vdd [expr {$act_x + 2.2}]
+rect nwell [expr {$act_x + 1.0}] [expr {$act_y - 1.62}] [expr {$act_vdd + 1.0}] [expr {$act_y + 1.62}]
+tap hvnsd [expr {$act_vdd - 0.3}] [expr {$act_y - 0.7}] [expr {$act_vdd + 0.3}] [expr {$act_y + 0.7}]
+rect m3 $act_x [expr {$act_y + 0.25}] [expr {$act_vdd + 0.3}] [expr {$act_y + 0.95}]
+riser $act_vdd $act_source 3 4
+riser $act_vdd [expr {$act_y - 0.4}] 1 4
+vwire m4 $act_vdd [expr {$act_y - 0.4}] $vdd_bus
+riser $act_vdd $vdd_bus 3 4
+
+set act_out [expr {$act_x - 1.8}]
+rect m3 [expr {$act_out - 0.3}] [expr {$act_y - 0.95}] $act_x [expr {$act_y - 0.25}]
+riser $act_out $act_drain 3 4
+vwire m4 $act_out $act_drain $active_y
+riser $act_out $active_y 3 4
+
+riser [expr {$clen_x + 0.5}] $clen_gate 1 4
+vwire m4 [expr {$clen_x + 0.5}] $clen_gate $active_y
+riser [expr {$clen_x + 0.5}] $active_y 3 4
+
+# Segments joined alternately at the bottom and the top on metal2
+set string_x 13.0
+set string_y 80.0
+for {set i 0} {$i < 5} {incr i} {
+    unit xr_active$i rhigh [expr {$string_x + 2.6 * $i}] $string_y w 0.5 l 16 bar 0
+}
+foreach {i end} {0 -1 1 1 2 -1 3 1} {
+    set y [expr {$string_y + $end * 8.28}]
+    rect m2 [expr {$string_x + 2.6 * $i - 0.18}] [expr {$y - 0.185}] [expr {$string_x + 2.6 * ($i + 1) + 0.18}] [expr {$y + 0.185}]
+}
+set string_top [expr {$string_y + 8.28}]
+riser $string_x $string_top 2 4 0.2
+vwire m4 $string_x $string_top $active_y
+riser $string_x $active_y 3 4
+hwire m3 $string_x [expr {$clen_x + 0.5}] $active_y
+tag active metal3 [expr {$string_x + 4}] [expr {$active_y - 0.2}] [expr {$string_x + 5}] [expr {$active_y + 0.2}]
+
+# vss end and the guard rings
+set string_end [expr {$string_x + 10.4}]
+set string_vss [expr {$string_end + 1.6}]
+riser $string_end [expr {$string_y - 8.28}] 2 4 0.2
+rect m1 [expr {$string_x - 0.9}] [expr {$string_y - 9.07}] $string_vss [expr {$string_y - 8.8}]
+riser $string_vss [expr {$string_y - 8.93}] 1 4
+hwire m4 $string_end $string_vss [expr {$string_y - 8.28}]
+rect m4 [expr {$string_vss - 0.31}] [expr {$string_y - 8.93}] [expr {$string_vss + 0.31}] [expr {$string_y - 8.03}]
+vwire m4 $string_vss 62.1 [expr {$string_y - 8.28}]
+riser $string_vss 62.1 4 5
 
 # LOW GATE FEED
 
