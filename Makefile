@@ -1,3 +1,5 @@
+SHELL = /bin/bash
+.SHELLFLAGS = -eo pipefail -c
 CONFIG = signoff/abitx.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -5,15 +7,18 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 BLOCKS = driver switch casc_bias
 
-.PHONY: sim test layout clean
+.PHONY: sim test layout extract stress-list crossings clean
 
 # Main simulation: both ranges of the whole amplifier at the typical corner
 sim:
 	signoff sim $(CONFIG) tb_pa --corner tt --samples 0
 
-# Every row, corner, mismatch sample and planted fault
-test:
-	signoff run $(CONFIG)
+# Every row, corner, mismatch sample and planted fault, on the drawn core and the whole amplifier
+test: extract
+	status=0; \
+	signoff run signoff/pa_core.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 # Drawn core: one Magic script per block, GDS in build/layout
 layout: $(BLOCKS:%=build/layout/%.gds)
@@ -23,6 +28,28 @@ build/layout/%.gds: layout/%.tcl layout/resistor_markers.py
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl
 	cd build/layout && $(PYTHON_EXE) ../../layout/resistor_markers.py $*.gds
+
+# Extracted core: Magic writes one device per finger, which makes a whole-amplifier run
+# five times slower, so parallel fingers are merged back into one device each.
+extract: layout
+	signoff extract signoff/pa_core.toml $(BLOCKS) -D extracted= --out build/signoff/extract
+	for block in $(BLOCKS); do \
+		tclsh layout/merge_fingers.tcl build/extracted/$$block.spice build/extracted/$$block.merged.spice || exit 1; \
+	done
+
+# Crossings of the supply, temperature and passive ranges, outside CI. The slow and cold
+# corner is repeated beside them. Results are recorded in doc/crossings.md.
+CROSSINGS = ss_1p08V_m40C,ff_1p08V_85C,ss_bcs_1p08V_m40C,ff_wcs_1p32V_85C
+crossings: extract
+	mkdir -p build/crossings
+	signoff sim signoff/crossings.toml tb_pa tb_cbias_start tb_inbuf_start tb_inbuf_loop \
+		--corner $(CROSSINGS) --samples 0 --out build/crossings/abitx | tee build/crossings/abitx.log
+	signoff sim signoff/crossings_core.toml tb_switch tb_driver tb_cbias \
+		--corner $(CROSSINGS) --out build/crossings/core | tee build/crossings/core.log
+
+# Stress lists of the benches, from the circuits
+stress-list:
+	tclsh benches/stress_list.tcl
 
 clean:
 	rm -rf build

@@ -15,5 +15,5 @@ xrange range_hi range_step logic vss sg13g2_buf_1
 * MACRO, BOARD AND LOAD
 xdut rf_in en range_hi drain tank trap vdd vss abitx
 xnetwork drain tank trap vdd vss rf_in out feed_board vdd_board rf_board 0 network
-xwires drain xdut.g_hi xdut.g_lo xdut.xswitch.mid_hi xdut.xswitch.mid_lo xdut.cg_hi xdut.cg_lo xdut.buffered xdut.pump xdut.pumpb vss abitx_wires
+xwires drain xdut.g_hi xdut.g_lo xdut.cg_hi xdut.cg_lo xdut.buffered xdut.pump xdut.pumpb vss abitx_wires
 rload out 0 50

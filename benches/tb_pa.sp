@@ -12,7 +12,8 @@ abitx class E amplifier, high and low range
 vcarrier carrier 0 sin(0 0.632 {f0})
 
 * CONTROL
-* Range is set first and en follows at 15 ns, so the window opens 233 ns after en.
+* Range is set first and en follows at 15 ns, so the window opens 273 ns after en,
+* clear of the 200 ns that cbias_startup allows and of the lift's last few mV of settling.
 venable enable_step vss pwl(0 0 15n 0 15.1n {vdd})
 vrange range_step vss pwl(0 0 1n 0 1.1n {vdd*range})
 
@@ -29,7 +30,7 @@ foreach node $lv_drain $lv_gate $lv_source $lv_bulk $hv_drain $hv_gate $hv_sourc
 end
 
 let periods = 40
-let t_stop = 340n
+let t_stop = 380n
 let t_start = t_stop - periods/f0
 set vds_lv_worst = 0
 set vds_hv_worst = 0
