@@ -30,12 +30,15 @@ build/layout/%.gds: layout/%.tcl layout/resistor_markers.py
 	cd build/layout && $(PYTHON_EXE) ../../layout/resistor_markers.py $*.gds
 
 # Extracted core: Magic writes one device per finger, which makes a whole-amplifier run
-# five times slower, so parallel fingers are merged back into one device each.
+# about ten times slower, so parallel fingers are merged back into the drawn units. The
+# switch's devices are drawn as units of 10 hv and 8 lv fingers, the other blocks' as
+# one unit each.
 extract: layout
 	signoff extract signoff/pa_core.toml $(BLOCKS) -D extracted= --out build/signoff/extract
-	for block in $(BLOCKS); do \
-		tclsh layout/merge_fingers.tcl build/extracted/$$block.spice build/extracted/$$block.merged.spice || exit 1; \
-	done
+	tclsh layout/merge_fingers.tcl build/extracted/driver.spice build/extracted/driver.merged.spice
+	tclsh layout/merge_fingers.tcl build/extracted/switch.spice build/extracted/switch.merged.spice \
+		sg13_hv_nmos=10 sg13_lv_nmos=8
+	tclsh layout/merge_fingers.tcl build/extracted/casc_bias.spice build/extracted/casc_bias.merged.spice
 
 # Crossings of the supply, temperature and passive ranges, outside CI. The slow and cold
 # corner is repeated beside them. Results are recorded in doc/crossings.md.

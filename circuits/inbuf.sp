@@ -31,7 +31,12 @@ xp2 out stage1 vdd vdd sg13_lv_pmos w=4u l=0.13u ; weak side, still drives 2 koh
 xn2 out stage1 vss vss sg13_lv_nmos w=48u l=0.13u ; 12 times p2 pulls the trip point down
 
 * RAIL LOAD
+* The hv diode conducts only near the top of the supply, so the quiet rail's drop grows
+* with VDD. At ss and 1.32 V it adds about 20 mV of drop, enough to keep the buffer's
+* undershoot when the carrier returns inside 1.32 V, and at 1.08 V it adds almost nothing.
 xrbleed vdd bleed vss rppd w=1u l=14u ; about 0.3 mA, keeps the quiet rail drop above the Miller overshoot
-xnbleed bleed en vss vss sg13_lv_nmos w=8u l=0.13u ; switch drop under 0.1 V
+xshunt vdd vdd shunt vss sg13_hv_nmos w=40u l=0.45u ng=4 ; hv, its threshold sets where the shunt starts
+xrshunt shunt bleed vss rppd w=2u l=7.7u ; about 1 kohm
+xnbleed bleed en vss vss sg13_lv_nmos w=16u l=0.13u ; switch drop under 0.1 V with both loads
 
 .ends inbuf

@@ -1,10 +1,14 @@
 #!/usr/bin/env tclsh
-# usage: tclsh layout/merge_fingers.tcl EXTRACTED.spice MERGED.spice
+# usage: tclsh layout/merge_fingers.tcl EXTRACTED.spice MERGED.spice [MODEL=FINGERS ...]
 
+set usage "usage: merge_fingers.tcl EXTRACTED.spice MERGED.spice \[MODEL=FINGERS ...\]"
 lassign $argv source target
-if {$source eq "" || $target eq ""} {
-    puts stderr "usage: merge_fingers.tcl EXTRACTED.spice MERGED.spice"
-    exit 2
+if {$source eq "" || $target eq ""} { puts stderr $usage; exit 2 }
+set limits {}
+foreach pair [lrange $argv 2 end] {
+    lassign [split $pair =] model count
+    if {![string is integer -strict $count] || $count < 1} { puts stderr $usage; exit 2 }
+    dict set limits $model $count
 }
 set handle [open $source]
 set lines [split [read $handle] \n]
@@ -37,10 +41,15 @@ foreach line $lines {
 # MOS FINGERS
 # Magic writes one device per finger. Fingers with the same model, length and width,
 # gate and bulk, whose drain and source are the same pair of nets in either order, are
-# one device: widths, areas and perimeters add up, and ng counts the fingers. Devices
-# with every terminal on one net are dummies and carry no current, so they are left out.
+# one device: widths, areas and perimeters add up, and ng counts the fingers. The kit's
+# models depend on the finger count, and single fingers or one device of 150 fingers
+# both move the switch's efficiency by points, so where a device is drawn as several
+# units of one diffusion each, MODEL=FINGERS caps each merged device at the unit's
+# size. Devices with every terminal on one net are dummies and carry no current, so
+# they are left out.
 set models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
 set groups {}
+set filled {}
 set order {}
 set out {}
 set merged 0
@@ -63,7 +72,11 @@ foreach line $joined {
     }
     if {$drain eq $source && $gate eq $source && $bulk eq $source} { incr merged; continue }
     set ends [lsort [list $drain $source]]
-    set key [list $model [dict get $values l] [dict get $values w] $gate $bulk {*}$ends]
+    set base [list $model [dict get $values l] [dict get $values w] $gate $bulk {*}$ends]
+    if {![dict exists $filled $base]} { dict set filled $base 0 }
+    set limit [expr {[dict exists $limits $model] ? [dict get $limits $model] : 1000000}]
+    set key [list {*}$base [expr {[dict get $filled $base] / $limit}]]
+    dict incr filled $base
     if {$drain ne [lindex $ends 0]} {
         set swapped [dict get $values ad]
         dict set values ad [dict get $values as]
