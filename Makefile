@@ -7,7 +7,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 BLOCKS = driver switch casc_bias
 
-.PHONY: sim test layout extract stress-list crossings clean
+.PHONY: sim test layout extract stress-list crossings images clean
 
 # Main simulation: both ranges of the whole amplifier at the typical corner
 sim:
@@ -49,6 +49,14 @@ crossings: extract
 		--corner $(CROSSINGS) --samples 0 --out build/crossings/abitx | tee build/crossings/abitx.log
 	signoff sim signoff/crossings_core.toml tb_switch tb_driver tb_cbias \
 		--corner $(CROSSINGS) --out build/crossings/core | tee build/crossings/core.log
+
+# Pictures of the drawn blocks for the README, made from the built GDS
+LYP = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+images: layout
+	mkdir -p doc/images
+	for block in $(BLOCKS); do \
+		$(PYTHON_EXE) layout/render.py $(LYP) build/layout/$$block.gds doc/images/$$block.png 1000; \
+	done
 
 # Stress lists of the benches, from the circuits
 stress-list:

@@ -26,8 +26,8 @@ set num_threads=1
 
 save v(en) v(vss) v(vdd) v(xdut.cg_hi)
 
-* The output step is exactly 1/64 of a carrier period, so that linearize puts
-* every 64th point at the same carrier phase.
+* The output step is exactly 1/64 of a carrier period, so that linearize puts 64 points
+* in every period.
 let period = 1/f0
 let t_step = period/64
 let t_stop = 620n
@@ -57,87 +57,62 @@ if t_en gt t_before and enable_high - enable_low gt 0.5
   set t_en_value = $&t_en
 end
 
-* STROBES
+* PERIOD MEANS
+* The gate is taken as its mean over each carrier period, so the drain's ripple on it and
+* the phase of the switching instants do not enter the settling time.
 linearize
 let gate = v(xdut.cg_hi) - v(vss)
 let supply_chip = v(vdd) - v(vss)
 let samples = length(gate)
-
-* STROBE PHASE
-* The strobe sits on the flattest stretch of the last full period, in the switch's on phase,
-* where the gate moves least over 6 samples. On the ripple's edges a few ps of drift in the
-* switching instants reads as tens of mV.
-let base = 64*(floor(samples/64) - 2)
-let flattest = 1e3
-let phase_index = 0
-let p = 0
-while p lt 64
-  let travel = 0
-  let i = base + p - 3
-  while i lt base + p + 3
-    let travel = travel + abs(gate[i + 1] - gate[i])
-    let i = i + 1
-  end
-  if travel lt flattest
-    let flattest = travel
-    let phase_index = p
-  end
-  let p = p + 1
+let periods = floor(samples/64)
+let means = vector(periods)
+let k = 0
+while k lt periods
+  let means[k] = mean(gate[64*k, 64*k + 63])
+  let k = k + 1
+end
+let t_last_expected = (64*periods - 1)*t_step
+set periods_ok = 0
+if abs(time[64*periods - 1] - t_last_expected) lt 1e-12 and periods gt final_count + 100
+  set periods_ok = 1
 end
 
-let strobes = floor((samples - 1 - phase_index)/64) + 1
-let expected = floor((t_stop - phase_index*t_step)/period + 1e-6) + 1
-let t_last = time[64*(strobes - 1) + phase_index]
-let t_last_expected = (strobes - 1)*period + phase_index*t_step
-
-set strobes_ok = 0
-if strobes eq expected and abs(t_last - t_last_expected) lt 1e-12
-  set strobes_ok = 1
-end
-
-if $t_en_found = 1 and $strobes_ok = 1
+if $t_en_found = 1 and $periods_ok = 1
   * final value
-  let final = 0
-  let k = strobes - final_count
-  while k lt strobes
-    let final = final + gate[64*k + phase_index]
-    let k = k + 1
-  end
-  let final = final/final_count
-  let supply_final = mean(supply_chip[samples - 64*final_count, samples - 1])
+  let final = mean(means[periods - final_count, periods - 1])
+  let supply_final = mean(supply_chip[64*(periods - final_count), 64*periods - 1])
 
-  * last strobe outside the band after en
-  let first = ceil(($t_en_value - phase_index*t_step)/period)
+  * last period outside the band after en
+  let first = ceil($t_en_value/period)
   let last_outside = first - 1
   let k = first
-  while k lt strobes
-    if abs(gate[64*k + phase_index] - final) gt band*final
+  while k lt periods
+    if abs(means[k] - final) gt band*final
       let last_outside = k
     end
     let k = k + 1
   end
   let settled = last_outside + 1
-  let after_en = strobes - first
-
-  echo $&after_en strobes after en at phase $&phase_index of 64 with the gate settling to $&final V from strobe $&settled
+  let after_en = periods - first
+  echo $&after_en periods after en with the gate mean settling to $&final V from period $&settled
 
   * The gate starts at VDD from the precharge. A settling time counts only when that
   * start lies outside the band, so a lift that never rises reads as a failure.
-  let start_offset = abs(gate[64*first + phase_index] - final)
+  let start_offset = abs(means[first] - final)
   if start_offset le band*final
     echo the gate starts inside the band, so no settling is timed
   else
-    if settled lt strobes - final_count and after_en gt 100
-      let settle_ns = (time[64*settled + phase_index] - $t_en_value)*1e9
+    if settled lt periods - final_count and after_en gt 100
+      let settle_ns = (time[64*settled] - $t_en_value)*1e9
       echo settle_ns = $&settle_ns
     else
-      echo cascode gate not settled before the final strobes
+      echo cascode gate not settled before the final periods
     end
   end
   let lift_mv = (final - supply_final)*1e3
   echo lift_mv = $&lift_mv
 else
-  echo no enable edge or wrong strobe count
+  echo no enable edge or wrong period count
 end
 .endc
 .end

@@ -6,8 +6,8 @@
 xr_floor vdd lift vss rhigh w=1u l=12u                   ; about 17 kohm, floor and start-up path
 xcf1 p1 pump_r cap_cmim w=26u l=26u                        ; 1 pF, lift settled within 200 ns of en at ss
 xcf2 p2 pumpb_r cap_cmim w=26u l=26u
-xrp1 pump pump_r vss rppd w=10u l=14.8u                  ; about 400 ohm, keeps the doubler's kick off the pump inverters
-xrp2 pumpb pumpb_r vss rppd w=10u l=14.8u
+xrp1 pump pump_r vss rppd w=10u l=7.4u                   ; about 200 ohm, keeps the doubler's kick off the pump inverters
+xrp2 pumpb pumpb_r vss rppd w=10u l=7.4u
 xn1 vdd p2 p1 vss sg13_lv_nmos w=16u l=0.13u ng=4        ; lv so the doubler starts at ss and 1.08 V
 xn2 vdd p1 p2 vss sg13_lv_nmos w=16u l=0.13u ng=4
 xp1 lift p2 p1 lift sg13_lv_pmos w=32u l=0.13u ng=8
@@ -29,7 +29,7 @@ xcl_en clamp2 active vss vss sg13_hv_nmos w=40u l=0.45u ng=4 ; no standby curren
 * PUMP ACTIVITY
 * The clamp conducts only while the pump runs. After a carrier stop the lift then decays
 * through the floor alone, and a carrier that returns within a few hundred ns finds the
-* cascode gates still lifted, which keeps the hv devices' restart peaks under 3.6 V.
+* cascode gates still lifted, which lowers the hv devices' peaks as it restarts.
 xactive active pump vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; charges while pump is low
 xr_active active vss vss rhigh w=0.5u l=80u               ; about 220 kohm, 20 ns with the clamp gate
 

@@ -10,7 +10,7 @@ xcm_hi4 mid_hi vss cap_cmim w=20u l=20u
 
 * LOW SEGMENT
 xhv_lo drain cg_lo mid_lo vss sg13_hv_nmos w=1000u l=0.45u ng=100 ; lifted gate, a few ohm beside the rppd at every corner
-xr_lo mid_lo x_lo vss rppd w=10u l=1.05u                         ; about 34 ohm sets the 8.5 dB range step
+xr_lo mid_lo x_lo vss rppd w=10u l=0.77u                         ; about 25 ohm, with the extracted core sets the 8.5 dB range step
 xlv_lo x_lo g_lo vss vss sg13_lv_nmos w=120u l=0.13u ng=24       ; a few ohm, small beside the rppd
 xcm_lo mid_lo vss cap_cmim w=20u l=20u                          ; 0.6 pF, the low segment's smaller hv couples less into its mid node
 

@@ -211,6 +211,8 @@ foreach {cy s bank_edge} [list $lo_y -1 [expr {$gap_left - 2.1}] $hi_y 1 [expr {
 
 # DOUBLER
 
+set pump_l 7.4
+
 # Every shape of the doubler is drawn once per side with x mirrored about
 # the axis. Only the two gate crossings differ: p1 crosses above p2, on
 # tracks of equal length.
@@ -222,7 +224,7 @@ foreach {side s own} {1 -1 p1 2 1 p2} {
     set cross_y [expr {$side == 1 ? $fly_y + 0.9 : $fly_y - 0.9}]
 
     unit xcf$side cap_cmim $cap_x $fly_y w 26 l 26
-    unit xrp$side rppd $cap_x $fly_y w 10 l 14.8 bar 0
+    unit xrp$side rppd $cap_x $fly_y w 10 l $pump_l bar 0
     mos xn$side sg13_lv_nmos $fet_x $nmos_y bottom w 4 l 0.13 nf 4
     mos xp$side sg13_lv_pmos $fet_x $pmos_y top w 4 l 0.13 nf 8
 
@@ -256,8 +258,8 @@ foreach {side s own} {1 -1 p1 2 1 p2} {
 
     # The pump resistor lies under its flying capacitor. Its lower end
     # rises straight into the bottom plate, the upper end goes to the port.
-    set bottom_end [expr {$fly_y - 7.98}]
-    set top_end [expr {$fly_y + 7.98}]
+    set bottom_end [expr {$fly_y - $pump_l / 2.0 - 0.58}]
+    set top_end [expr {$fly_y + $pump_l / 2.0 + 0.58}]
     terminal $cap_x $bottom_end 4.8 5
     terminal $cap_x $top_end 4.8 4
     vwire m4 $cap_x $top_end [expr {$top_edge - 0.25}]

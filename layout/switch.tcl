@@ -234,17 +234,20 @@ rect m4 [expr {$lv_x0 + 3 * $lv_pitch - 2.19}] [expr {$lv_y + 0.35}] [expr {$res
 
 # RESISTOR
 
-unit xr_lo rppd $res_x $res_y w 10 l 1.05 bar 0
+# The heads sit l/2 plus 0.055 um from the body's centre.
+set res_l 0.77
+set head [expr {$res_l / 2.0 + 0.055}]
+unit xr_lo rppd $res_x $res_y w 10 l $res_l bar 0
 rect m1 $lv_ring_right [expr {$res_y - 0.3}] [expr {$res_x - 5.5}] [expr {$res_y + 0.3}]
 
 # x_lo end
-rect m3 [expr {$res_x - 4.93}] [expr {$res_y + 0.58}] [expr {$res_x + 4.93}] [expr {$lv_y + 2.45}]
-rect via2 [expr {$res_x - 4.8}] [expr {$res_y + 0.665}] [expr {$res_x + 4.8}] [expr {$res_y + 0.865}]
+rect m3 [expr {$res_x - 4.93}] [expr {$res_y + $head}] [expr {$res_x + 4.93}] [expr {$lv_y + 2.45}]
+rect via2 [expr {$res_x - 4.8}] [expr {$res_y + $head + 0.085}] [expr {$res_x + 4.8}] [expr {$res_y + $head + 0.285}]
 rect via3 [expr {$res_x - 4.6}] [expr {$lv_y + 0.5}] [expr {$res_x + 4.6}] [expr {$lv_y + 2.3}]
 
 # mid_lo end, stacked up to a TopMetal2 riser
-rect m3 [expr {$res_x - 4.93}] [expr {$res_y - 6.0}] [expr {$res_x + 4.93}] [expr {$res_y - 0.58}]
-rect via2 [expr {$res_x - 4.8}] [expr {$res_y - 0.865}] [expr {$res_x + 4.8}] [expr {$res_y - 0.665}]
+rect m3 [expr {$res_x - 4.93}] [expr {$res_y - 6.0}] [expr {$res_x + 4.93}] [expr {$res_y - $head}]
+rect via2 [expr {$res_x - 4.8}] [expr {$res_y - $head - 0.285}] [expr {$res_x + 4.8}] [expr {$res_y - $head - 0.085}]
 stack {m4 m5} [expr {$res_x - 4.93}] [expr {$res_y - 6.0}] [expr {$res_x + 4.93}] [expr {$res_y - 2.0}]
 rect m6 [expr {$res_x - 5.0}] [expr {$res_y - 6.0}] [expr {$res_x + 5.0}] [expr {$res_y - 2.0}]
 stack {via3 via4 via5 via6} [expr {$res_x - 4.6}] [expr {$res_y - 5.6}] [expr {$res_x + 4.6}] [expr {$res_y - 2.4}]
