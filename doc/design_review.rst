@@ -92,18 +92,22 @@ and every row named here runs in CI through ``signoff run``.
      - No row limited stress or supply current when the carrier stops or en toggles, and
        a buffer offset can keep the switch on after the carrier stops.
      - serious
-     - Project rows on tb_carrier at every corner and 1.32 V: the three stress limits
-       through carrier stops at four phases and an en toggle, and a no-carrier current of
-       at most 2 mA. The current is met (1.02 mA at most), but the hv cascode sees up to 4.8 V
-       after a stop and the three stress rows are still open.
-     - carrier_vds_lv, carrier_vds_hv, carrier_vdg_hv (pending), carrier_idle
+     - Project rows on tb_carrier at every corner and 1.32 V. A stop stretched the high
+       segment's last pulse and wound L_feed up to 47 mA, so the high segment now has an
+       on-time limit of about 1.2 ns, and the lift clamp runs only while the pump does.
+       On the extracted core every stop stays at 3.07 V or less and three rows are met,
+       but a restore after a 144 ns gap still gives 3.72 V at ss, after three recorded
+       attempts.
+     - carrier_vds_lv, carrier_vdg_hv, carrier_idle; carrier_vds_hv (pending); the
+       attempts in the failure note on the carrier stop
    * - 12
      - Every row can pass on the schematic while layout capacitance at the mid node or the
        cascode gate takes ss power under 7 dBm.
      - serious
-     - The driver, switch and cascode bias get a drawn core with a configuration of kind
-       analog, and tb_pa will use its extracted netlist. Not built yet.
-     - pending (drawn core and its configuration)
+     - The driver, switch and cascode bias are drawn, pass the kit's DRC and LVS in
+       signoff/pa_core.toml, and every bench of signoff/abitx.toml simulates their
+       extracted netlists. High range power at ss is 7.66 dBm on the extracted core.
+     - pa_core (drc, lvs, pex, block rows); every row of abitx on the extracted core
    * - 13
      - Separate synchronisers on en_req and range_req can capture a one-cycle skew, so a
        whole burst runs in the old range.
@@ -112,3 +116,93 @@ and every row named here runs in CI through ``signoff run``.
        seen high and raise en a cycle later. Its bench must skew the synchronisers by one
        cycle in both directions. Not built yet.
      - logic_bench, pending
+
+Review of the first circuit
+---------------------------
+
+The first transistor circuit was reviewed again against the specification, with its
+waveforms and held-out runs read at the same time. Cases 14 to 19 are that review's, and
+20 to 22 come from the same pass over margins, stress lists and benches. Figures are from
+the sign-off run on the extracted core unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 14
+     - The function rows could not fail. With both switch gates tied low the bench still
+       printed 433.917 MHz at -65.6 dBm, because the frequency came from zero crossings
+       alone.
+     - serious
+     - tb_pa prints the frequency only when the fundamental at the load clears 0 dBm in
+       the high range (-10 dBm in the low range), which a working amplifier clears by
+       several dB at every corner.
+     - function_tt and function; the fault outcaps_tank_open, which must fail
+       function_tt
+   * - 15
+     - The drain coupling is nominal. xcc_hi and xcc_lo are 54 fF against 15.4 pF and
+       5.1 pF of gate bank, while the documents said the coupling shares the peak.
+     - serious
+     - The ratio is stated instead of changed. tb_pa prints the cascode gate's swing as a
+       share of the drain's: 5.9 to 7.3 percent on cg_hi and 9.8 to 11.6 percent on cg_lo,
+       most of it through the hv devices' own Cgd. The peak is shared by the static lift,
+       and vds_hv (2.94 V) and vdg_hv (2.74 V) show the split.
+     - coupling_hi_pct and coupling_lo_pct in tb_pa; vds_hv, vdg_hv
+   * - 16
+     - The doubler's lv nmos carry the flying nodes on source and gate against a grounded
+       body, past the 1.6 V that the kit's lv model cards mark for every terminal pair.
+     - serious
+     - tb_pa prints every lv device's worst gate-, source- and drain-bulk voltage. Only
+       xn1 and xn2 pass 1.6 V (1.92 V at ss and 1.32 V). An hv nmos there did not start
+       the doubler at ss and 1.08 V, so they are kept as the one recorded exception.
+     - bulk_lv_max_v in tb_pa; failure note on the doubler's junctions
+   * - 17
+     - tb_cbias_start timed the gate to its own final value, so a lift that never rose
+       read as settled at once.
+     - minor
+     - The bench times the gate's mean over each period, prints the settled lift above
+       VDD, and times settling only from a start outside the band. The lift is 124 mV at
+       ff and 503 mV at ss.
+     - cbias_lift (at least 50 mV), cbias_startup; the fault cbias_precharge_gate
+   * - 18
+     - tb_pa's window opened 188 ns after en, inside the 200 ns that cbias_startup allows.
+     - minor
+     - en rises at 15 ns and the window opens 273 ns after it. cbias_startup is 158 ns at
+       ss.
+     - tb_pa, cbias_startup
+   * - 19
+     - tb_pa and tb_cbias_start reached their operating point only through the transient
+       fallback.
+     - minor
+     - No keeper was added. At ss, gmin stepping and the transient fallback give
+       operating points that differ only on the disabled quiet rail and the clamp's middle
+       node, and tb_pa run whole from each gave the same figures within 0.001 dB and 19 mV.
+       The sign-off run on the extracted core needed no fallback, and an earlier version
+       of it did at ss.
+     - failure note on the operating point
+   * - 20
+     - Margins before layout: 0.59 dB on pout_hi and 32 mV on vds_lv at ss.
+     - serious
+     - The extracted core gives 7.66 dBm at ss (0.66 dB) and 1.237 V on the lv devices at
+       ss and 1.32 V (83 mV). A shunt of an hv diode and rppd in the input buffer's rail
+       load conducts only near the top of the supply, so the rail's drop grows with VDD.
+     - pout_hi, vds_lv, carrier_vds_lv; the crossings in doc/crossings.md
+   * - 21
+     - The stress lists were typed by hand, so a device added later escaped every stress
+       row, and an inner net of a drawn block keeps its name only if it is labelled.
+     - serious
+     - benches/stress_list.tcl writes the lists from the circuits, .ci/run fails when the
+       committed file differs, and every net in the lists is labelled in the drawn
+       blocks.
+     - the stress list check in .ci/run; pa_core lvs
+   * - 22
+     - tb_pa, tb_carrier and tb_cbias_start repeated the same supply, carrier, control,
+       macro and network lines.
+     - minor
+     - benches/harness.sp holds them once.
+     - every whole-amplifier bench

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The kit's lv model cards mark 1.6 V for every terminal pair (VGS, VGD, VGB, VDS, VDB and VSB). The doubler's nmos xn1 and xn2 have their bodies on the substrate and their sources and gates on the flying nodes p1 and p2, which swing up to the lift and a little beyond. tb_pa now prints the worst gate-bulk, source-bulk and drain-bulk voltage of every lv device as bulk_lv_max_v. With the supply at 1.32 V it is 1.886 V at ss (-40 C), where the clamp holds the lift highest, on xn2 from p2 to the substrate (signoff sim of tb_pa on the schematic). Every other lv device stays under 1.32 V to its bulk.
+The kit's lv model cards mark 1.6 V for every terminal pair (VGS, VGD, VGB, VDS, VDB and VSB). The doubler's nmos xn1 and xn2 have their bodies on the substrate and their sources and gates on the flying nodes p1 and p2, which swing up to the lift and a little beyond. tb_pa now prints the worst gate-bulk, source-bulk and drain-bulk voltage of every lv device as bulk_lv_max_v. With the supply at 1.32 V it is 1.92 V at ss (-40 C), where the clamp holds the lift highest, on xn1 from p1 to the substrate, in the sign-off run on the extracted core (1.886 V on the schematic).
 
 ## Attempt
 
@@ -10,4 +10,4 @@ xn1 and xn2 were made sg13_hv_nmos (32, 64 and 96 um at 0.45 um). The pump swing
 
 ## Exception
 
-xn1 and xn2 stay sg13_lv_nmos and are the one recorded exception to the 1.6 V mark. Their drain-source voltage is inside vds_lv, which stays under 1.32 V. What exceeds the mark is the reverse bias of their n+ junctions to the substrate, and their gate-to-substrate voltage while the channel is formed at the flying node's level. Their gate-source and gate-drain voltages are not printed by the bench. The kit on this machine has no isolated lv nmos that would let the body follow the flying node. bulk_lv_max_v is printed by every tb_pa run so that any other device that crosses 1.6 V shows at once, and its worst device is named in the run log.
+xn1 and xn2 stay sg13_lv_nmos and are the one recorded exception to the 1.6 V mark. Their drain-source voltage is inside vds_lv, which stays under 1.32 V. What exceeds the mark is the reverse bias of their n+ junctions to the substrate, and their gate-to-substrate voltage while the channel is formed at the flying node's level. Their gate-source and gate-drain voltages are not printed by the bench. The kit on this machine has no isolated lv nmos that would let the body follow the flying node. bulk_lv_max_v is printed by every tb_pa run and its device is named in the run log. It gives only the worst device, so a second device above 1.6 V would stay hidden behind xn1 and xn2. Every other lv device has its body on vss, vq, vdd or the lift, and its terminals on nodes between the same rails.

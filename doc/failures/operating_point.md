@@ -12,6 +12,6 @@ At t = 0 en is low. The quiet rail is cut off and held by its standby divider (1
 
 No keeper was added, because each extra path would draw standby current or load the doubler. Instead we checked that the fallback does not change the result.
 
-- In the runs of the current circuit made while designing (tb_pa, tb_cbias_start and tb_carrier at single corners) every operating point converged by dynamic gmin stepping. The fallback was seen once more, in a run of an earlier version with the switch extracted finger by finger.
+- The fallback depends on small changes. It was seen again in a run with the switch extracted finger by finger, and in the first sign-off run on the extracted core at ss (tb_pa and tb_cbias_start). The sign-off run of the final core needed no fallback at any corner.
 - The operating point by gmin stepping and the one by the transient fallback (forced with gminsteps=0, where source stepping also fails) differ only in the disabled rail (0.86 V from the divider against 0.60 V, because the fallback's ramp is far shorter than the divider's time constant) and in the clamp's middle node (0.76 V against 0.32 V). Both are redriven within tens of ns of en.
 - tb_pa at ss, run whole from the forced fallback, gave 7.7586 dBm, -1.4514 dBm, a step of 9.2099 dB and 433.824 MHz, against 7.7594 dBm, -1.4514 dBm, 9.2108 dB and 433.83 MHz from gmin stepping. The stress figures differed by at most 19 mV (bulk_lv_max_v), and every row gave the same verdict.
