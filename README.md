@@ -54,7 +54,50 @@ Magic's extraction gives one device per finger, which made a whole-amplifier run
 
 ## Results
 
-RESULTS_TABLE
+The table is the spec/table.md of the sign-off run (`make test`) made on 2026-12-23 with the drawn core extracted. The driver, the switch and the cascode bias are simulated from their extracted netlists (capacitance only, fingers merged into the drawn units), and the input buffer, the output capacitors, the macro's decoupling and the wires between blocks from their schematics and estimated loads. signoff's own table marks every row "on the schematic", its wording for a configuration of kind models, although the netlists of that run were the extracted ones. Worst, least and greatest are taken over tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C), each stress row also at 1.32 V, and eight mismatch samples at tt. Rows that are not measured belong to parts not built yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| High range output power into 50 ohm | at least 7 | 7.6573 | dBm | ss_1p08V_m40C | 7.6573 | 10.757 | met |
+| High range drain efficiency | at least 40 | 59.726 | % | ff_1p32V_85C | 59.726 | 61.617 | met |
+| High range PAE, driver and buffer counted, 1 mW input subtracted | at least 28 | 43.734 | % | ss_1p08V_m40C | 43.734 | 47.856 | met |
+| High range supply power | at most 30 | 17.563 | mW | tt | 17.563 | 17.563 | met |
+| High range PAE, stretch goal | at least 40 | 47.856 | % | tt | 47.856 | 47.856 | met (stretch) |
+| Range step, high range over low range | at least 6.5, at most 9.5 | 7.5991 | dB | ss_1p08V_m40C | 7.5991 | 8.1191 | met |
+| Second harmonic at the 50 ohm load, high range | at most -30 | -35.702 | dBc | ss_1p08V_m40C | -52.065 | -35.702 | met |
+| Second harmonic at the 50 ohm load, low range | at most -30 | -35.151 | dBc | ss_1p08V_m40C | -50.653 | -35.151 | met |
+| Peak drain-source voltage of every sg13_lv device, both ranges | at most 1.32 | 1.237 | V | ss_1p08V_m40C vdd=1.32 | 1.188 | 1.237 | met |
+| Peak drain-source voltage of every sg13_hv device, both ranges | at most 3.6 | 2.9405 | V | tt vdd=1.32 | 2.5988 | 2.9405 | met |
+| Peak drain-gate voltage of every sg13_hv device, both ranges | at most 3.6 | 2.7392 | V | tt vdd=1.32 | 2.6847 | 2.7392 | met |
+| Whole circuit delivers the carrier, typical corner | at least 433.8, at most 434.04 | 433.92 | MHz | tt | 433.92 | 433.92 | met |
+| Whole circuit delivers the carrier | at least 433.8, at most 434.04 | 433.89 | MHz | ss_1p08V_m40C | 433.89 | 433.92 | met |
+| Range step over mismatch | at least 6.5, at most 9.5 | 7.7246 | dB | tt sample 2 | 7.7246 | 8.101 | met |
+| High range output power over mismatch | at least 7 | 9.7162 | dBm | tt sample 2 | 9.7162 | 9.7683 | met |
+| Phase margin of the input buffer's self-bias loop | at least 60 | 66.115 | deg | ss_1p08V_m40C | 66.115 | 72.605 | met |
+| Input buffer bias settled after power-up | at most 500 | 34.5 | ns | ss_1p08V_m40C | 13.7 | 34.5 | met |
+| Cascode gate bias settled after enable | at most 200 | 157.69 | ns | ss_1p08V_m40C | 22.174 | 157.69 | met |
+| Verilog-A model against the transistors, output power, worst of both ranges | at most 0.5 |  | dB |  |  |  | not measured |
+| Failures in the control logic's self-checking bench | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing violations of the control logic | at most 0 |  |  |  |  |  | not measured |
+| Setup slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
+| Setup slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| On-chip variation derate applied in the flow's timing | at least 5 |  | % |  |  |  | not measured |
+| Peak lv drain-source voltage through carrier and enable events | at most 1.32 | 1.3044 | V | ss_1p08V_m40C vdd=1.32 | 1.2701 | 1.3044 | met |
+| Peak hv drain-source voltage through carrier and enable events | at most 3.6 | 3.7157 | V | ss_1p08V_m40C vdd=1.32 | 3.5449 | 3.7157 | missed |
+| Peak hv drain-gate voltage through carrier and enable events | at most 3.6 | 3.0004 | V | tt vdd=1.32 | 2.9539 | 3.0004 | met |
+| Supply current, enabled with no carrier | at most 2 | 1.2703 | mA | ff_1p32V_85C vdd=1.32 | 0.705 | 1.2703 | met |
+| Settled cascode gate mean above VDD after enable | at least 50 | 123.76 | mV | ff_1p32V_85C | 123.76 | 502.79 | met |
+
+The drawn blocks alone, from the same run of signoff/pa_core.toml, each loaded by its next stage:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Switch on-resistance, both segments on at 20 mA, cascode gates at 1.45 V | at most 4 | 3.651 | ohm | ff_1p32V_85C | 3.4873 | 3.651 | met |
+| Slower 20 to 80 percent edge at the high segment's gate, driving the switch | at most 120 | 64.5 | ps | ss_1p08V_m40C | 36.8 | 64.5 | met |
+| Cascode gate lift above VDD with the pump running | at least 100 | 196.22 | mV | ff_1p32V_85C | 196.22 | 526.68 | met |
 
 ## Running
 
@@ -89,4 +132,4 @@ benches/harness.sp holds the supplies, control, macro and board lines that the w
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its figure and reason, and every part not built yet. On the extracted core one project row is missed: carrier_vds_hv, at 3.72 V at ss when the carrier returns after a 144 ns gap (doc/failures/carrier_stop_ring.md). The Verilog-A model, pa_ctrl and the datasheet come next. Design failures met on the way are in doc/failures/, the review of the plan and of the first circuit is in doc/design_review.rst, and the crossings of supply, temperature and passive corners are in doc/crossings.md.
+signoff/pending lists every row that is not met yet, with its figure and reason, and every part not built yet. On the extracted core one project row of the whole amplifier is missed: carrier_vds_hv, at 3.72 V at ss when the carrier returns after a 144 ns gap (doc/failures/carrier_stop_ring.md). The switch's own on-resistance budget is missed by 3 mohm at the crossing of fast devices, 85 C and 1.08 V (doc/crossings.md). The Verilog-A model, pa_ctrl and the datasheet come next. Design failures met on the way are in doc/failures/, the review of the plan and of the first circuit is in doc/design_review.rst, and the crossings of supply, temperature and passive corners are in doc/crossings.md.
