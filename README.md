@@ -50,7 +50,7 @@ Each block is one Magic Tcl script in layout/, run by `make layout`. The scripts
 
 The pictures are made from the built GDS by layout/render.py (`make images`).
 
-Magic's extraction gives one device per finger, which made a whole-amplifier run about ten times slower. `make extract` therefore merges parallel fingers back into the drawn units (layout/merge_fingers.tcl), and signoff checks that the merged netlist matches the schematic and holds Magic's capacitance. The finger count matters to the kit's models. In tb_pa at ss and 1.32 V, on an earlier version of the circuit with only the switch drawn, the finger-by-finger netlist gave 10.08 dBm, 61.4 percent drain efficiency and a step of 8.46 dB, the switch merged into its drawn units 10.10 dBm, 60.6 percent and 8.32 dB, and the switch merged into single devices 10.01 dBm, 56.4 percent and 8.03 dB. The drawn units are used.
+Magic's extraction gives one device per finger, which made a whole-amplifier run about ten times slower. `make extract` therefore merges parallel fingers back into the drawn units (layout/merge_fingers.tcl), and signoff checks that the merged netlist matches the schematic and holds at least half of Magic's capacitance. The finger count matters to the kit's models. In tb_pa at ss and 1.32 V, on an earlier version of the circuit with only the switch drawn, the finger-by-finger netlist gave 10.08 dBm, 61.4 percent drain efficiency and a step of 8.46 dB, the switch merged into its drawn units 10.10 dBm, 60.6 percent and 8.32 dB, and the switch merged into single devices 10.01 dBm, 56.4 percent and 8.03 dB. The drawn units are used.
 
 ## Results
 
