@@ -54,7 +54,7 @@ Magic's extraction gives one device per finger, which made a whole-amplifier run
 
 ## Results
 
-The table is the spec/table.md of the sign-off run (`make test`) made on 2026-12-23 with the drawn core extracted. The driver, the switch and the cascode bias are simulated from their extracted netlists (capacitance only, fingers merged into the drawn units), and the input buffer, the output capacitors, the macro's decoupling and the wires between blocks from their schematics and estimated loads. signoff's own table marks every row "on the schematic", its wording for a configuration of kind models, although the netlists of that run were the extracted ones. Worst, least and greatest are taken over tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C), each stress row also at 1.32 V, and eight mismatch samples at tt. Rows that are not measured belong to parts not built yet.
+The table is the spec/table.md of the sign-off run (`make test`, called by `.ci/run` on a clean clone of commit dd80094 with an empty HOME) made on 2026-12-23 with the drawn core extracted. The driver, the switch and the cascode bias are simulated from their extracted netlists (capacitance only, fingers merged into the drawn units), and the input buffer, the output capacitors, the macro's decoupling and the wires between blocks from their schematics and estimated loads. signoff's own table marks every row "on the schematic", its wording for a configuration of kind models, although the netlists of that run were the extracted ones. Worst, least and greatest are taken over tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C), each stress row also at 1.32 V, and eight mismatch samples at tt. Rows that are not measured belong to parts not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -96,6 +96,7 @@ The drawn blocks alone, from the same run of signoff/pa_core.toml, each loaded b
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Switch on-resistance, both segments on at 20 mA, cascode gates at 1.45 V | at most 4 | 3.651 | ohm | ff_1p32V_85C | 3.4873 | 3.651 | met |
+| Switch on-resistance as above, fast devices at 85 C and 1.08 V | at most 4 | 4.0032 | ohm | ff_1p32V_85C vdd=1.08 | 4.0032 | 4.0032 | missed |
 | Slower 20 to 80 percent edge at the high segment's gate, driving the switch | at most 120 | 64.5 | ps | ss_1p08V_m40C | 36.8 | 64.5 | met |
 | Cascode gate lift above VDD with the pump running | at least 100 | 196.22 | mV | ff_1p32V_85C | 196.22 | 526.68 | met |
 
@@ -114,6 +115,8 @@ make stress-list  # benches/stress_devices.sp from the circuits
 ```
 
 `.ci/run` checks the tools and the stress lists, runs `make test`, prints signoff/pending and the run time, and fails unless both configurations end in SIGNOFF PASS or SIGNOFF OPEN (every failure listed as pending).
+
+CI takes about 40 minutes on 8 cores, over the 30 minutes it aims at: the clean-clone run above took 39 min 5 s for the layout, the extraction and both sign-off runs (pa_core about 4 minutes, the spec of abitx 28 minutes, its two faults 8 minutes). With the core extracted, one tb_pa run takes 8 to 11 minutes, one tb_carrier run 13 to 15 minutes and one tb_cbias_start run 6 to 9 minutes, against 3, 4 and 2 minutes on the schematic. Sixteen tb_pa runs (three corners, 1.32 V and eight mismatch samples) fill the cores first, and the three tb_carrier runs follow on three cores. By those run times the spec phase's runs add up to about 215 core-minutes, 27 minutes on 8 cores, so a shorter CI needs shorter runs rather than another order. A 10 ps time step in tb_pa was tried at ss and saved a third of its time, with the figures within 0.01 dB and the stress peaks up to 7 mV lower. It is not used, because the stress rows would read low.
 
 ## Benches
 
