@@ -88,15 +88,21 @@ foreach range 1 0
 
   * TURN-ON
   * Drain voltage and slope, both against chip vss, as the switch gate crosses half the rail.
+  * The slope is the difference of the drain 10 ps either side of that instant (at least
+  * four 5 ps steps), because ngspice's deriv fits polynomials that fail on the uneven steps.
   let drain_chip = v(drain) - v(vss)
-  let drain_slope = deriv(drain_chip)
   let gate_chip = v(xdut.g_$side) - v(vss)
   let t_on = -1
   meas tran t_on when gate_chip=0.5 rise=last > /dev/null
-  let drain_on = -1
-  let slope_on = 0
+  let t_on_before = t_on - 10e-12
+  let t_on_after = t_on + 10e-12
+  let drain_on = -100
+  let drain_before = -100
+  let drain_after = -100
   meas tran drain_on find drain_chip at=$&t_on > /dev/null
-  meas tran slope_on find drain_slope at=$&t_on > /dev/null
+  meas tran drain_before find drain_chip at=$&t_on_before > /dev/null
+  meas tran drain_after find drain_chip at=$&t_on_after > /dev/null
+  let slope_on = (drain_after - drain_before)/20e-12
   let cascode_chip = v(xdut.cg_$side) - v(vss)
   let cascode_on = cascode_chip*(gate_chip gt 0.5) + 10*(gate_chip le 0.5)
   let cascode_min = -1
@@ -182,7 +188,7 @@ foreach range 1 0
     echo no output or no supply current in the $side range
     set failed = 1
   end
-  if t_on > 0 and cascode_min > 0
+  if t_on > 0 and cascode_min > 0 and drain_on > -50 and drain_before > -50 and drain_after > -50
     let slope_on_v_ns = slope_on*1e-9
     echo drain_on_{$side}_v = $&drain_on
     echo drain_slope_on_{$side}_v_ns = $&slope_on_v_ns

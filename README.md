@@ -89,7 +89,7 @@ The table is the spec/table.md of the sign-off run (`make test`, called by `.ci/
 | Peak hv drain-source voltage through carrier and enable events | at most 3.6 | 3.7157 | V | ss_1p08V_m40C vdd=1.32 | 3.5449 | 3.7157 | missed |
 | Peak hv drain-gate voltage through carrier and enable events | at most 3.6 | 3.0004 | V | tt vdd=1.32 | 2.9539 | 3.0004 | met |
 | Supply current, enabled with no carrier | at most 2 | 1.2703 | mA | ff_1p32V_85C vdd=1.32 | 0.705 | 1.2703 | met |
-| Settled cascode gate mean above VDD after enable | at least 50 | 123.76 | mV | ff_1p32V_85C | 123.76 | 502.79 | met |
+| Settled cascode gate mean above VDD after enable | at least 100 | 123.76 | mV | ff_1p32V_85C | 123.76 | 502.79 | met |
 
 The drawn blocks alone, from the same run of signoff/pa_core.toml, each loaded by its next stage:
 
@@ -116,7 +116,7 @@ make stress-list  # benches/stress_devices.sp from the circuits
 
 `.ci/run` checks the tools and the stress lists, runs `make test`, prints signoff/pending and the run time, and fails unless both configurations end in SIGNOFF PASS or SIGNOFF OPEN (every failure listed as pending).
 
-CI takes about 40 minutes on 8 cores, over the 30 minutes it aims at: the clean-clone run above took 39 min 5 s for the layout, the extraction and both sign-off runs (pa_core about 4 minutes, the spec of abitx 28 minutes, its two faults 8 minutes). With the core extracted, one tb_pa run takes 8 to 11 minutes, one tb_carrier run 13 to 15 minutes and one tb_cbias_start run 6 to 9 minutes, against 3, 4 and 2 minutes on the schematic. Sixteen tb_pa runs (three corners, 1.32 V and eight mismatch samples) fill the cores first, and the three tb_carrier runs follow on three cores. By those run times the spec phase's runs add up to about 215 core-minutes, 27 minutes on 8 cores, so a shorter CI needs shorter runs rather than another order. A 10 ps time step in tb_pa was tried at ss and saved a third of its time, with the figures within 0.01 dB and the stress peaks up to 7 mV lower. It is not used, because the stress rows would read low.
+CI takes about 40 minutes on 8 cores, over the 30 minutes it aims at. In the clean-clone CI run of commit 06754d6 the layout, the extraction and both sign-off runs took 39 min 50 s: the layout, the extraction and pa_core about 4 minutes, the spec of abitx 27 minutes and its two faults 8.5 minutes. With the core extracted, one tb_pa run took 7.5 to 8.7 minutes in that run, one tb_carrier run 10 to 11.4 minutes and one tb_cbias_start run 6 to 7 minutes (from the times of each run's folder), against about 3, 4 and 2 minutes on the schematic. signoff started the fourteen tb_pa runs (three corners, each again at 1.32 V, and eight mismatch samples) first and the three tb_carrier runs last, 15 minutes into the spec, whatever the order of the benches in signoff/abitx.toml; for the last 11 minutes of the spec only the three tb_carrier runs were left. The runs add up to about 165 core-minutes, so with the tb_carrier runs started first the spec would take nearer 21 minutes, but that order is signoff's and no setting of it is documented. The faults run after the spec on two cores. A 10 ps time step in tb_pa was tried at ss and saved a third of its time, with the figures within 0.01 dB and the stress peaks up to 7 mV lower. It is not used, because the stress rows would read low.
 
 ## Benches
 

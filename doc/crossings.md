@@ -28,7 +28,7 @@ tb_pa ran each case at its own supply and again at 1.32 V for the stress figures
 | pm_deg (tb_inbuf_loop) | at least 60 | 66.1 | 71.5 | 65.1 | 71.2 |
 | settle_ns (tb_inbuf_start) | at most 500 | 34.5 | 14.2 | 19.0 | 24.2 |
 | settle_ns (tb_cbias_start) | at most 200 | 158 | 59 | 174 | 36 |
-| lift_mv (tb_cbias_start) | at least 50 | 503 | 251 | 667 | 135 |
+| lift_mv (tb_cbias_start) | at least 100 | 503 | 251 | 667 | 135 |
 
 Every row holds at every crossing. The closest are the range step with bcs passives at ss (6.82 dB against 6.5 dB), where the low segment's rppd is at its lowest, and the cascode gate's settling in the same case (174 ns against 200 ns).
 
