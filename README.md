@@ -54,7 +54,7 @@ Magic's extraction gives one device per finger, which made a whole-amplifier run
 
 ## Results
 
-The table is the spec/table.md of the sign-off run (`make test`, called by `.ci/run` on a clean clone of commit dd80094 with an empty HOME) made on 2026-12-23 with the drawn core extracted. The driver, the switch and the cascode bias are simulated from their extracted netlists (capacitance only, fingers merged into the drawn units), and the input buffer, the output capacitors, the macro's decoupling and the wires between blocks from their schematics and estimated loads. signoff's own table marks every row "on the schematic", its wording for a configuration of kind models, although the netlists of that run were the extracted ones. Worst, least and greatest are taken over tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C), each stress row also at 1.32 V, and eight mismatch samples at tt. Rows that are not measured belong to parts not built yet.
+The table is the spec/table.md of the sign-off run (`make test`, called by `.ci/run` on a clean clone of commit 6d3e829 with an empty HOME) made on 2026-12-23; the clean-clone runs of dd80094 and 06754d6 gave the same figures with the drawn core extracted. The driver, the switch and the cascode bias are simulated from their extracted netlists (capacitance only, fingers merged into the drawn units), and the input buffer, the output capacitors, the macro's decoupling and the wires between blocks from their schematics and estimated loads. signoff's own table marks every row "on the schematic", its wording for a configuration of kind models, although the netlists of that run were the extracted ones. Worst, least and greatest are taken over tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C), each stress row also at 1.32 V, and eight mismatch samples at tt. Rows that are not measured belong to parts not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
