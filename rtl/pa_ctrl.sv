@@ -1,0 +1,83 @@
+// Enable and range sequencer of the abitx amplifier, on the microcontroller's clock.
+`timescale 1ns / 1ps
+
+module pa_ctrl (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en_req,
+    input  logic range_req,
+    output logic en,
+    output logic range_hi
+);
+
+    // SYNCHRONISERS
+    logic [1:0] en_sync;
+    logic [1:0] range_sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en_sync    <= 2'b00;
+            range_sync <= 2'b00;
+        end else begin
+            en_sync    <= {en_sync[0], en_req};
+            range_sync <= {range_sync[0], range_req};
+        end
+    end
+
+    wire en_seen    = en_sync[1];
+    wire range_seen = range_sync[1];
+
+    // SEQUENCE
+    // Range is loaded one cycle after en_req is first seen, so that a range request made
+    // in the same cycle has passed its own synchroniser even when it lost a cycle there.
+    typedef enum logic [1:0] {
+        IDLE,
+        WAIT,
+        LOAD,
+        ON
+    } state_t;
+
+    state_t state;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state    <= IDLE;
+            en       <= 1'b0;
+            range_hi <= 1'b0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    en <= 1'b0;
+                    if (en_seen) state <= WAIT;
+                end
+                WAIT: begin
+                    if (en_seen) begin
+                        range_hi <= range_seen;
+                        state    <= LOAD;
+                    end else begin
+                        state <= IDLE;
+                    end
+                end
+                LOAD: begin
+                    if (en_seen) begin
+                        en    <= 1'b1;
+                        state <= ON;
+                    end else begin
+                        state <= IDLE;
+                    end
+                end
+                ON: begin
+                    if (!en_seen) begin
+                        en    <= 1'b0;
+                        state <= IDLE;
+                    end
+                end
+                default: begin
+                    en    <= 1'b0;
+                    state <= IDLE;
+                end
+            endcase
+        end
+    end
+
+endmodule
