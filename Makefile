@@ -52,9 +52,9 @@ extract: layout
 CROSSINGS = ss_1p08V_m40C,ff_1p08V_85C,ss_bcs_1p08V_m40C,ff_wcs_1p32V_85C
 crossings: extract
 	mkdir -p build/crossings
-	signoff sim signoff/crossings.toml tb_pa tb_cbias_start tb_inbuf_start tb_inbuf_loop \
+	signoff sim sweeps/crossings.toml tb_pa tb_cbias_start tb_inbuf_start tb_inbuf_loop \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings/abitx | tee build/crossings/abitx.log
-	signoff sim signoff/crossings_core.toml tb_switch tb_driver tb_cbias \
+	signoff sim sweeps/crossings_core.toml tb_switch tb_driver tb_cbias \
 		--corner $(CROSSINGS) --out build/crossings/core | tee build/crossings/core.log
 
 # Pictures of the drawn blocks for the README, made from the built GDS

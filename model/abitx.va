@@ -36,8 +36,13 @@ module abitx_model(en, range_hi, vdd, vss, out);
     parameter real v_nom = 1.2;
 
     real v_supply, t_celsius, on, high;
-    real r_stack_hi, r_stack_lo, r_stack, v_knee, v_eff, loss;
-    real p_load, i_feed, i_chip, v_peak;
+    real r_stack_hi, r_stack_lo, r_stack, v_knee, v_eff, loss, v_peak;
+
+    // OPERATING POINT
+    (*desc="carrier power into the load", units="W"*) real p_load;
+    (*desc="output stage supply current", units="A"*) real i_feed;
+    (*desc="driver and buffer supply current", units="A"*) real i_chip;
+    (*desc="drain efficiency"*) real drain_eff;
 
     analog begin
         v_supply = V(vdd, vss);
@@ -62,6 +67,8 @@ module abitx_model(en, range_hi, vdd, vss, out);
         p_load = v_peak*v_peak/(2*r_source);
         i_feed = on*8/(`M_PI*`M_PI + 4)*v_eff/r_ds*loss;
         i_chip = on*((high*c_drv_hi + (1 - high)*c_drv_lo)*f0*v_supply + i_quiet);
+
+        drain_eff = p_load/max(v_supply*i_feed, 1e-15);
 
         // SUPPLY AND OUTPUT
         I(vdd, vss) <+ i_feed + i_chip;
