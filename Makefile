@@ -7,14 +7,14 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 BLOCKS = driver switch casc_bias
 
-.PHONY: sim test layout extract model stress-list crossings images clean
+.PHONY: sim test layout extract model logic stress-list crossings images clean
 
 # Main simulation: both ranges of the whole amplifier at the typical corner
 sim:
 	signoff sim $(CONFIG) tb_pa --corner tt --samples 0
 
 # Every row, corner, mismatch sample and planted fault, on the drawn core and the whole amplifier
-test: extract model
+test: extract model logic
 	status=0; \
 	signoff run signoff/pa_core.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
@@ -26,6 +26,13 @@ model: build/model/abitx.osdi
 build/model/abitx.osdi: model/abitx.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# Control logic, compiled for ngspice's Icarus co-simulation
+logic: build/logic/pa_ctrl.vvp
+
+build/logic/pa_ctrl.vvp: rtl/pa_ctrl.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
 
 # Drawn core: one Magic script per block, GDS in build/layout
 layout: $(BLOCKS:%=build/layout/%.gds)
