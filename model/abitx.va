@@ -12,25 +12,26 @@ module abitx_model(en, range_hi, vdd, vss, out);
     parameter real v_width = 0.05 from (0:inf);       // softness of the logic thresholds, V
 
     // SWITCH STACK
-    // On-resistance at 1.2 V and 27 C, with first-order supply and temperature coefficients.
-    parameter real r_on_hi = 3.5 from (0:inf);        // both segments, ohm
-    parameter real r_on_lo = 30 from (0:inf);         // low segment and its rppd, ohm
-    parameter real kv_on_hi = -0.5;                   // per V
-    parameter real kv_on_lo = -0.2;
-    parameter real tc_on_hi = 3e-3;                   // per K
-    parameter real tc_on_lo = 1e-3;
-    parameter real v_knee_hi = 0.2;                   // supply lost to the stack's saturation, V
-    parameter real v_knee_lo = 0.3;
+    // Defaults are tb_model's fit at the typical corner. On-resistance is given at 1.2 V and
+    // 27 C, with first-order supply and temperature coefficients.
+    parameter real r_on_hi = 3.558 from (0:inf);      // both segments, ohm
+    parameter real r_on_lo = 36.87 from (0:inf);      // low segment with its rppd, ohm
+    parameter real kv_on_hi = -0.5129;                // per V
+    parameter real kv_on_lo = -0.1905;
+    parameter real tc_on_hi = 2.701e-3;               // per K
+    parameter real tc_on_lo = 5.777e-4;
+    parameter real v_knee_hi = 0.1296;                // supply lost to the stack's saturation, V
+    parameter real v_knee_lo = -0.0407;
 
     // LOAD NETWORK
-    parameter real r_ds = 40 from (0:inf);            // class E resistance seen by the drain, ohm
-    parameter real k_sw = 1.365 from (0:inf);         // loss weight of the on-resistance in class E
-    parameter real eta_net = 0.8 from (0:1];          // drain to 50 ohm load
+    parameter real r_ds = 40.70 from (0:inf);         // class E resistance seen by the drain, ohm
+    parameter real k_sw = 2.865 from (0:inf);         // loss weight of the on-resistance
+    parameter real eta_net = 0.8929 from (0:1];       // drain to 50 ohm load
 
-    // DRIVER, BUFFER AND BIAS
-    parameter real c_drv_hi = 2e-12 from [0:inf);     // switched capacitance at the carrier, F
-    parameter real c_drv_lo = 1e-12 from [0:inf);
-    parameter real i_quiet = 200e-6 from [0:inf);     // standing current when enabled, A
+    // DRIVER AND BUFFER
+    parameter real c_drv_hi = 8.072e-12 from [0:inf); // switched capacitance, F
+    parameter real c_drv_lo = 7.510e-12 from [0:inf);
+    parameter real v_rail = 0.649 from [0:inf);       // quiet rail's drop below the supply, V
 
     parameter real t_nom = 27;
     parameter real v_nom = 1.2;
@@ -66,7 +67,7 @@ module abitx_model(en, range_hi, vdd, vss, out);
         v_peak = on*sqrt(2*r_source*eta_net*8/(`M_PI*`M_PI + 4)/r_ds)*v_eff*loss;
         p_load = v_peak*v_peak/(2*r_source);
         i_feed = on*8/(`M_PI*`M_PI + 4)*v_eff/r_ds*loss;
-        i_chip = on*((high*c_drv_hi + (1 - high)*c_drv_lo)*f0*v_supply + i_quiet);
+        i_chip = on*(high*c_drv_hi + (1 - high)*c_drv_lo)*f0*max(v_supply - v_rail, 0);
 
         drain_eff = p_load/max(v_supply*i_feed, 1e-15);
 

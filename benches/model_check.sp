@@ -1,0 +1,48 @@
+abitx Verilog-A model at one supply, temperature and range
+
+.param range=1
+.param f0=433.92e6
+.csparam f0={f0}
+.csparam vdd={vdd}
+
+vsupply vdd 0 {vdd}
+venable en 0 {vdd}
+vrange range_hi 0 {vdd*range}
+nmodel en range_hi vdd 0 out abitx
+rload out 0 50
+
+.control
+set num_threads=1
+save v(out) i(vsupply)
+let periods = 20
+let t_stop = 60n
+let t_start = t_stop - periods/f0
+tran 10p $&t_stop 0 10p
+
+* FUNDAMENTAL AT THE LOAD
+let window = t_stop - t_start
+let w0 = 2*pi*f0
+let out_c1 = v(out)*cos(w0*time)
+let out_s1 = v(out)*sin(w0*time)
+let c1 = 0
+let s1 = 0
+meas tran c1 integ out_c1 from=$&t_start to=$&t_stop > /dev/null
+meas tran s1 integ out_s1 from=$&t_start to=$&t_stop > /dev/null
+let amp1 = 2*sqrt(c1^2 + s1^2)/window
+let pout = amp1^2/(2*50)
+let i_supply = -1
+meas tran i_supply avg i(vsupply) from=$&t_start to=$&t_stop > /dev/null
+
+if amp1 > 0 and i_supply < 0
+  let pout_dbm = 10*log10(pout/1e-3)
+  let de_pct = 100*@nmodel[drain_eff]
+  let psupply_mw = -1e3*i_supply*vdd
+  echo pout_dbm = $&pout_dbm
+  echo de_pct = $&de_pct
+  echo psupply_mw = $&psupply_mw
+else
+  echo no output or no supply current from the model
+  quit 1
+end
+.endc
+.end

@@ -1,0 +1,76 @@
+abitx at one supply, temperature and range, for the model's fit
+
+.include circuits/abitx.sp
+.include circuits/network.sp
+.include circuits/wires.sp
+
+.param range=1
+.param f0=433.92e6
+.param t_stop=290n
+.param t_max_step=10p
+.csparam f0={f0}
+.csparam t_stop={t_stop}
+.csparam t_max_step={t_max_step}
+
+* CARRIER, 0 DBM AVAILABLE
+vcarrier carrier 0 sin(0 0.632 {f0})
+
+* CONTROL
+* Range first and en at 15 ns, as in tb_pa. The window opens 229 ns after en, past the
+* 200 ns that cbias_startup allows. Steps of 10 ps move the output power by less than
+* 0.01 dB against the 5 ps of tb_pa, at a quarter less run time.
+venable enable_step vss pwl(0 0 15n 0 15.1n {vdd})
+vrange range_step vss pwl(0 0 1n 0 1.1n {vdd*range})
+
+.include benches/harness.sp
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+
+save v(out) v(supply) i(vfeed) i(vchip)
+let periods = 20
+let t_start = t_stop - periods/f0
+tran $&t_max_step $&t_stop 0 $&t_max_step
+
+let t_end = time[length(time) - 1]
+if t_end lt t_stop - 1e-12
+  echo run ended early
+  quit 1
+end
+
+* FUNDAMENTAL AT THE LOAD
+let window = t_stop - t_start
+let w0 = 2*pi*f0
+let out_c1 = v(out)*cos(w0*time)
+let out_s1 = v(out)*sin(w0*time)
+let c1 = 0
+let s1 = 0
+meas tran c1 integ out_c1 from=$&t_start to=$&t_stop > /dev/null
+meas tran s1 integ out_s1 from=$&t_start to=$&t_stop > /dev/null
+let amp1 = 2*sqrt(c1^2 + s1^2)/window
+let pout = amp1^2/(2*50)
+
+* SUPPLY
+let i_feed = -1
+let i_chip = -1
+let v_supply = -1
+meas tran i_feed avg i(vfeed) from=$&t_start to=$&t_stop > /dev/null
+meas tran i_chip avg i(vchip) from=$&t_start to=$&t_stop > /dev/null
+meas tran v_supply avg v(supply) from=$&t_start to=$&t_stop > /dev/null
+
+if amp1 > 0 and i_feed > 0 and i_chip > 0 and v_supply > 0
+  let pout_dbm = 10*log10(pout/1e-3)
+  let de_pct = 100*pout/(v_supply*i_feed)
+  let i_feed_ma = i_feed*1e3
+  let i_chip_ma = i_chip*1e3
+  echo pout_dbm = $&pout_dbm
+  echo de_pct = $&de_pct
+  echo i_feed_ma = $&i_feed_ma
+  echo i_chip_ma = $&i_chip_ma
+else
+  echo no output or no supply current
+  quit 1
+end
+.endc
+.end
