@@ -7,14 +7,14 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 BLOCKS = driver switch casc_bias
 
-.PHONY: sim test layout extract model stress-list crossings images clean
+.PHONY: sim test layout extract model stress-list crossings images flow check-flow pa_ctrl-image clean
 
 # Main simulation: both ranges of the whole amplifier at the typical corner
 sim:
 	signoff sim $(CONFIG) tb_pa --corner tt --samples 0
 
 # Every row, corner, mismatch sample and planted fault, on the drawn core and the whole amplifier
-test: extract model
+test: check-flow extract model
 	status=0; \
 	signoff run signoff/pa_core.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
@@ -64,6 +64,24 @@ images: layout
 	for block in $(BLOCKS); do \
 		$(PYTHON_EXE) layout/render.py $(LYP) build/layout/$$block.gds doc/images/$$block.png 1000; \
 	done
+
+# Control logic through the kit's stock OpenROAD flow, in build/flow, with its figures
+FLOW_RESULTS = build/flow/results/ihp-sg13g2/pa_ctrl/base
+FLOW_SOURCES = rtl/pa_ctrl.sv $(wildcard flow/*)
+
+flow: $(FLOW_RESULTS)/6_final.gds
+
+$(FLOW_RESULTS)/6_final.gds: $(FLOW_SOURCES)
+	tclsh flow/pa_ctrl.tcl
+
+# Tests of how the flow script reads its figures
+check-flow:
+	tclsh tests/flow_figures.tcl
+
+# Picture of the routed pa_ctrl, generated from the flow's GDS
+pa_ctrl-image: $(FLOW_RESULTS)/6_final.gds
+	mkdir -p doc/images
+	$(PYTHON_EXE) layout/render.py $(LYP) $< doc/images/pa_ctrl.png 600
 
 # Stress lists of the benches, from the circuits
 stress-list:
