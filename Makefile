@@ -7,7 +7,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 BLOCKS = driver switch casc_bias
 
-.PHONY: sim test layout extract model logic stress-list crossings images clean
+.PHONY: sim test layout extract model logic stress-list crossings images datasheet-plots waveforms clean
 
 # Main simulation: both ranges of the whole amplifier at the typical corner
 sim:
@@ -71,6 +71,25 @@ images: layout
 	for block in $(BLOCKS); do \
 		$(PYTHON_EXE) layout/render.py $(LYP) build/layout/$$block.gds doc/images/$$block.png 1000; \
 	done
+
+# Plotting environment for the datasheet's curves, outside make test
+VENV = build/venv
+PLOT_PYTHON = $(VENV)/bin/python
+
+$(PLOT_PYTHON):
+	python3 -m venv $(VENV)
+	$(PLOT_PYTHON) -m pip install matplotlib==3.11.2
+
+# Curves of the Verilog-A model against supply and temperature, from its records
+RECORDS = build/model/records.csv
+datasheet-plots: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) doc/plots/curves.py $(RECORDS) doc/images
+
+# Waveforms of the whole amplifier at the typical corner, high range
+waveforms: extract $(PLOT_PYTHON)
+	signoff sim sweeps/waveforms.toml tb_waveforms --corner tt --samples 0 --out build/waveforms
+	$(PLOT_PYTHON) doc/plots/waveforms.py build/waveforms/spec/tb_waveforms/tt/waveforms.txt \
+		doc/images/waveforms_tt.png
 
 # Stress lists of the benches, from the circuits
 stress-list:
