@@ -90,6 +90,15 @@ pa_ctrl-image: $(FLOW_RESULTS)/6_final.gds
 	mkdir -p doc/images
 	$(PYTHON_EXE) layout/render.py $(LYP) $< doc/images/pa_ctrl.png 600
 
+# Records of the model over supply and temperature in both ranges, outside CI: tb_model
+# fits the model at the three corners, and the fitted models are swept in ngspice.
+MODEL_CORNERS = tt,ss_1p08V_m40C,ff_1p32V_85C
+model-records: extract model
+	mkdir -p build/model
+	signoff sim $(CONFIG) tb_model --corner $(MODEL_CORNERS) --out build/model/fit | tee build/model/fit.log
+	tclsh sweeps/model_records.tcl build/model/fit/spec/tb_model build/model/records.csv
+	cp build/model/records.csv doc/model_records.csv
+
 # Plotting environment for the datasheet's curves, outside make test
 VENV = build/venv
 PLOT_PYTHON = $(VENV)/bin/python
@@ -99,7 +108,7 @@ $(PLOT_PYTHON):
 	$(PLOT_PYTHON) -m pip install matplotlib==3.11.2
 
 # Curves of the Verilog-A model against supply and temperature, from its records
-RECORDS = build/model/records.csv
+RECORDS = doc/model_records.csv
 datasheet-plots: $(PLOT_PYTHON)
 	$(PLOT_PYTHON) doc/plots/curves.py $(RECORDS) doc/images
 

@@ -1,17 +1,12 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh benches/tb_model.tcl [--step]
 source [file join [file dirname [info script]] model_fit.tcl]
-
-proc fail {message} {
-    puts "tb_model: $message"
-    exit 1
-}
+source [file join [file dirname [info script]] model_runs.tcl]
 
 # SETTINGS OF THE RUN
-set root [pwd]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_VDD} {
     if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
+        runs::fail "$name is not set"
     }
 }
 set dir $env(SIGNOFF_DIR)
@@ -28,124 +23,15 @@ set block_supplies {1.08 1.2 1.32}
 set block_temps {-40 27 85}
 set k_sw 1.365
 set f0 433.92e6
-set jobs 4
 
-# SPICE START-UP
-file mkdir $dir
-set channel [open [file join $dir .spiceinit] w]
-puts $channel "set num_threads=1"
-puts $channel "set ng_nomodcheck"
-foreach osdi {psp103 psp103_nqs r3_cmc mosvar} {
-    puts $channel "osdi $pdk/ihp-sg13g2/libs.tech/ngspice/osdi/$osdi.osdi"
-}
-puts $channel "osdi [file join $dir abitx.osdi]"
-close $channel
-
-if {[catch {exec openvaf [file join $root model abitx.va] -o [file join $dir abitx.osdi] 2>@1} message]} {
-    fail "openvaf failed: $message"
-}
-
-# DECKS
-# A deck of benches/ without its title line, its includes made absolute, the settings in
-# overrides appended after its own .param lines, and the model or the kit's netlists in front.
-# Blocks that signoff's netlist holds (the drawn core as extracted) are not included again.
-set channel [open $env(SIGNOFF_NETLIST)]
-set cells [regexp -all -inline -line {^\.subckt\s+(\S+)} [read $channel]]
-close $channel
-set netlist_cells {}
-foreach {match cell} $cells {
-    lappend netlist_cells [string tolower $cell]
-}
-
-proc write_deck {name source overrides front} {
-    global root dir netlist_cells
-    set channel [open [file join $root benches $source]]
-    set lines [split [read $channel] \n]
-    close $channel
-    set body {}
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include (circuits|benches)/(\S+)} $line -> folder file]} {
-            if {$folder eq "circuits" && [file rootname $file] in $netlist_cells} {
-                continue
-            }
-            set line ".include [file join $root $folder $file]"
-        }
-        if {[string trim $line] eq ".end"} {
-            continue
-        }
-        lappend body $line
-    }
-    set channel [open [file join $dir $name.sp] w]
-    puts $channel "$name"
-    foreach line $front {
-        puts $channel $line
-    }
-    puts $channel [join $body \n]
-    foreach line $overrides {
-        puts $channel $line
-    }
-    puts $channel ".end"
-    close $channel
-    return $name
-}
+runs::setup $dir $pdk
+runs::skip_cells $env(SIGNOFF_NETLIST)
 
 proc kit_front {temp vdd} {
     global env pdk
     return [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
         ".include $pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" \
         ".temp $temp" ".param vdd=$vdd"]
-}
-
-# RUNS
-# Up to $jobs ngspice runs at once, each on one thread, from the run folder.
-proc run_decks {names} {
-    global dir jobs running finished
-    set queue $names
-    array unset running
-    set finished {}
-    while {[llength $queue] || [array size running]} {
-        while {[llength $queue] && [array size running] < $jobs} {
-            set name [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            set pipe [open "|sh -c {cd '$dir' && exec ngspice -b $name.sp > $name.log 2>&1}" r]
-            fconfigure $pipe -blocking 0
-            set running($pipe) $name
-            fileevent $pipe readable [list run_done $pipe]
-        }
-        vwait finished
-    }
-}
-
-proc run_done {pipe} {
-    global running finished failed_runs
-    read $pipe
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set name $running($pipe)
-    unset running($pipe)
-    if {[catch {close $pipe} message]} {
-        lappend failed_runs "$name: $message"
-    }
-    lappend finished $name
-}
-
-proc figure {name key} {
-    global dir
-    set figures [model_fit::figures [file join $dir $name.log]]
-    if {![dict exists $figures $key]} {
-        fail "$name printed no $key (see [file join $dir $name.log])"
-    }
-    return [dict get $figures $key]
-}
-
-set failed_runs {}
-proc check_runs {} {
-    global failed_runs
-    if {[llength $failed_runs]} {
-        fail "simulation failed: [join $failed_runs {; }]"
-    }
 }
 
 # WHOLE AMPLIFIER
@@ -156,7 +42,7 @@ if {!$step_only} {
     foreach vdd [concat $fit_supplies $check_supply] {
         foreach range {1 0} {
             set name amplifier_[string map {. p} $vdd]V_$range
-            lappend names [write_deck $name model_point.sp [list ".param range=$range"] \
+            lappend names [runs::write_deck $name model_point.sp [list ".param range=$range"] \
                 [kit_front $corner_temp $vdd]]
             lappend amplifier [list $name $vdd $range]
         }
@@ -167,12 +53,11 @@ if {!$step_only} {
 foreach temp $block_temps {
     foreach vdd $block_supplies {
         set tag [string map {- m . p} "${vdd}V_${temp}C"]
-        lappend names [write_deck switch_$tag tb_switch.sp {} [kit_front $temp $vdd]]
+        lappend names [runs::write_deck switch_$tag tb_switch.sp {} [kit_front $temp $vdd]]
     }
 }
 
-run_decks $names
-check_runs
+runs::run_decks $names
 
 # FIT OF THE STACK
 set points_hi {}
@@ -180,8 +65,8 @@ set points_lo {}
 foreach temp $block_temps {
     foreach vdd $block_supplies {
         set tag [string map {- m . p} "${vdd}V_${temp}C"]
-        lappend points_hi [list $vdd $temp [figure switch_$tag ron_hi_ohm]]
-        lappend points_lo [list $vdd $temp [figure switch_$tag ron_lo_ohm]]
+        lappend points_hi [list $vdd $temp [runs::figure switch_$tag ron_hi_ohm]]
+        lappend points_lo [list $vdd $temp [runs::figure switch_$tag ron_lo_ohm]]
     }
 }
 set stack_hi [model_fit::stack $points_hi]
@@ -201,12 +86,12 @@ if {!$step_only} {
             continue
         }
         set r_stack [model_fit::stack_ohm [expr {$range ? $stack_hi : $stack_lo}] $vdd $corner_temp]
-        set pout [expr {1e-3*10**([figure $name pout_dbm]/10.0)}]
-        lappend stage_points [list $range $vdd $r_stack $pout [expr {[figure $name de_pct]/100.0}]]
-        lappend chip_points [list $range $vdd [expr {1e-3*[figure $name i_chip_ma]}]]
+        set pout [expr {1e-3*10**([runs::figure $name pout_dbm]/10.0)}]
+        lappend stage_points [list $range $vdd $r_stack $pout [expr {[runs::figure $name de_pct]/100.0}]]
+        lappend chip_points [list $range $vdd [expr {1e-3*[runs::figure $name i_chip_ma]}]]
     }
     if {[catch {model_fit::stage_fit $stage_points $k_sw} stage]} {
-        fail $stage
+        runs::fail $stage
     }
     set chip [model_fit::chip $chip_points $f0]
     foreach name {eta_net r_ds v_knee_hi v_knee_lo k_sw} {
@@ -225,11 +110,10 @@ dict for {name value} $params {
 set model_supply [expr {$step_only ? $corner_vdd : $check_supply}]
 set names {}
 foreach range {1 0} {
-    lappend names [write_deck model_$range model_check.sp [list ".param range=$range" $card] \
+    lappend names [runs::write_deck model_$range model_check.sp [list ".param range=$range" $card] \
         [list ".temp $corner_temp" ".param vdd=$model_supply"]]
 }
-run_decks $names
-check_runs
+runs::run_decks $names
 
 # FIGURES
 dict for {name value} $params {
@@ -237,21 +121,21 @@ dict for {name value} $params {
 }
 puts "fit_stack_hi_worst_pct = [format %.3f [dict get $stack_hi worst_pct]]"
 puts "fit_stack_lo_worst_pct = [format %.3f [dict get $stack_lo worst_pct]]"
-set model_hi [figure model_1 pout_dbm]
-set model_lo [figure model_0 pout_dbm]
+set model_hi [runs::figure model_1 pout_dbm]
+set model_lo [runs::figure model_0 pout_dbm]
 puts "model_step_db = [format %.4f [expr {$model_hi - $model_lo}]]"
 if {!$step_only} {
     puts "fit_rms_db = [format %.4f [dict get $stage rms_db]]"
     set worst 0.0
     foreach range {1 0} side {hi lo} {
-        set transistor [figure amplifier_[string map {. p} $check_supply]V_$range pout_dbm]
-        set model [figure model_$range pout_dbm]
+        set transistor [runs::figure amplifier_[string map {. p} $check_supply]V_$range pout_dbm]
+        set model [runs::figure model_$range pout_dbm]
         set error [expr {$model - $transistor}]
         puts "pout_${side}_transistor_dbm = [format %.4f $transistor]"
         puts "pout_${side}_model_dbm = [format %.4f $model]"
         puts "pout_error_${side}_db = [format %.4f $error]"
-        set de_transistor [figure amplifier_[string map {. p} $check_supply]V_$range de_pct]
-        set de_model [figure model_$range de_pct]
+        set de_transistor [runs::figure amplifier_[string map {. p} $check_supply]V_$range de_pct]
+        set de_model [runs::figure model_$range de_pct]
         puts "de_${side}_transistor_pct = [format %.3f $de_transistor]"
         puts "de_${side}_model_pct = [format %.3f $de_model]"
         set worst [expr {max($worst, abs($error))}]
