@@ -4,6 +4,11 @@ namespace eval model_fit {
     variable t_nom 27.0
 }
 
+# A plain decimal number: Tcl's own test also takes nan and inf.
+proc model_fit::number {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
 # LINEAR LEAST SQUARES
 # rows: list of {x1 x2 ... y}; returns the coefficients that minimise the squared error.
 proc model_fit::least_squares {rows} {
@@ -72,7 +77,7 @@ proc model_fit::stack {points} {
     set rows {}
     foreach point $points {
         lassign $point vdd temp ohm
-        if {![string is double -strict $ohm] || $ohm <= 0} {
+        if {![number $ohm] || $ohm <= 0} {
             error "stack fit: on-resistance '$ohm' at $vdd V, $temp C"
         }
         lappend rows [list 1.0 [expr {$vdd - $v_nom}] [expr {$temp - $t_nom}] $ohm]
@@ -126,6 +131,11 @@ proc model_fit::stage_fit {points k_sw} {
     }
     foreach point $points {
         lassign $point range vdd r_stack pout de
+        foreach value [list $vdd $r_stack $pout $de] {
+            if {![number $value]} {
+                error "stage fit: '$value' is not a number in $point"
+            }
+        }
         if {$range ni {0 1} || $pout <= 0 || $de <= 0 || $de >= 1 || $r_stack <= 0} {
             error "stage fit: point out of range: $point"
         }
@@ -236,7 +246,7 @@ proc model_fit::stage_cost {names values points k_sw} {
 proc model_fit::chip {points f0} {
     foreach point $points {
         lassign $point range vdd current
-        if {$range ni {0 1} || ![string is double -strict $current] || $current <= 0} {
+        if {$range ni {0 1} || ![number $current] || $current <= 0} {
             error "chip current fit: point out of range: $point"
         }
     }
@@ -272,6 +282,24 @@ proc model_fit::chip {points f0} {
     return [dict remove $best cost]
 }
 
+# WORST ERROR
+# The error of largest size in a list, sign dropped.
+proc model_fit::worst_error {errors} {
+    if {[llength $errors] == 0} {
+        error "worst error: no errors given"
+    }
+    set worst 0.0
+    foreach error $errors {
+        if {![number $error]} {
+            error "worst error: '$error' is not a number"
+        }
+        if {abs($error) > $worst} {
+            set worst [expr {abs($error)}]
+        }
+    }
+    return $worst
+}
+
 # FIGURES OF A LOG
 # Every "name = number" line of an ngspice log, as a dict; a name printed twice keeps the last.
 proc model_fit::figures {path} {
@@ -280,8 +308,7 @@ proc model_fit::figures {path} {
     close $channel
     set result [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^([a-z][a-z0-9_]*) = (\S+)\s*$} $line -> name value]
-            && [string is double -strict $value]} {
+        if {[regexp {^([a-z][a-z0-9_]*) = (\S+)\s*$} $line -> name value] && [number $value]} {
             dict set result $name $value
         }
     }

@@ -126,7 +126,7 @@ set model_lo [runs::figure model_0 pout_dbm]
 puts "model_step_db = [format %.4f [expr {$model_hi - $model_lo}]]"
 if {!$step_only} {
     puts "fit_rms_db = [format %.4f [dict get $stage rms_db]]"
-    set worst 0.0
+    set errors {}
     foreach range {1 0} side {hi lo} {
         set transistor [runs::figure amplifier_[string map {. p} $check_supply]V_$range pout_dbm]
         set model [runs::figure model_$range pout_dbm]
@@ -138,9 +138,9 @@ if {!$step_only} {
         set de_model [runs::figure model_$range de_pct]
         puts "de_${side}_transistor_pct = [format %.3f $de_transistor]"
         puts "de_${side}_model_pct = [format %.3f $de_model]"
-        set worst [expr {max($worst, abs($error))}]
+        lappend errors $error
     }
-    puts "pout_error_db = [format %.4f $worst]"
+    puts "pout_error_db = [format %.4f [model_fit::worst_error $errors]]"
 
     # fitted card for the records
     set channel [open [file join $dir model_card.sp] w]
