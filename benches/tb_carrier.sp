@@ -83,109 +83,83 @@ set event_kinds = ( enable_rise carrier_drop carrier_restore carrier_drop carrie
 
 * IDLE SUPPLY CURRENT
 * Taken over the last 40 ns of each gap, and the largest of the four is printed.
-let supply_current = i(vfeed) + i(vchip)
-let idle_worst = -1
+let window_signal = i(vfeed) + i(vchip)
+let window_from = vector(4)
+let window_to = vector(4)
 let gap_index = 0
 while gap_index lt 4
   let t_restore = event_times[2*gap_index + 2]
-  let t_from = t_restore - 45e-9
-  let t_to = t_restore - 5e-9
-  let idle = -1e3
-  meas tran idle avg supply_current from=$&t_from to=$&t_to > /dev/null
-  if idle eq -1e3
-    echo no idle current in gap $&gap_index
-    quit 1
-  end
-  let idle_gap_ma = idle*1e3
-  echo idle current in gap $&gap_index: $&idle_gap_ma mA
-  if idle_gap_ma gt idle_worst
-    let idle_worst = idle_gap_ma
-  end
+  let window_from[gap_index] = t_restore - 45e-9
+  let window_to[gap_index] = t_restore - 5e-9
   let gap_index = gap_index + 1
 end
+.include benches/measure/window_means.ctl
+if window_valid = 0
+  echo no idle current in the gaps
+  quit 1
+end
+let gap_index = 0
+while gap_index lt 4
+  let idle_gap_ma = window_means[gap_index]*1e3
+  echo idle current in gap $&gap_index: $&idle_gap_ma mA
+  let gap_index = gap_index + 1
+end
+let idle_worst = window_largest*1e3
 
 * DEVICE STRESS
-let vds_lv_worst = 0
-let vds_hv_worst = 0
-let vdg_hv_worst = 0
-set vds_lv_pair = ( none none )
-set vds_hv_pair = ( none none )
-set vdg_hv_pair = ( none none )
-
-let index = 0
-foreach node $lv_drain
-  let index = index + 1
-  set other = $lv_source[$&index]
-  let peak = vecmax(abs(v($node) - v($other)))
-  if peak gt vds_lv_worst
-    let vds_lv_worst = peak
-    set vds_lv_pair = ( $node $other )
-  end
-end
-
-let index = 0
-foreach node $hv_drain
-  let index = index + 1
-  set other = $hv_source[$&index]
-  set gate = $hv_gate[$&index]
-  let peak = vecmax(abs(v($node) - v($other)))
-  if peak gt vds_hv_worst
-    let vds_hv_worst = peak
-    set vds_hv_pair = ( $node $other )
-  end
-  let peak = vecmax(abs(v($node) - v($gate)))
-  if peak gt vdg_hv_worst
-    let vdg_hv_worst = peak
-    set vdg_hv_pair = ( $node $gate )
-  end
-  let peak = vecmax(abs(v($other) - v($gate)))
-  if peak gt vdg_hv_worst
-    let vdg_hv_worst = peak
-    set vdg_hv_pair = ( $other $gate )
-  end
+.include benches/measure/stress.ctl
+if stress_valid = 0
+  echo device lists of unequal length
+  quit 1
 end
 
 * WORST PAIRS BY EVENT
 * Peak of each worst pair from one event to the next, so that a failure can be traced to its event.
-set pairs = ( $vds_lv_pair $vds_hv_pair $vdg_hv_pair )
-set first = $pairs[1]
-set second = $pairs[2]
+set first = $stress_vds_lv_pair[1]
+set second = $stress_vds_lv_pair[2]
 let stress_lv = abs(v($first) - v($second))
 echo worst vds_lv from $first to $second
-set first = $pairs[3]
-set second = $pairs[4]
+set first = $stress_vds_hv_pair[1]
+set second = $stress_vds_hv_pair[2]
 let stress_hv = abs(v($first) - v($second))
 echo worst vds_hv from $first to $second
-set first = $pairs[5]
-set second = $pairs[6]
+set first = $stress_vdg_hv_pair[1]
+set second = $stress_vdg_hv_pair[2]
 let stress_dg = abs(v($first) - v($second))
 echo worst vdg_hv from $first to $second
 echo peaks of these three pairs after each event in V
 
+let event_end = t_stop
+let event_signal = stress_lv
+.include benches/measure/event_peaks.ctl
+let peaks_lv = event_peaks
+let event_signal = stress_hv
+.include benches/measure/event_peaks.ctl
+let peaks_hv = event_peaks
+let event_signal = stress_dg
+.include benches/measure/event_peaks.ctl
+let peaks_dg = event_peaks
+if event_valid = 0
+  echo event windows outside the run
+  quit 1
+end
+
 let k = 0
 while k lt length(event_times)
-  let t_from = event_times[k]
-  let t_to = t_stop
-  if k lt length(event_times) - 1
-    let t_to = event_times[k + 1]
-  end
-  let peak_lv = -1
-  let peak_hv = -1
-  let peak_dg = -1
-  meas tran peak_lv max stress_lv from=$&t_from to=$&t_to > /dev/null
-  meas tran peak_hv max stress_hv from=$&t_from to=$&t_to > /dev/null
-  meas tran peak_dg max stress_dg from=$&t_from to=$&t_to > /dev/null
-  let t_from_ns = t_from*1e9
+  let t_from_ns = event_times[k]*1e9
   let phase_deg = floor(360*(event_cycles[k] - floor(event_cycles[k] + 1e-6)) + 0.5)
   let slot = k + 1
   set kind = $event_kinds[$&slot]
+  let peak_lv = peaks_lv[k]
+  let peak_hv = peaks_hv[k]
+  let peak_dg = peaks_dg[k]
   echo from $&t_from_ns ns $kind at carrier phase $&phase_deg deg peaks $&peak_lv $&peak_hv $&peak_dg V
   let k = k + 1
 end
 
-echo vds_lv_max_v = $&vds_lv_worst
-echo vds_hv_max_v = $&vds_hv_worst
-echo vdg_hv_max_v = $&vdg_hv_worst
+echo vds_lv_max_v = $stress_vds_lv
+echo vds_hv_max_v = $stress_vds_hv
+echo vdg_hv_max_v = $stress_vdg_hv
 echo idle_ma = $&idle_worst
 .endc
 .end

@@ -42,77 +42,51 @@ if t_end lt t_stop - 1e-12
 end
 
 * ENABLE AT THE MACRO PIN
-let enable_chip = v(en) - v(vss)
-let t_before = t_enable - 20e-9
-let enable_low = -1
-let enable_high = -1
-meas tran enable_low find enable_chip at=$&t_before > /dev/null
-meas tran enable_high find enable_chip at=$&t_stop > /dev/null
-let enable_half = (enable_low + enable_high)/2
-let t_en = -1
-meas tran t_en when enable_chip=$&enable_half rise=1 > /dev/null
+let edge_signal = v(en) - v(vss)
+let edge_before = t_enable - 20e-9
+let edge_after = t_stop
+let edge_swing = 0.5
+.include benches/measure/edge.ctl
 set t_en_found = 0
-if t_en gt t_before and enable_high - enable_low gt 0.5
+if edge_valid = 1
   set t_en_found = 1
-  set t_en_value = $&t_en
+  set t_en_value = $&edge_time
 end
 
-* PERIOD MEANS
+* PERIOD MEANS OF THE GATE
 * The gate is taken as its mean over each carrier period, so the drain's ripple on it and
-* the phase of the switching instants do not enter the settling time.
-linearize
-let gate = v(xdut.cg_hi) - v(vss)
-let supply_chip = v(vdd) - v(vss)
-let samples = length(gate)
-let periods = floor(samples/64)
-let means = vector(periods)
-let k = 0
-while k lt periods
-  let means[k] = mean(gate[64*k, 64*k + 63])
-  let k = k + 1
-end
-let t_last_expected = (64*periods - 1)*t_step
-set periods_ok = 0
-if abs(time[64*periods - 1] - t_last_expected) lt 1e-12 and periods gt final_count + 100
-  set periods_ok = 1
+* the phase of the switching instants do not enter the settling time. The gate starts at
+* VDD from the precharge.
+linearize v(xdut.cg_hi) v(vdd) v(vss)
+let settling_status = 3
+if $t_en_found = 1
+  let settling_signal = v(xdut.cg_hi) - v(vss)
+  let settling_reference = v(vdd) - v(vss)
+  let settling_points = 64
+  let settling_step = t_step
+  let settling_period = period
+  let settling_start = $t_en_value
+  let settling_band = band
+  let settling_final_count = final_count
+  .include benches/measure/settling_periods.ctl
 end
 
-if $t_en_found = 1 and $periods_ok = 1
-  * final value
-  let final = mean(means[periods - final_count, periods - 1])
-  let supply_final = mean(supply_chip[64*(periods - final_count), 64*periods - 1])
-
-  * last period outside the band after en
-  let first = ceil($t_en_value/period)
-  let last_outside = first - 1
-  let k = first
-  while k lt periods
-    if abs(means[k] - final) gt band*final
-      let last_outside = k
-    end
-    let k = k + 1
-  end
-  let settled = last_outside + 1
-  let after_en = periods - first
-  echo $&after_en periods after en with the gate mean settling to $&final V from period $&settled
-
-  * The gate starts at VDD from the precharge. A settling time counts only when that
-  * start lies outside the band, so a lift that never rises reads as a failure.
-  let start_offset = abs(means[first] - final)
-  if start_offset le band*final
-    echo the gate starts inside the band, so no settling is timed
-  else
-    if settled lt periods - final_count and after_en gt 100
-      let settle_ns = (time[64*settled] - $t_en_value)*1e9
-      echo settle_ns = $&settle_ns
-    else
-      echo cascode gate not settled before the final periods
-    end
-  end
-  let lift_mv = (final - supply_final)*1e3
-  echo lift_mv = $&lift_mv
-else
+if settling_status = 3
   echo no enable edge or wrong period count
+else
+  echo $&settling_after periods after en with the gate mean settling to $&settling_final V from period $&settling_index
+  if settling_status = 0
+    let settle_ns = settling_time*1e9
+    echo settle_ns = $&settle_ns
+  end
+  if settling_status = 1
+    echo the gate starts inside the band, so no settling is timed
+  end
+  if settling_status = 2
+    echo cascode gate not settled before the final periods
+  end
+  let lift_mv = (settling_final - settling_reference_final)*1e3
+  echo lift_mv = $&lift_mv
 end
 .endc
 .end

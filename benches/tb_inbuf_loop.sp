@@ -41,49 +41,20 @@ alter @v.xdut.vprobe[acmag]=0
 alter @iinject[acmag]=1
 ac dec 40 100 10g
 
-* LOOP GAIN
-let v1 = ac1.v(xdut.probe)
-let i1 = ac1.i(v.xdut.vprobe)
-let v2 = ac2.v(xdut.probe)
-let i2 = ac2.i(v.xdut.vprobe)
-let gain = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
-let gain_db = db(gain)
-let phase = cph(gain)
-let f = real(ac2.frequency)
-let count = length(gain_db)
+* LOOP GAIN AND MARGIN
+let loop_v1 = ac1.v(xdut.probe)
+let loop_i1 = ac1.i(v.xdut.vprobe)
+let loop_v2 = ac2.v(xdut.probe)
+let loop_i2 = ac2.i(v.xdut.vprobe)
+.include benches/measure/loop_margin.ctl
 
-* UNITY CROSSINGS, WORST MARGIN
-let crossings = 0
-let margin = 360
-let unity = 0
-let k = 1
-while k < count
-  let before = gain_db[k-1]
-  let after = gain_db[k]
-  if before*after <= 0
-    if before ne after
-      let share = before/(before-after)
-      let turn = phase[k-1]+share*(phase[k]-phase[k-1])
-      let turn = turn-2*pi*floor((turn+pi)/(2*pi))
-      let here = 180-abs(turn)*180/pi
-      let crossings = crossings+1
-      if here < margin
-        let margin = here
-        let unity = exp(log(f[k-1])+share*(log(f[k])-log(f[k-1])))
-      end
-    end
-  end
-  let k = k+1
-end
-
-let dc_gain = gain_db[0]
-echo loop gain at 100 Hz in dB: $&dc_gain
-if crossings = 0
+echo loop gain at 100 Hz in dB: $&loop_dc_gain
+if loop_valid = 0
   echo no unity crossing between 100 Hz and 10 GHz, so no phase margin is printed
 else
-  let pm_deg = margin
-  let unity_mhz = unity/1e6
-  echo unity crossing in MHz: $&unity_mhz, crossings: $&crossings
+  let pm_deg = loop_margin
+  let unity_mhz = loop_unity/1e6
+  echo unity crossing in MHz: $&unity_mhz, crossings: $&loop_crossings
   echo "pm_deg = $&pm_deg"
 end
 .endc

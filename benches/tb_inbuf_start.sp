@@ -33,33 +33,35 @@ set num_threads=1
 save xdut.gate vss_chip
 tran 0.1n 1u
 linearize v(xdut.gate) v(vss_chip)
-let bias = v(xdut.gate)-v(vss_chip)
-let index = vector(length(bias))
 
-* FINAL VALUE, LAST 100 NS
-* Plain vector arithmetic stands in for meas, whose own printout would be read as figures.
-let window = time ge 900n
-let final = mean(bias*window)/mean(window)
-let wander = vecmax(bias-10*(1-window))-vecmin(bias+10*(1-window))
-echo bias at the end in V: $&final, wander in the last 100 ns in V: $&wander
-
-* LAST SAMPLE OUTSIDE THE 10 MV BAND
+* SETTLING INTO A 10 MV BAND
 * The figure is printed only when the end of the run is flat and the bias has
 * stayed in the band for at least the last 300 ns.
-let outside = abs(bias-final) gt 0.01
-let last = vecmax(outside*index)
-let last_out = time[last+1]
-let settle = (last_out-5n)*1e9
-echo bias in the band from ns after the ramp: $&settle
-if wander < 2m
-  if last_out < 700n
-    let settle_ns = settle
-    echo "settle_ns = $&settle_ns"
-  else
-    echo the bias leaves the band too late in the run to call its end final
-  end
-else
+let settling_signal = v(xdut.gate)-v(vss_chip)
+let settling_start = 5n
+let settling_final_from = 900n
+let settling_band = 0.01
+let settling_wander_limit = 2m
+let settling_latest = 700n
+.include benches/measure/settling_samples.ctl
+
+echo bias at the end in V: $&settling_final, wander in the last 100 ns in V: $&settling_wander
+if settling_time ge 0
+  let settle = settling_time*1e9
+  echo bias in the band from ns after the ramp: $&settle
+end
+if settling_status = 0
+  let settle_ns = settle
+  echo "settle_ns = $&settle_ns"
+end
+if settling_status = 1
+  echo the bias starts inside the band, so no settling is timed
+end
+if settling_status = 2
   echo the bias still moves at the end of the run
+end
+if settling_status = 3
+  echo the bias leaves the band too late in the run to call its end final
 end
 .endc
 .end

@@ -32,10 +32,6 @@ end
 let periods = 40
 let t_stop = 380n
 let t_start = t_stop - periods/f0
-set vds_lv_worst = 0
-set vds_hv_worst = 0
-set vdg_hv_worst = 0
-set bulk_lv_worst = 0
 set failed = 0
 
 * FLOORS FOR A DELIVERED CARRIER
@@ -54,22 +50,13 @@ foreach range 1 0
   tran 5p $&t_stop 0 5p
 
   * FUNDAMENTAL AND SECOND HARMONIC AT THE LOAD
-  let window = t_stop - t_start
-  let w0 = 2*pi*f0
-  let out_c1 = v(out)*cos(w0*time)
-  let out_s1 = v(out)*sin(w0*time)
-  let out_c2 = v(out)*cos(2*w0*time)
-  let out_s2 = v(out)*sin(2*w0*time)
-  let c1 = 0
-  let s1 = 0
-  let c2 = 0
-  let s2 = 0
-  meas tran c1 integ out_c1 from=$&t_start to=$&t_stop > /dev/null
-  meas tran s1 integ out_s1 from=$&t_start to=$&t_stop > /dev/null
-  meas tran c2 integ out_c2 from=$&t_start to=$&t_stop > /dev/null
-  meas tran s2 integ out_s2 from=$&t_start to=$&t_stop > /dev/null
-  let amp1 = 2*sqrt(c1^2 + s1^2)/window
-  let amp2 = 2*sqrt(c2^2 + s2^2)/window
+  let harmonic_signal = v(out)
+  let harmonic_f0 = f0
+  let harmonic_from = t_start
+  let harmonic_to = t_stop
+  .include benches/measure/harmonics.ctl
+  let amp1 = harmonic_first
+  let amp2 = harmonic_second
   let pout = amp1^2/(2*50)
 
   * SUPPLY
@@ -81,10 +68,10 @@ foreach range 1 0
   meas tran v_supply avg v(supply) from=$&t_start to=$&t_stop > /dev/null
 
   * FREQUENCY, 30 PERIODS OF ZERO CROSSINGS
-  let t_first = -1
-  let t_last = -1
-  meas tran t_first when v(out)=0 rise=1 td=$&t_start > /dev/null
-  meas tran t_last when v(out)=0 rise=31 td=$&t_start > /dev/null
+  let frequency_signal = v(out)
+  let frequency_from = t_start
+  let frequency_periods = 30
+  .include benches/measure/frequency.ctl
 
   * TURN-ON
   * Drain voltage and slope, both against chip vss, as the switch gate crosses half the rail.
@@ -115,46 +102,15 @@ foreach range 1 0
   meas tran drain_pp pp drain_chip from=$&t_start to=$&t_stop > /dev/null
 
   * DEVICE STRESS
-  let index = 0
-  foreach node $lv_drain
-    let index = index + 1
-    set source = $lv_source[$&index]
-    set gate = $lv_gate[$&index]
-    set bulk = $lv_bulk[$&index]
-    let peak = vecmax(abs(v($node) - v($source)))
-    if peak > $vds_lv_worst
-      set vds_lv_worst = $&peak
-      set vds_lv_where = "$node to $source"
-    end
-    let peak = vecmax(abs(v($node) - v($bulk)))
-    let peak = max(peak, vecmax(abs(v($gate) - v($bulk))))
-    let peak = max(peak, vecmax(abs(v($source) - v($bulk))))
-    if peak > $bulk_lv_worst
-      set bulk_lv_worst = $&peak
-      set bulk_lv_where = "terminal of the device from $node to $source, against $bulk"
-    end
-  end
-  let index = 0
-  foreach node $hv_drain
-    let index = index + 1
-    set source = $hv_source[$&index]
-    set gate = $hv_gate[$&index]
-    let peak = vecmax(abs(v($node) - v($source)))
-    if peak > $vds_hv_worst
-      set vds_hv_worst = $&peak
-      set vds_hv_where = "$node to $source"
-    end
-    let peak = vecmax(abs(v($node) - v($gate)))
-    if peak > $vdg_hv_worst
-      set vdg_hv_worst = $&peak
-    end
-    let peak = vecmax(abs(v($source) - v($gate)))
-    if peak > $vdg_hv_worst
-      set vdg_hv_worst = $&peak
-    end
+  * The worst of each kind is carried over from the high range into the low range.
+  .include benches/measure/stress.ctl
+  .include benches/measure/bulk_stress.ctl
+  if stress_valid = 0 or stress_bulk_valid = 0
+    echo device lists of unequal length in the $side range
+    set failed = 1
   end
 
-  if amp1 > 0 and i_feed > 0 and i_chip > 0 and v_supply > 0
+  if harmonic_valid = 1 and amp1 > 0 and i_feed > 0 and i_chip > 0 and v_supply > 0
     let pout_dbm = 10*log10(pout/1e-3)
     let h2_dbc = 20*log10(amp2/amp1)
     echo pout_{$side}_dbm = $&pout_dbm
@@ -176,8 +132,8 @@ foreach range 1 0
       echo no carrier delivered in the $side range: $&pout_dbm dBm at the load
       set failed = 1
     else
-      if t_first > 0 and t_last > t_first
-        let fout_mhz = 30/(t_last - t_first)/1e6
+      if frequency_valid = 1
+        let fout_mhz = frequency_hz/1e6
         echo fout_{$side}_mhz = $&fout_mhz
       else
         echo no zero crossings at the load in the $side range
@@ -208,13 +164,13 @@ foreach range 1 0
 end
 
 if $failed = 0
-  echo worst lv device from $vds_lv_where
-  echo worst hv device from $vds_hv_where
-  echo worst lv bulk pair at the $bulk_lv_where
-  echo vds_lv_max_v = $vds_lv_worst
-  echo vds_hv_max_v = $vds_hv_worst
-  echo vdg_hv_max_v = $vdg_hv_worst
-  echo bulk_lv_max_v = $bulk_lv_worst
+  echo worst lv device from $stress_vds_lv_pair[1] to $stress_vds_lv_pair[2]
+  echo worst hv device from $stress_vds_hv_pair[1] to $stress_vds_hv_pair[2]
+  echo "worst lv bulk pair at the terminal of the device from $stress_bulk_lv_device[1] to $stress_bulk_lv_device[2], against $stress_bulk_lv_device[3]"
+  echo vds_lv_max_v = $stress_vds_lv
+  echo vds_hv_max_v = $stress_vds_hv
+  echo vdg_hv_max_v = $stress_vdg_hv
+  echo bulk_lv_max_v = $stress_bulk_lv
 end
 .endc
 .end
