@@ -9,6 +9,8 @@ let loop_count = length(loop_gain_db)
 let loop_dc_gain = loop_gain_db[0]
 
 * UNITY CROSSINGS, WORST MARGIN
+* The phase is the continuous one from the lowest frequency and is not wrapped, so a loop
+* whose phase has passed -180 deg at its crossing reads as a negative margin.
 let loop_crossings = 0
 let loop_margin = 360
 let loop_unity = 0
@@ -20,7 +22,6 @@ while loop_point < loop_count
     if loop_before ne loop_after
       let loop_share = loop_before/(loop_before-loop_after)
       let loop_turn = loop_phase[loop_point-1]+loop_share*(loop_phase[loop_point]-loop_phase[loop_point-1])
-      let loop_turn = loop_turn-2*pi*floor((loop_turn+pi)/(2*pi))
       let loop_here = 180-abs(loop_turn)*180/pi
       let loop_crossings = loop_crossings+1
       if loop_here < loop_margin
