@@ -1,0 +1,71 @@
+# Measurements
+
+The benches compute their figures in their own .control blocks. Each measurement is written once, as a file of control-language lines in benches/measure/, and the bench and its test deck both pull it in with `.include benches/measure/NAME.ctl` inside their .control block. ngspice inlines the file in place, also inside a loop, and signoff inlines it into the deck of each run. The inputs are vectors or variables that the caller sets just before the include, and the outputs are left behind under the file's own prefix.
+
+## Files
+
+| File | Used by | Inputs | Outputs |
+|---|---|---|---|
+| harmonics.ctl | tb_pa | harmonic_signal, harmonic_f0, harmonic_from, harmonic_to | harmonic_first, harmonic_second (amplitudes in V), harmonic_valid |
+| frequency.ctl | tb_pa | frequency_signal, frequency_from, frequency_periods | frequency_hz, frequency_valid |
+| stress.ctl | tb_pa, tb_carrier | lists lv_drain, lv_source, hv_drain, hv_gate, hv_source | variables stress_vds_lv, stress_vds_hv, stress_vdg_hv and their pairs (stress_vds_lv_pair and so on), stress_valid |
+| bulk_stress.ctl | tb_pa | lists lv_drain, lv_gate, lv_source, lv_bulk | variable stress_bulk_lv, stress_bulk_lv_device (drain, source, bulk), stress_bulk_valid |
+| event_peaks.ctl | tb_carrier | event_signal, event_times, event_end | event_peaks, event_valid |
+| window_means.ctl | tb_carrier | window_signal, window_from, window_to | window_means, window_largest, window_valid |
+| edge.ctl | tb_cbias_start | edge_signal, edge_before, edge_after, edge_swing | edge_time, edge_valid |
+| settling_periods.ctl | tb_cbias_start | settling_signal, settling_reference, settling_points, settling_step, settling_period, settling_start, settling_band, settling_final_count | settling_status, settling_time, settling_final, settling_reference_final, settling_index, settling_after |
+| settling_samples.ctl | tb_inbuf_start | settling_signal, settling_start, settling_final_from, settling_band, settling_wander_limit, settling_latest | settling_status, settling_time, settling_final, settling_wander |
+| loop_margin.ctl | tb_inbuf_loop | loop_v1, loop_i1 (voltage run), loop_v2, loop_i2 (current run) | loop_margin (deg), loop_unity (Hz), loop_crossings, loop_dc_gain (dB), loop_valid |
+
+The device lists are the ones that benches/stress_list.tcl writes into benches/stress_devices.sp. The stress files keep the worst so far in variables, which carry over from one run of a deck to the next, so tb_pa gets the worst of both ranges from two includes. A deck that starts a new set of devices unsets stress_vds_lv, stress_vds_hv, stress_vdg_hv or stress_bulk_lv first.
+
+The turn-on drain voltage and slope, the cascode gate minimum, the coupling share and the supply means of tb_pa are still computed in the bench itself, with no test of their own.
+
+## Refusals
+
+A measurement checks its input before it asks meas for anything. A meas that fails voids a sign-off run, and so does any ngspice error, so a garbled input must end as a flag that the bench turns into a missing figure.
+
+| File | Refuses |
+|---|---|
+| harmonics.ctl | a window that leaves the run or holds no whole number of periods |
+| frequency.ctl | fewer rising zero crossings after the start than frequency_periods + 1, which covers a flat or absent carrier |
+| stress.ctl, bulk_stress.ctl | empty device lists or lists of unequal length |
+| event_peaks.ctl | an event before the run, a last window past it, or a window with no time point (events out of order) |
+| window_means.ctl | a window outside the run or with fewer than two time points |
+| edge.ctl | a level read outside the run, no rise through half the swing, a swing under edge_swing, or a rise before edge_before |
+| settling_periods.ctl | status 1, the first period mean after the start is already inside the band |
+| settling_periods.ctl | status 2, not settled before the final periods, or fewer than 100 periods after the start |
+| settling_periods.ctl | status 3, no linearized grid of settling_points per period, or a start that does not fit the run |
+| settling_samples.ctl | status 1, the sample at the start is already inside the band |
+| settling_samples.ctl | status 2, the end of the run still wanders by settling_wander_limit or more |
+| settling_samples.ctl | status 3, the signal enters the band for good only after settling_latest |
+| settling_samples.ctl | status 4, the start lies after the run |
+
+A node that never leaves its band therefore reads as a failure, not as a settling time of zero. A dead pump, which leaves the cascode gate on its floor resistor at VDD, gives no settling time in tb_cbias_start.
+
+## Notes for editing
+
+- The arithmetic is the benches' own, in the same order. meas reads its limits (from, to, td, at and the level of when) as text of six digits from `$&`, so the checks use those rounded values too, and a check never refuses what meas would accept.
+- The last time point of a transient run can fall short of its stop time by rounding (1e-23 s in the harmonics test), so windows that end at the stop time are allowed 1 fs.
+- The stress worst is held as its printed text, and a peak replaces it only when it is greater than that text. The printed worst is then the largest peak, rounded, whatever the order of the lists.
+- A `>` or `<` in a `let` line is a redirection in ngspice's control language, so comparisons in `let` use gt and lt.
+- A vector used as a list index (`$lv_source[$&device]`) must have a name without an underscore.
+- The loop margin is taken from the continuous phase at the crossing, which starts from the phase at the lowest frequency, without wrapping it into plus or minus 180 deg. A loop whose phase has passed -180 deg at its crossing reads as a negative margin. With the phase wrapped, as tb_inbuf_loop had it before, the three-pole test loop read +72.78 deg instead of -72.78 deg. The input buffer crosses at about -107 to -114 deg, where both forms give the same figure.
+- tb_cbias_start linearizes only the vectors it uses, so ngspice no longer warns about the scalars in the plot.
+
+## Tests
+
+Each measurement has a test deck in tests/cases/, a [[bench]] of signoff/abitx.toml whose figures are held by rows at the typical corner. The decks drive ideal sources with known answers, run the include exactly as the bench does, and run the garbled cases after the good ones.
+
+| Deck | Known answers | Orders | Garbled cases |
+|---|---|---|---|
+| harmonics.sp | 1 V and 0.1 V, then 0.5 V and 0.05 V with the phases swapped, on a DC offset | | window past the run, 39.5 periods |
+| frequency.sp | 433.92 MHz, 200 MHz on an offset | | one crossing short, flat line, line at exactly zero |
+| stress.sp | lv peaks 1.1 and 1.3 V, hv drain-source 2.0 and 3.0 V, hv gate 3.3 V from source and 2.8 V from drain, bulk peaks of 1.2, 1.5 and 1.7 V from drain, gate and source | both list orders, both orders over two runs | short source list, short bulk list |
+| windows.sp | peaks of 1.0, 2.0 and 0.5 V between events, means of 1 and 3 V under a 0.5 V ripple | both orders of peaks and of means | last window past the run, events out of order, window past the run, window reversed |
+| edge.sp | rise at 100 ns, also after a fall at 50 ns | | fall, 0.3 V rise, flat line, level read before the run |
+| settling_periods.sp | 1.2 to 1.5 V with a 20 ns time constant settles in 45.93 ns (2 percent band, period means) | | grid as tran leaves it, start inside the band, step inside the final periods |
+| settling_samples.sp | 0 to 0.46 V with a 5 ns time constant settles in 19.2 ns (10 mV band, 0.1 ns samples) | | start inside the band, drift at the end, entry after 700 ns, start after the run |
+| loop_margin.sp | two-pole loop, 52.56 deg at 78.61 MHz; three-pole loop, -72.78 deg at 9.950 MHz | margins of 80 and 60 deg in both orders of frequency | no crossing |
+
+The settling answers are the end of the first period (or sample) past the time at which the exponential enters the band: 2.30 time constants for the 2 percent band and 3.83 for 10 mV out of 0.46 V. The loop answers follow from the loops' transfer functions. The two-crossing loops are given to the measurement through the voltage-run probe voltage alone (loop_v1 = T/(1 + T), the other three zero), which makes the double-injection formula return T itself.
