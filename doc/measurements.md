@@ -43,9 +43,11 @@ A measurement checks its input before it asks meas for anything. A meas that fai
 
 A node that never leaves its band therefore reads as a failure, not as a settling time of zero. A dead pump, which leaves the cascode gate on its floor resistor at VDD, gives no settling time in tb_cbias_start.
 
+A device node that the deck did not save is not caught this way. ngspice stops on it with an error, which voids the run, so it fails as well.
+
 ## Notes for editing
 
-- The arithmetic is the benches' own, in the same order. meas reads its limits (from, to, td, at and the level of when) as text of six digits from `$&`, so the checks use those rounded values too, and a check never refuses what meas would accept.
+- The arithmetic is the benches' own, in the same order. meas reads its limits (from, to, td, at and the level of when) as text of six digits from `$&`, so the checks read those rounded values too, and meas is never asked for what it cannot find.
 - The last time point of a transient run can fall short of its stop time by rounding (1e-23 s in the harmonics test), so windows that end at the stop time are allowed 1 fs.
 - The stress worst is held as its printed text, and a peak replaces it only when it is greater than that text. The printed worst is then the largest peak, rounded, whatever the order of the lists.
 - A `>` or `<` in a `let` line is a redirection in ngspice's control language, so comparisons in `let` use gt and lt.
@@ -69,3 +71,7 @@ Each measurement has a test deck in tests/cases/, a [[bench]] of signoff/abitx.t
 | loop_margin.sp | two-pole loop, 52.56 deg at 78.61 MHz; three-pole loop, -72.78 deg at 9.950 MHz | margins of 80 and 60 deg in both orders of frequency | no crossing |
 
 The settling answers are the end of the first period (or sample) past the time at which the exponential enters the band: 2.30 time constants for the 2 percent band and 3.83 for 10 mV out of 0.46 V. The loop answers follow from the loops' transfer functions. The two-crossing loops are given to the measurement through the voltage-run probe voltage alone (loop_v1 = T/(1 + T), the other three zero), which makes the double-injection formula return T itself.
+
+## Checked against the earlier benches
+
+We ran every bench that uses an include once at tt with `signoff sim` on the extracted core (tb_carrier at 1.32 V, tb_pa at 1.2 V and again at 1.32 V) and compared each log line by line with the log of the same run in the clean-clone sign-off run of commit 816bc71, which used the same circuits, benches and extracted netlists. The logs of tb_pa, tb_carrier, tb_inbuf_loop and tb_inbuf_start are identical. The log of tb_cbias_start is identical except for the six linearize warnings about scalars, which are gone. The other corners and the mismatch samples were not rerun.
