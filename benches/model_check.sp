@@ -20,15 +20,12 @@ let t_start = t_stop - periods/f0
 tran 10p $&t_stop 0 10p
 
 * FUNDAMENTAL AT THE LOAD
-let window = t_stop - t_start
-let w0 = 2*pi*f0
-let out_c1 = v(out)*cos(w0*time)
-let out_s1 = v(out)*sin(w0*time)
-let c1 = 0
-let s1 = 0
-meas tran c1 integ out_c1 from=$&t_start to=$&t_stop > /dev/null
-meas tran s1 integ out_s1 from=$&t_start to=$&t_stop > /dev/null
-let amp1 = 2*sqrt(c1^2 + s1^2)/window
+let harmonic_signal = v(out)
+let harmonic_f0 = f0
+let harmonic_from = t_start
+let harmonic_to = t_stop
+.include benches/measure/harmonics.ctl
+let amp1 = harmonic_first
 let pout = amp1^2/(2*50)
 let i_supply = -1
 meas tran i_supply avg i(vsupply) from=$&t_start to=$&t_stop > /dev/null
