@@ -25,7 +25,7 @@ vrange range_step vss pwl(0 0 1n 0 1.1n {vdd*range})
 set num_threads=1
 
 save v(out) v(drain) v(vss) v(supply) i(vfeed) i(vchip) v(xdut.g_hi) v(xdut.g_lo) v(xdut.cg_hi) v(xdut.cg_lo)
-foreach node $lv_drain $lv_gate $lv_source $lv_bulk $hv_drain $hv_gate $hv_source
+foreach node $lv_drain $lv_gate $lv_source $lv_bulk $hv_drain $hv_gate $hv_source $hv_bulk
   save v($node)
 end
 
@@ -105,7 +105,8 @@ foreach range 1 0
   * The worst of each kind is carried over from the high range into the low range.
   .include benches/measure/stress.ctl
   .include benches/measure/bulk_stress.ctl
-  if stress_valid = 0 or stress_bulk_valid = 0
+  .include benches/measure/terminal_stress.ctl
+  if stress_valid = 0 or stress_bulk_valid = 0 or stress_terminal_valid = 0
     echo device lists of unequal length in the $side range
     set failed = 1
   end
@@ -167,10 +168,14 @@ if $failed = 0
   echo worst lv device from $stress_vds_lv_pair[1] to $stress_vds_lv_pair[2]
   echo worst hv device from $stress_vds_hv_pair[1] to $stress_vds_hv_pair[2]
   echo "worst lv bulk pair at the terminal of the device from $stress_bulk_lv_device[1] to $stress_bulk_lv_device[2], against $stress_bulk_lv_device[3]"
+  echo worst lv gate pair at the device from $stress_gate_lv_device[1] to $stress_gate_lv_device[2]
+  echo "worst hv bulk pair at the terminal of the device from $stress_bulk_hv_device[1] to $stress_bulk_hv_device[2], against $stress_bulk_hv_device[3]"
   echo vds_lv_max_v = $stress_vds_lv
   echo vds_hv_max_v = $stress_vds_hv
   echo vdg_hv_max_v = $stress_vdg_hv
   echo bulk_lv_max_v = $stress_bulk_lv
+  echo gate_lv_max_v = $stress_gate_lv
+  echo bulk_hv_max_v = $stress_bulk_hv
 end
 .endc
 .end

@@ -6,10 +6,11 @@ The benches compute their figures in their own .control blocks. Each measurement
 
 | File | Used by | Inputs | Outputs |
 |---|---|---|---|
-| harmonics.ctl | tb_pa | harmonic_signal, harmonic_f0, harmonic_from, harmonic_to | harmonic_first, harmonic_second (amplitudes in V), harmonic_valid |
+| harmonics.ctl | tb_pa, model_point, model_check | harmonic_signal, harmonic_f0, harmonic_from, harmonic_to | harmonic_first, harmonic_second (amplitudes in V), harmonic_valid |
 | frequency.ctl | tb_pa | frequency_signal, frequency_from, frequency_periods | frequency_hz, frequency_valid |
 | stress.ctl | tb_pa, tb_carrier | lists lv_drain, lv_source, hv_drain, hv_gate, hv_source | variables stress_vds_lv, stress_vds_hv, stress_vdg_hv and their pairs (stress_vds_lv_pair and so on), stress_valid |
 | bulk_stress.ctl | tb_pa | lists lv_drain, lv_gate, lv_source, lv_bulk | variable stress_bulk_lv, stress_bulk_lv_device (drain, source, bulk), stress_bulk_valid |
+| terminal_stress.ctl | tb_pa | lists lv_drain, lv_gate, lv_source, hv_drain, hv_gate, hv_source, hv_bulk | variables stress_gate_lv (lv gate to drain or source), stress_bulk_hv (hv terminals to bulk), their devices, stress_terminal_valid |
 | event_peaks.ctl | tb_carrier | event_signal, event_times, event_end | event_peaks, event_valid |
 | window_means.ctl | tb_carrier | window_signal, window_from, window_to | window_means, window_largest, window_valid |
 | edge.ctl | tb_cbias_start | edge_signal, edge_before, edge_after, edge_swing | edge_time, edge_valid |
@@ -17,7 +18,7 @@ The benches compute their figures in their own .control blocks. Each measurement
 | settling_samples.ctl | tb_inbuf_start | settling_signal, settling_start, settling_final_from, settling_band, settling_wander_limit, settling_latest | settling_status, settling_time, settling_final, settling_wander |
 | loop_margin.ctl | tb_inbuf_loop | loop_v1, loop_i1 (voltage run), loop_v2, loop_i2 (current run) | loop_margin (deg), loop_unity (Hz), loop_crossings, loop_dc_gain (dB), loop_valid |
 
-The device lists are the ones that benches/stress_list.tcl writes into benches/stress_devices.sp. The stress files keep the worst so far in variables, which carry over from one run of a deck to the next, so tb_pa gets the worst of both ranges from two includes. A deck that starts a new set of devices unsets stress_vds_lv, stress_vds_hv, stress_vdg_hv or stress_bulk_lv first.
+The device lists are the ones that benches/stress_list.tcl writes into benches/stress_devices.sp. The stress files keep the worst so far in variables, which carry over from one run of a deck to the next, so tb_pa gets the worst of both ranges from two includes. A deck that starts a new set of devices unsets stress_vds_lv, stress_vds_hv, stress_vdg_hv, stress_bulk_lv, stress_gate_lv or stress_bulk_hv first.
 
 The turn-on drain voltage and slope, the cascode gate minimum, the coupling share and the supply means of tb_pa are still computed in the bench itself, with no test of their own.
 
@@ -29,7 +30,7 @@ A measurement checks its input before it asks meas for anything. A meas that fai
 |---|---|
 | harmonics.ctl | a window that leaves the run or holds no whole number of periods |
 | frequency.ctl | fewer rising zero crossings after the start than frequency_periods + 1, which covers a flat or absent carrier |
-| stress.ctl, bulk_stress.ctl | empty device lists or lists of unequal length |
+| stress.ctl, bulk_stress.ctl, terminal_stress.ctl | empty device lists or lists of unequal length |
 | event_peaks.ctl | an event before the run, a last window past it, or a window with no time point (events out of order) |
 | window_means.ctl | a window outside the run or with fewer than two time points |
 | edge.ctl | a level read outside the run, no rise through half the swing, a swing under edge_swing, or a rise before edge_before |
@@ -56,6 +57,8 @@ A device node that the deck did not save is not caught this way. ngspice stops o
 - tb_cbias_start linearizes only the vectors it uses, so ngspice no longer warns about the scalars in the plot.
 
 ## Tests
+
+The model's fit (benches/model_fit.tcl) is tested by tests/cases/model_fit.tcl, a command bench (test_model_fit) that fits points made by the model's own equations and prints the fitted values, the worst of two errors in both orders, and the count of garbled inputs refused.
 
 Each measurement has a test deck in tests/cases/, a [[bench]] of signoff/abitx.toml whose figures are held by rows at the typical corner. The decks drive ideal sources with known answers, run the include exactly as the bench does, and run the garbled cases after the good ones.
 
