@@ -2,7 +2,7 @@
 
 * HIGH SEGMENT
 xlv_hi mid_hi g_hi vss vss sg13_lv_nmos w=400u l=0.13u ng=80   ; about 1 ohm on at ss, sized with the driver's last stage
-xhv_hi drain cg_hi mid_hi vss sg13_hv_nmos w=1500u l=0.45u ng=150 ; carries the 27 mA class E peak with the gate lifted at ss
+xhv_hi drain cg_hi mid_hi vss sg13_hv_nmos w=1600u l=0.45u ng=160 ; 16 units, the larger share of the on-resistance at ff, 85 C and 1.08 V
 xcm_hi1 mid_hi vss cap_cmim w=20u l=20u                         ; 4 x 0.62 pF holds the mid node under 1.32 V while the hv device cuts off
 xcm_hi2 mid_hi vss cap_cmim w=20u l=20u
 xcm_hi3 mid_hi vss cap_cmim w=20u l=20u

@@ -81,7 +81,8 @@ proc tap_strip {diff contact x0 y0 x1 y1} {
 set hv_x0 10.0
 set hv_pitch 9.0
 set hv_y 44.0
-set hv_order [split "DHLHHLHLHHLHLHLHLHHLHLHHLHD" ""]
+set hv_order [split "DHLHHLHLHHLHLHHLHLHHLHLHHLHD" ""]
+set hv_units [expr {[llength $hv_order] - 2}]
 
 # lv units: 8 fingers of 5/0.13, columns 0.51 apart, diffusion 4.38 x 5
 set lv_x0 93.4
@@ -90,7 +91,7 @@ set lv_y 22.2
 set lv_order [split "DHHLHHHLHHHLHHD" ""]
 
 set hv_left [expr {$hv_x0 + $hv_pitch - 4.3}]
-set hv_right [expr {$hv_x0 + 25 * $hv_pitch + 4.3}]
+set hv_right [expr {$hv_x0 + $hv_units * $hv_pitch + 4.3}]
 set lv_left [expr {$lv_x0 + $lv_pitch - 2.19}]
 set lv_right [expr {$lv_x0 + 13 * $lv_pitch + 2.19}]
 
@@ -157,14 +158,14 @@ rect m2 $hv_left [expr {$hv_y - 7.4}] $hv_right [expr {$hv_y - 5.9}]
 
 # The drain strap keeps 5 um from mid_lo (the kit's recommended TM2.bR for
 # wide parallel lines), so its vias land on the TopMetal1 band above the row.
-rect m7 [expr {$hv_x0 - 4.3}] [expr {$hv_y + 3.95}] [expr {$hv_x0 + 26 * $hv_pitch + 4.3}] [expr {$hv_y + 9.5}]
+rect m7 [expr {$hv_x0 - 4.3}] [expr {$hv_y + 3.95}] [expr {$hv_x0 + ($hv_units + 1) * $hv_pitch + 4.3}] [expr {$hv_y + 9.5}]
 rect m7 $hv_left $mid_lo_bottom $hv_right [expr {$hv_y - 1.05}]
 
 # HV SUBSTRATE RING
 
 # The ring reaches vss through metal3 straps down both sides.
 set ring_left [expr {$hv_x0 - 6.0}]
-set ring_right [expr {$hv_x0 + 26 * $hv_pitch + 6.0}]
+set ring_right [expr {$hv_x0 + ($hv_units + 1) * $hv_pitch + 6.0}]
 tap_strip hvpsd hvpsc $ring_left [expr {$hv_y + 6.0}] $ring_right [expr {$hv_y + 6.5}]
 tap_strip hvpsd hvpsc $ring_left [expr {$hv_y - 6.5}] $ring_right [expr {$hv_y - 6.0}]
 foreach x [list $ring_left [expr {$ring_right - 1.0}]] {
