@@ -17,7 +17,7 @@ proc runs::fail {message} {
 # The kit's device models and the amplifier's model, compiled into the run folder.
 proc runs::setup {run_dir pdk} {
     variable root
-    variable dir $run_dir
+    variable dir [file normalize $run_dir]
     file mkdir $dir
     set channel [open [file join $dir .spiceinit] w]
     puts $channel "set num_threads=1"

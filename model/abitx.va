@@ -14,23 +14,23 @@ module abitx_model(en, range_hi, vdd, vss, out);
     // SWITCH STACK
     // Defaults are tb_model's fit at the typical corner. On-resistance is given at 1.2 V and
     // 27 C, with first-order supply and temperature coefficients.
-    parameter real r_on_hi = 3.558 from (0:inf);      // both segments, ohm
+    parameter real r_on_hi = 3.436 from (0:inf);      // both segments, ohm
     parameter real r_on_lo = 36.87 from (0:inf);      // low segment with its rppd, ohm
-    parameter real kv_on_hi = -0.5129;                // per V
+    parameter real kv_on_hi = -0.5316;                // per V
     parameter real kv_on_lo = -0.1905;
-    parameter real tc_on_hi = 2.701e-3;               // per K
+    parameter real tc_on_hi = 2.673e-3;               // per K
     parameter real tc_on_lo = 5.777e-4;
-    parameter real v_knee_hi = 0.1296;                // supply lost to the stack's saturation, V
-    parameter real v_knee_lo = -0.0407;
+    parameter real v_knee_hi = 0.1302;                // supply lost to the stack's saturation, V
+    parameter real v_knee_lo = -0.0299;
 
     // LOAD NETWORK
-    parameter real r_ds = 40.70 from (0:inf);         // class E resistance seen by the drain, ohm
-    parameter real k_sw = 2.865 from (0:inf);         // loss weight of the on-resistance
-    parameter real eta_net = 0.8929 from (0:1];       // drain to 50 ohm load
+    parameter real r_ds = 41.08 from (0:inf);         // class E resistance seen by the drain, ohm
+    parameter real k_sw = 2.806 from (0:inf);         // loss weight of the on-resistance
+    parameter real eta_net = 0.8816 from (0:1];       // drain to 50 ohm load
 
     // DRIVER AND BUFFER
-    parameter real c_drv_hi = 8.072e-12 from [0:inf); // switched capacitance, F
-    parameter real c_drv_lo = 7.510e-12 from [0:inf);
+    parameter real c_drv_hi = 8.074e-12 from [0:inf); // switched capacitance, F
+    parameter real c_drv_lo = 7.505e-12 from [0:inf);
     parameter real v_rail = 0.649 from [0:inf);       // quiet rail's drop below the supply, V
 
     parameter real t_nom = 27;

@@ -36,8 +36,8 @@ Every row holds at every crossing. The closest are the range step with bcs passi
 
 | Figure | Limit | ss_1p08V_m40C | ff_1p08V_85C | ss_bcs_1p08V_m40C | ff_wcs_1p32V_85C |
 |---|---|---|---|---|---|
-| ron_hi_ohm (tb_switch) | at most 4 | 3.55 | 4.003 | 3.51 | 3.70 |
+| ron_hi_ohm (tb_switch) | at most 4 | 3.55 | 4.003, 3.876 after the fix | 3.51 | 3.70 |
 | edge_ps (tb_driver) | at most 120 | 64.5 | 46.2 | 63.4 | 36.1 |
 | lift_hi_mv (tb_cbias) | at least 100 | 527 | 308 | 650 | 217 |
 
-The switch misses its own budget by 3 mohm with fast devices at 85 C and 1.08 V, where its hv cascode is weakest with the gate held at 1.45 V. The whole amplifier at that crossing still gives 8.69 dBm and 57.7 percent. The case is kept as the row switch_ron_hot_low of signoff/pa_core.toml and is listed in signoff/pending.
+The switch missed its own budget by 3 mohm with fast devices at 85 C and 1.08 V. The hv cascode takes the larger share of the drop there, so its high segment was widened from 150 to 160 fingers (doc/failures/switch_ron_hot_low.md). The switch then gives 3.876 ohm at that crossing (`signoff sim signoff/pa_core.toml tb_switch --corner ff_1p32V_85C --at vdd=1.08`), and the case stays as the row switch_ron_hot_low of signoff/pa_core.toml. With the wider switch, tb_pa at ss with bcs passives and 1.08 V gave a step of 6.78 dB (6.82 dB before), 8.39 dBm and 56.0 percent; the other figures of the tables above were not run again.
