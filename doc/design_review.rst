@@ -85,9 +85,9 @@ and every row named here runs in CI through ``signoff run``.
    * - 10
      - en_req and range_req changing in the same cycle can start a burst in the old range.
      - minor
-     - Range is loaded one cycle before en rises and held while en is high. pa_ctrl is not
-       built yet.
-     - logic_bench, pending
+     - Range is loaded one cycle before en rises and held while en is high
+       (rtl/pa_ctrl.sv).
+     - logic_bench, bursts 1 and 2 (both requests in one cycle, each range)
    * - 11
      - No row limited stress or supply current when the carrier stops or en toggles, and
        a buffer offset can keep the switch on after the carrier stops.
@@ -96,8 +96,8 @@ and every row named here runs in CI through ``signoff run``.
        segment's last pulse and wound L_feed up to 47 mA, so the high segment now has an
        on-time limit of about 1.2 ns, and the lift clamp runs only while the pump does.
        On the extracted core every stop stays at 3.07 V or less and three rows are met,
-       but a restore after a 144 ns gap still gives 3.72 V at ss, after three recorded
-       attempts.
+       but a restore after a 144 ns gap still gives 3.68 V at ss (3.72 V before the
+       switch's hv was widened), after three recorded attempts.
      - carrier_vds_lv, carrier_vdg_hv, carrier_idle; carrier_vds_hv (pending); the
        attempts in the failure note on the carrier stop
    * - 12
@@ -106,16 +106,16 @@ and every row named here runs in CI through ``signoff run``.
      - serious
      - The driver, switch and cascode bias are drawn, pass the kit's DRC and LVS in
        signoff/pa_core.toml, and every bench of signoff/abitx.toml simulates their
-       extracted netlists. High range power at ss is 7.66 dBm on the extracted core.
+       extracted netlists. High range power at ss is 7.65 dBm on the extracted core.
      - pa_core (drc, lvs, pex, block rows); every row of abitx on the extracted core
    * - 13
      - Separate synchronisers on en_req and range_req can capture a one-cycle skew, so a
        whole burst runs in the old range.
      - serious
-     - pa_ctrl must load range at least one cycle after the synchronised en_req is first
-       seen high and raise en a cycle later. Its bench must skew the synchronisers by one
-       cycle in both directions. Not built yet.
-     - logic_bench, pending
+     - pa_ctrl loads range one cycle after the synchronised en_req is first seen high and
+       raises en a cycle later. Its bench skews the synchronisers by one cycle in both
+       directions.
+     - logic_bench, bursts 3 and 4, and the planted fault that loads range a cycle early
 
 Review of the first circuit
 ---------------------------

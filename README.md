@@ -1,6 +1,6 @@
 # abitx
 
-abitx is a 433.92 MHz class E power amplifier macro on IHP SG13G2 for the transmit path of a sensor-node microcontroller. It runs from one 1.2 V rail (1.08 V to 1.32 V, -40 C to 85 C) and delivers at least 7 dBm into 50 ohm in its high range and about 8 dB less in its low range. It is built at transistor level on the kit's devices. The core (driver, switch and cascode bias) is drawn in Magic from the kit's device generators, passes the kit's DRC and LVS, and every bench of the sign-off simulates its extracted netlist. The input buffer and the output capacitors stay schematic. The Verilog-A model and the control logic come later.
+abitx is a 433.92 MHz class E power amplifier macro on IHP SG13G2 for the transmit path of a sensor-node microcontroller. It runs from one 1.2 V rail (1.08 V to 1.32 V, -40 C to 85 C) and delivers at least 7 dBm into 50 ohm in its high range and about 8 dB less in its low range. It is built at transistor level on the kit's devices. The core (driver, switch and cascode bias) is drawn in Magic from the kit's device generators, passes the kit's DRC and LVS, and every bench of the sign-off simulates its extracted netlist. The input buffer and the output capacitors stay schematic. A Verilog-A model, fitted to the transistors at every corner, gives output power and efficiency against supply, temperature and range, and pa_ctrl, a small SystemVerilog sequencer taken through the kit's stock OpenROAD flow, drives en and range_hi from the microcontroller's requests. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -18,11 +18,12 @@ abitx is a 433.92 MHz class E power amplifier macro on IHP SG13G2 for the transm
 |---|---|---|---|
 | inbuf | in out en vdd vss | 1 pF cmim coupling, first inverter self-biased by rhigh with an rppd offset divider, second inverter with a low trip point so that a resting buffer holds the switches off, rail load with an hv diode shunt | no |
 | driver | in en range_hi g_hi g_lo pump pumpb vq vdd vss | quiet rail with its switch and standby divider, segment select, on-time limit of the high segment, high chain for about 1 pF of gate, low chain, pump clocks | yes |
-| switch | g_hi g_lo cg_hi cg_lo drain vss | high segment 400u lv under 1500u hv with 2.5 pF on the mid node, low segment 120u lv and about 25 ohm of rppd under 1000u hv | yes |
+| switch | g_hi g_lo cg_hi cg_lo drain vss | high segment 400u lv under 1600u hv with 2.5 pF on the mid node, low segment 120u lv and about 25 ohm of rppd under 1000u hv | yes |
 | casc_bias | cg_hi cg_lo drain pump pumpb en range_hi vdd vss | rhigh floor from VDD, cross-coupled doubler with 1 pF flying caps, precharge while disabled, hv and lv diode clamp that runs only while the pump does, gate banks of 15.4 pF and 5.1 pF, 54 fF coupling from the drain, range gating | yes |
 | outcaps | drain tank trap vss | series tank capacitor C0, trap capacitor C2, shunt trim | no |
 | abitx | rf_in en range_hi drain tank trap vdd vss | the macro, with 20 pF of supply decoupling | no |
 | network | drain tank trap vdd vss rf_in out feed_board vdd_board rf_board gnd | board models: L_feed, L0, L2, L-match with Q = 30, 1 nH bond wires | board |
+| pa_ctrl | clk rst_n en_req range_req en range_hi | rtl/pa_ctrl.sv: two-flop synchronisers, range loaded one clock after the synchronised en_req is first seen, en a clock later, range held while en is high | flow |
 
 In the high range both segments switch, and in the low range only the low one, with the high segment's lv gate and cascode gate at vss. The wires between the blocks are not drawn, so their estimated loads stay in circuits/wires.sp, which the benches instantiate beside the macro.
 
@@ -32,17 +33,17 @@ The cascode gates are lifted above VDD by the doubler, and the drain coupling is
 
 - The carrier must be running before en rises. A carrier that first arrives long after en finds the cascode gates at VDD, and its first cycles took the hv devices to 3.75 V at ss and 1.32 V in a single run on the schematic. Every bench starts a burst with the carrier already present.
 - A burst may end by en falling or by the carrier stopping, at any phase. The high segment's on-time limit keeps the last pulse from winding up the feed inductor.
-- range_hi must be steady while en is high.
+- range_hi must be steady while en is high. pa_ctrl keeps it so.
 
 ## Drawn core
 
-Each block is one Magic Tcl script in layout/, run by `make layout`. The scripts place the kit's generator cells and wire them by coordinates. The switch draws both segments' hv fingers in one row of 25 units of 10 fingers (15 high, 10 low, interleaved, dummies at both ends), and its lv fingers in one row of 13 units of 8 fingers. The doubler's pairs, flying capacitors and pump resistors in the cascode bias are mirrored about one axis. Every port and every net that a bench probes carries a label in the block's top cell.
+Each block is one Magic Tcl script in layout/, run by `make layout`. The scripts place the kit's generator cells and wire them by coordinates. The switch draws both segments' hv fingers in one row of 26 units of 10 fingers (16 high, 10 low, interleaved, dummies at both ends), and its lv fingers in one row of 13 units of 8 fingers. The doubler's pairs, flying capacitors and pump resistors in the cascode bias are mirrored about one axis. Every port and every net that a bench probes carries a label in the block's top cell.
 
 | Block | Size | Wiring capacitance | Block row | Worst, extracted |
 |---|---|---|---|---|
 | driver | 160 x 187 um | 652 fF | 20 to 80 percent edge at g_hi into the switch, at most 120 ps | 64.5 ps at ss |
-| switch | 252 x 54 um | 1473 fF | on-resistance at 20 mA, at most 4 ohm | 3.65 ohm at ff |
-| casc_bias | 260 x 112 um | 466 fF | cascode lift above VDD with the pump running, at least 100 mV | 196 mV at ff |
+| switch | 261 x 54 um | 1516 fF | on-resistance at 20 mA, at most 4 ohm | 3.52 ohm at ff, 3.88 ohm at ff and 1.08 V |
+| casc_bias | 260 x 112 um | 452 fF | cascode lift above VDD with the pump running, at least 100 mV | 196 mV at ff |
 
 ![driver](doc/images/driver.png)
 ![switch](doc/images/switch.png)
@@ -52,57 +53,110 @@ The pictures are made from the built GDS by layout/render.py (`make images`).
 
 Magic's extraction gives one device per finger, which made a whole-amplifier run about ten times slower. `make extract` therefore merges parallel fingers back into the drawn units (layout/merge_fingers.tcl), and signoff checks that the merged netlist matches the schematic and holds at least half of Magic's capacitance. The finger count matters to the kit's models. In tb_pa at ss and 1.32 V, on an earlier version of the circuit with only the switch drawn, the finger-by-finger netlist gave 10.08 dBm, 61.4 percent drain efficiency and a step of 8.46 dB, the switch merged into its drawn units 10.10 dBm, 60.6 percent and 8.32 dB, and the switch merged into single devices 10.01 dBm, 56.4 percent and 8.03 dB. The drawn units are used.
 
+## Verilog-A model
+
+model/abitx.va (module abitx_model, pins en range_hi vdd vss out) is compiled by OpenVAF and uses only continuous-time operators. It draws from vdd the supply current that its efficiency implies and drives out with the 433.92 MHz carrier behind 50 ohm, so that the power into an external 50 ohm load is its modelled output power. en and range_hi switch at half the supply.
+
+- The stack's on-resistance in each range is r_on (1 + kv (VDD - 1.2 V)) (1 + tc (T - 27 C)).
+- The stage runs from v_eff = VDD - v_knee. The power into the load is eta_net 8/(pi^2 + 4) v_eff^2 / r_ds x loss^2, with loss = r_ds / (r_ds + k_sw r_on), and the drain efficiency is eta_net (v_eff / VDD) loss.
+- The driver and buffer draw c_drv f0 (VDD - v_rail), c_drv for each range.
+
+tb_model (benches/tb_model.tcl, a command bench) fits these at each corner. It runs the extracted switch alone (benches/tb_switch.sp) at 1.08, 1.2 and 1.32 V and at -40, 27 and 85 C for r_on, kv and tc of both ranges, and the whole amplifier (benches/model_point.sp, the extracted core, 20 periods after a 229 ns settling, 10 ps steps) at 1.08 and 1.32 V in both ranges at the corner's temperature for the rest. It then compiles the model, simulates it at 1.2 V (benches/model_check.sp), which the fit never sees, runs the transistors there too, and prints the worse of the two ranges' errors as pout_error_db. The fit itself is benches/model_fit.tcl, tested by tests/cases/model_fit.tcl. The model file's defaults are the fit at tt.
+
+Fitted parameters and the check at 1.2 V, from `make model-records` on the circuits of commit 10d3737 (extracted core); tb_model in the clean-clone sign-off run of that commit gave the same errors:
+
+| Parameter | Meaning | tt | ss | ff |
+|---|---|---|---|---|
+| r_on_hi | high range stack, ohm | 3.436 | 3.809 | 3.178 |
+| r_on_lo | low range stack with its rppd, ohm | 36.87 | 40.18 | 34.08 |
+| kv_on_hi, kv_on_lo | supply coefficients, 1/V | -0.532, -0.191 | -0.599, -0.220 | -0.449, -0.161 |
+| tc_on_hi, tc_on_lo | temperature coefficients, ppm/K | 2673, 578 | 2687, 615 | 2674, 567 |
+| eta_net | network efficiency | 0.882 | 0.909 | 0.857 |
+| r_ds | class E resistance at the drain, ohm | 41.08 | 46.09 | 38.89 |
+| k_sw | loss weight of r_on | 2.81 | 1.67 | 3.34 |
+| v_knee_hi, v_knee_lo | knees, V | 0.130, -0.030 | 0.277, 0.348 | 0.062, -0.184 |
+| c_drv_hi, c_drv_lo | driver switched capacitance, pF | 8.07, 7.51 | 7.76, 6.95 | 8.45, 8.07 |
+| v_rail | quiet rail drop, V | 0.649 | 0.695 | 0.600 |
+
+| Corner | Range | Transistors, dBm | Model, dBm | Error, dB | Drain efficiency, transistors / model |
+|---|---|---|---|---|---|
+| tt | high | 9.739 | 9.682 | -0.057 | 61.3 / 63.7 % |
+| tt | low | 1.763 | 1.798 | 0.035 | 26.5 / 25.7 % |
+| ss | high | 9.042 | 8.929 | -0.113 | 61.2 / 62.8 % |
+| ss | low | 1.998 | 1.585 | -0.414 | 28.4 / 27.0 % |
+| ff | high | 9.827 | 9.787 | -0.039 | 58.3 / 61.8 % |
+| ff | low | 1.719 | 1.786 | 0.067 | 25.9 / 24.6 % |
+
+The knees are fitted numbers and go negative where the power rises with the supply faster than the square law. The low range at ss is the weak point: its power rises 1.9 dB from 1.08 to 1.2 V and 0.9 dB from 1.2 to 1.32 V, which the square law with one knee cannot follow, and the model reads 0.41 dB low at 1.2 V against the specification's 0.5 dB (doc/failures/model_supply_law.md). The model's drain efficiency is within 3.5 points of the transistors in the high range.
+
+tb_model_step runs the switch alone and takes the stage from the model's defaults, and prints the model's range step. It takes seconds, so the planted fault tests/faults/switch_rppd_length.patch (the low segment's rppd at twice its length, in the schematic and the layout) is aimed at it: the project's row model_step (6.5 to 9.5 dB) read 10.36 to 11.35 dB at the three corners in the fault run of the clean-clone sign-off of commit 10d3737.
+
+`make model-records` runs tb_model at the three corners and sweeps each fitted model over 1.08 to 1.32 V (at 27 C and at the corner's temperature) and -40 to 85 C (at 1.2 V) in both ranges into doc/model_records.csv, and `make datasheet-plots` draws doc/images/model_vs_supply.png and model_vs_temperature.png from it. The temperature curves rest on the switch's own temperature coefficients; the whole amplifier was run only at each corner's own temperature.
+
+## Control logic
+
+rtl/pa_ctrl.sv samples en_req and range_req through two flops each. One clock after it first sees the synchronised en_req high it loads range_hi, and one clock later it raises en. range_hi is held while en is high, and reset (rst_n low, asynchronous) gives en = 0 and range_hi = 0. A range request and an enable request made in the same cycle may reach the logic a cycle apart, and the extra clock before the load covers that.
+
+| Bench | What it does |
+|---|---|
+| logic_bench | pa_ctrl in Icarus through ngspice's d_cosim, driving the Verilog-A model: seven bursts with both requests in one cycle in each range, the range request a cycle before and after the enable request, a range request while enabled, and a reset in a burst; 47 checks of the sequence and of each burst's power against the model in the requested range (benches/logic_bench.sp) |
+| logic_reset | pa_ctrl in Icarus with unknown and random requests before and during reset, counting x and z outputs after it (benches/logic_reset.tcl) |
+| logic_flow | the kit's stock OpenROAD flow (flow/pa_ctrl.tcl, flow/config.mk) to a routed and filled 100 x 100 um block with a 20 ns clock, then OpenSTA on the routed design with the slow and the fast Liberty, one at a time, with a 5 % derate on cells and nets |
+
+The planted fault tests/faults/pa_ctrl_early_range.patch loads range_hi on the clock that first sees en_req, which logic_bench catches in the burst whose range request comes a cycle late.
+
 ## Results
 
-The table is the spec/table.md of the sign-off run (`make test`, called by `.ci/run` on a clean clone of commit 6d3e829 with an empty HOME) made on 2026-12-23; the clean-clone runs of dd80094 and 06754d6 gave the same figures with the drawn core extracted. The driver, the switch and the cascode bias are simulated from their extracted netlists (capacitance only, fingers merged into the drawn units), and the input buffer, the output capacitors, the macro's decoupling and the wires between blocks from their schematics and estimated loads. signoff's own table marks every row "on the schematic", its wording for a configuration of kind models, although the netlists of that run were the extracted ones. Worst, least and greatest are taken over tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C), each stress row also at 1.32 V, and eight mismatch samples at tt. Rows that are not measured belong to parts not built yet.
+The tables are the spec/table.md of the sign-off run (`make test`, called by `.ci/run` on a clean clone of commit 10d3737 with an empty HOME) made on 2026-12-23. The driver, the switch and the cascode bias are simulated from their extracted netlists (capacitance only, fingers merged into the drawn units), and the input buffer, the output capacitors, the macro's decoupling and the wires between blocks from their schematics and estimated loads. signoff's own table marks every row of signoff/abitx.toml "on the schematic", its wording for a configuration of kind models, although the netlists of that run were the extracted ones. Worst, least and greatest are taken over tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C), each stress row also at 1.32 V, and eight mismatch samples at tt. The 98 known-answer rows of the measurement and fit tests were all met and are left out here.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| High range output power into 50 ohm | at least 7 | 7.6573 | dBm | ss_1p08V_m40C | 7.6573 | 10.757 | met |
-| High range drain efficiency | at least 40 | 59.726 | % | ff_1p32V_85C | 59.726 | 61.617 | met |
-| High range PAE, driver and buffer counted, 1 mW input subtracted | at least 28 | 43.734 | % | ss_1p08V_m40C | 43.734 | 47.856 | met |
-| High range supply power | at most 30 | 17.563 | mW | tt | 17.563 | 17.563 | met |
-| High range PAE, stretch goal | at least 40 | 47.856 | % | tt | 47.856 | 47.856 | met (stretch) |
-| Range step, high range over low range | at least 6.5, at most 9.5 | 7.5991 | dB | ss_1p08V_m40C | 7.5991 | 8.1191 | met |
-| Second harmonic at the 50 ohm load, high range | at most -30 | -35.702 | dBc | ss_1p08V_m40C | -52.065 | -35.702 | met |
-| Second harmonic at the 50 ohm load, low range | at most -30 | -35.151 | dBc | ss_1p08V_m40C | -50.653 | -35.151 | met |
-| Peak drain-source voltage of every sg13_lv device, both ranges | at most 1.32 | 1.237 | V | ss_1p08V_m40C vdd=1.32 | 1.188 | 1.237 | met |
-| Peak drain-source voltage of every sg13_hv device, both ranges | at most 3.6 | 2.9405 | V | tt vdd=1.32 | 2.5988 | 2.9405 | met |
-| Peak drain-gate voltage of every sg13_hv device, both ranges | at most 3.6 | 2.7392 | V | tt vdd=1.32 | 2.6847 | 2.7392 | met |
-| Whole circuit delivers the carrier, typical corner | at least 433.8, at most 434.04 | 433.92 | MHz | tt | 433.92 | 433.92 | met |
-| Whole circuit delivers the carrier | at least 433.8, at most 434.04 | 433.89 | MHz | ss_1p08V_m40C | 433.89 | 433.92 | met |
-| Range step over mismatch | at least 6.5, at most 9.5 | 7.7246 | dB | tt sample 2 | 7.7246 | 8.101 | met |
-| High range output power over mismatch | at least 7 | 9.7162 | dBm | tt sample 2 | 9.7162 | 9.7683 | met |
-| Phase margin of the input buffer's self-bias loop | at least 60 | 66.115 | deg | ss_1p08V_m40C | 66.115 | 72.605 | met |
-| Input buffer bias settled after power-up | at most 500 | 34.5 | ns | ss_1p08V_m40C | 13.7 | 34.5 | met |
-| Cascode gate bias settled after enable | at most 200 | 157.69 | ns | ss_1p08V_m40C | 22.174 | 157.69 | met |
-| Verilog-A model against the transistors, output power, worst of both ranges | at most 0.5 |  | dB |  |  |  | not measured |
-| Failures in the control logic's self-checking bench | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing violations of the control logic | at most 0 |  |  |  |  |  | not measured |
-| Setup slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Setup slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| On-chip variation derate applied in the flow's timing | at least 5 |  | % |  |  |  | not measured |
-| Peak lv drain-source voltage through carrier and enable events | at most 1.32 | 1.3044 | V | ss_1p08V_m40C vdd=1.32 | 1.2701 | 1.3044 | met |
-| Peak hv drain-source voltage through carrier and enable events | at most 3.6 | 3.7157 | V | ss_1p08V_m40C vdd=1.32 | 3.5449 | 3.7157 | missed |
-| Peak hv drain-gate voltage through carrier and enable events | at most 3.6 | 3.0004 | V | tt vdd=1.32 | 2.9539 | 3.0004 | met |
-| Supply current, enabled with no carrier | at most 2 | 1.2703 | mA | ff_1p32V_85C vdd=1.32 | 0.705 | 1.2703 | met |
-| Settled cascode gate mean above VDD after enable | at least 100 | 123.76 | mV | ff_1p32V_85C | 123.76 | 502.79 | met |
+| High range output power into 50 ohm | at least 7 | 7.6539 | dBm | ss_1p08V_m40C | 7.6539 | 10.779 | met on the schematic |
+| High range drain efficiency | at least 40 | 59.318 | % | ff_1p32V_85C | 59.318 | 61.309 | met on the schematic |
+| High range PAE, driver and buffer counted, 1 mW input subtracted | at least 28 | 43.646 | % | ss_1p08V_m40C | 43.646 | 47.674 | met on the schematic |
+| High range supply power | at most 30 | 17.675 | mW | tt | 17.675 | 17.675 | met on the schematic |
+| High range PAE, stretch goal | at least 40 | 47.674 | % | tt | 47.674 | 47.674 | met on the schematic (stretch) |
+| Range step, high range over low range | at least 6.5, at most 9.5 | 7.5293 | dB | ss_1p08V_m40C | 7.5293 | 8.1515 | met on the schematic |
+| Second harmonic at the 50 ohm load, high range | at most -30 | -35.687 | dBc | ss_1p08V_m40C | -52.179 | -35.687 | met on the schematic |
+| Second harmonic at the 50 ohm load, low range | at most -30 | -35.052 | dBc | ss_1p08V_m40C | -50.673 | -35.052 | met on the schematic |
+| Peak drain-source voltage of every sg13_lv device, both ranges | at most 1.32 | 1.2371 | V | ss_1p08V_m40C vdd=1.32 | 1.1879 | 1.2371 | met on the schematic |
+| Peak drain-source voltage of every sg13_hv device, both ranges | at most 3.6 | 2.9015 | V | tt vdd=1.32 | 2.5695 | 2.9015 | met on the schematic |
+| Peak drain-gate voltage of every sg13_hv device, both ranges | at most 3.6 | 2.6867 | V | tt vdd=1.32 | 2.6576 | 2.6867 | met on the schematic |
+| Whole circuit delivers the carrier, typical corner | at least 433.8, at most 434.04 | 433.92 | MHz | tt | 433.92 | 433.92 | met on the schematic |
+| Whole circuit delivers the carrier | at least 433.8, at most 434.04 | 433.89 | MHz | ss_1p08V_m40C | 433.89 | 433.92 | met on the schematic |
+| Range step over mismatch | at least 6.5, at most 9.5 | 7.7921 | dB | tt sample 8 | 7.7921 | 8.0447 | met on the schematic |
+| High range output power over mismatch | at least 7 | 9.7231 | dBm | tt sample 2 | 9.7231 | 9.7785 | met on the schematic |
+| Phase margin of the input buffer's self-bias loop | at least 60 | 66.115 | deg | ss_1p08V_m40C | 66.115 | 72.605 | met on the schematic |
+| Input buffer bias settled after power-up | at most 500 | 34.5 | ns | ss_1p08V_m40C | 13.7 | 34.5 | met on the schematic |
+| Cascode gate bias settled after enable | at most 200 | 157.69 | ns | ss_1p08V_m40C | 24.478 | 157.69 | met on the schematic |
+| Verilog-A model against the transistors, output power, worst of both ranges | at most 0.5 | 0.4139 | dB | ss_1p08V_m40C | 0.0573 | 0.4139 | met on the schematic |
+| Failures in the control logic's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing violations of the control logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup slack at the slow corner | at least 0 | 14.463 | ns | tt | 14.463 | 14.463 | met |
+| Hold slack at the slow corner | at least 0 | 0.2969 | ns | tt | 0.2969 | 0.2969 | met |
+| Setup slack at the fast corner | at least 0 | 14.781 | ns | tt | 14.781 | 14.781 | met |
+| Hold slack at the fast corner | at least 0 | 0.1254 | ns | tt | 0.1254 | 0.1254 | met |
+| On-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
+| Peak lv drain-source voltage through carrier and enable events | at most 1.32 | 1.3047 | V | ss_1p08V_m40C vdd=1.32 | 1.2574 | 1.3047 | met on the schematic |
+| Peak hv drain-source voltage through carrier and enable events | at most 3.6 | 3.6843 | V | ss_1p08V_m40C vdd=1.32 | 3.4914 | 3.6843 | missed on the schematic |
+| Peak hv drain-gate voltage through carrier and enable events | at most 3.6 | 2.9581 | V | tt vdd=1.32 | 2.9194 | 2.9581 | met on the schematic |
+| Supply current, enabled with no carrier | at most 2 | 1.2702 | mA | ff_1p32V_85C vdd=1.32 | 0.70498 | 1.2702 | met on the schematic |
+| Settled cascode gate mean above VDD after enable | at least 100 | 123.45 | mV | ff_1p32V_85C | 123.45 | 498.49 | met on the schematic |
+| Model's range step, switch fitted at the corner, stage at the model's defaults | at least 6.5, at most 9.5 | 7.5751 | dB | ff_1p32V_85C | 7.5751 | 8.2242 | met |
 
-The drawn blocks alone, from the same run of signoff/pa_core.toml, each loaded by its next stage:
+The drawn blocks alone, from the same run of signoff/pa_core.toml (SIGNOFF PASS), each loaded by its next stage:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Switch on-resistance, both segments on at 20 mA, cascode gates at 1.45 V | at most 4 | 3.651 | ohm | ff_1p32V_85C | 3.4873 | 3.651 | met |
-| Switch on-resistance as above, fast devices at 85 C and 1.08 V | at most 4 | 4.0032 | ohm | ff_1p32V_85C vdd=1.08 | 4.0032 | 4.0032 | missed |
-| Slower 20 to 80 percent edge at the high segment's gate, driving the switch | at most 120 | 64.5 | ps | ss_1p08V_m40C | 36.8 | 64.5 | met |
-| Cascode gate lift above VDD with the pump running | at least 100 | 196.22 | mV | ff_1p32V_85C | 196.22 | 526.68 | met |
+| Switch on-resistance, both segments on at 20 mA, cascode gates at 1.45 V | at most 4 | 3.5234 | ohm | ff_1p32V_85C | 3.367 | 3.5234 | met |
+| Switch on-resistance as above, fast devices at 85 C and 1.08 V | at most 4 | 3.8762 | ohm | ff_1p32V_85C vdd=1.08 | 3.8762 | 3.8762 | met |
+| Slower 20 to 80 percent edge at the high segment's gate, driving the switch | at most 120 | 64.5 | ps | ss_1p08V_m40C | 36.7 | 64.5 | met |
+| Cascode gate lift above VDD with the pump running | at least 100 | 196.22 | mV | ff_1p32V_85C | 196.22 | 526.69 | met |
 
 ## Running
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, tclsh, and `signoff`, the sign-off command installed on the machine, which runs every bench at every corner and judges the figures against the specification's rows. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, tclsh, OpenVAF, Icarus Verilog, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), and `signoff`, the sign-off command installed on the machine, which runs every bench at every corner and judges the figures against the specification's rows. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ```
 make sim          # both ranges of the whole amplifier at tt, 1.2 V and 1.32 V
@@ -112,11 +166,19 @@ make test         # signoff run on signoff/pa_core.toml, then on signoff/abitx.t
 make crossings    # the crossings of doc/crossings.md, outside CI
 make images       # the layout pictures in doc/images
 make stress-list  # benches/stress_devices.sp from the circuits
+make model        # the Verilog-A model compiled by OpenVAF, build/model/abitx.osdi
+make logic        # pa_ctrl compiled by Icarus for logic_bench
+make flow         # pa_ctrl through the kit's stock OpenROAD flow, in build/flow
+make check-flow   # tests of how the flow script reads its figures
+make model-records    # tb_model at three corners and the model's records, outside CI
+make datasheet-plots  # the model's curves in doc/images, in a virtual environment with matplotlib
+make waveforms        # the waveforms at tt of doc/images/waveforms_tt.png, outside CI
+make pa_ctrl-image    # the picture of the routed pa_ctrl
 ```
 
 `.ci/run` checks the tools and the stress lists, runs `make test`, prints signoff/pending and the run time, and fails unless both configurations end in SIGNOFF PASS or SIGNOFF OPEN (every failure listed as pending).
 
-CI takes about 40 minutes on 8 cores, over the 30 minutes it aims at. In the clean-clone CI run of commit 06754d6 the layout, the extraction and both sign-off runs took 39 min 50 s: the layout, the extraction and pa_core about 4 minutes, the spec of abitx 27 minutes and its two faults 8.5 minutes. With the core extracted, one tb_pa run took 7.5 to 8.7 minutes in that run, one tb_carrier run 10 to 11.4 minutes and one tb_cbias_start run 6 to 7 minutes (from the times of each run's folder), against about 3, 4 and 2 minutes on the schematic. signoff started the fourteen tb_pa runs (three corners, each again at 1.32 V, and eight mismatch samples) first and the three tb_carrier runs last, 15 minutes into the spec, whatever the order of the benches in signoff/abitx.toml; for the last 11 minutes of the spec only the three tb_carrier runs were left. The runs add up to about 165 core-minutes, so with the tb_carrier runs started first the spec would take nearer 21 minutes, but that order is signoff's and no setting of it is documented. The faults run after the spec on two cores. A 10 ps time step in tb_pa was tried at ss and saved a third of its time, with the figures within 0.01 dB and the stress peaks up to 7 mV lower. It is not used, because the stress rows would read low.
+CI takes about 45 minutes on 8 cores, over the 30 minutes it aims at. In the clean-clone CI run of commit 10d3737 the layout, the extraction and both sign-off runs took 44 min 44 s: the layout, the extraction and pa_core about 4 minutes, the spec of abitx 29 minutes (1746 s) and its four faults 12.5 minutes (747 s). With the core extracted, one tb_pa run takes 7.5 to 8.7 minutes, one tb_carrier run 10 to 11.4 minutes and one tb_cbias_start run 6 to 7 minutes; tb_model adds six whole-amplifier runs of about 2.5 minutes at each corner, which it runs four at a time. signoff starts the fourteen tb_pa runs first and the three tb_carrier runs last, whatever the order of the benches in signoff/abitx.toml, so the last minutes of the spec run on three cores; that order is signoff's and no setting of it is documented. The faults run after the spec: the precharge fault reruns tb_cbias_start at the three corners after `make extract`, the tank fault one tb_pa run, and the rppd fault and the logic fault take seconds. A 10 ps time step in tb_pa was tried at ss and saved a third of its time, with the figures within 0.01 dB and the stress peaks up to 7 mV lower. It is not used in tb_pa, because the stress rows would read low; tb_model's whole-amplifier runs use it, since they read only power and current.
 
 ## Benches
 
@@ -130,9 +192,13 @@ CI takes about 40 minutes on 8 cores, over the 30 minutes it aims at. In the cle
 | tb_switch | the switch alone: on-resistance in both ranges and off-state drain capacitance |
 | tb_driver | the driver into the switch: edges and duty at g_hi |
 | tb_cbias | the cascode bias with the switch's gates as load: lift above VDD |
+| tb_model | the model fitted to the switch and the whole amplifier at the corner, and its error against the transistors at 1.2 V |
+| tb_model_step | the model's range step with the switch fitted at the corner and the stage at the model's defaults |
+| logic_bench, logic_reset, logic_flow | pa_ctrl's self-checking bench around the model, its reset test and its flow |
+| test_* | known answers for each measurement of the benches (tests/cases/, doc/measurements.md) |
 
-benches/harness.sp holds the supplies, control, macro and board lines that the whole-amplifier benches share. benches/stress_devices.sp lists the terminals of every lv and hv device of the macro and is written by benches/stress_list.tcl from the circuits. The planted faults in tests/faults/ tie the precharge gate to vdd (caught by cbias_startup), put the tank capacitor's plate on vss (caught by function_tt) and leave out the vias of the low segment's lv drains (caught by LVS of the switch).
+benches/harness.sp holds the supplies, control, macro and board lines that the whole-amplifier benches share. benches/stress_devices.sp lists the terminals of every lv and hv device of the macro and is written by benches/stress_list.tcl from the circuits. The measurements that the benches compute themselves (harmonics, frequency, device stress, event peaks, settling, loop margin) are each one file in benches/measure/, included by the bench and by its known-answer test deck in tests/cases/ (doc/measurements.md). The planted faults in tests/faults/ tie the precharge gate to vdd (caught by cbias_startup), put the tank capacitor's plate on vss (caught by function_tt), draw the low segment's rppd at twice its length (caught by model_step), load range_hi on the clock that first sees en_req (caught by logic_bench) and leave out the vias of the low segment's lv drains (caught by LVS of the switch).
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its figure and reason, and every part not built yet. On the extracted core one project row of the whole amplifier is missed: carrier_vds_hv, at 3.72 V at ss when the carrier returns after a 144 ns gap (doc/failures/carrier_stop_ring.md). The switch's own on-resistance budget is missed by 3 mohm at the crossing of fast devices, 85 C and 1.08 V (doc/crossings.md). The Verilog-A model, pa_ctrl and the datasheet come next. Design failures met on the way are in doc/failures/, the review of the plan and of the first circuit is in doc/design_review.rst, and the crossings of supply, temperature and passive corners are in doc/crossings.md.
+signoff/pending lists every row that is not met, with its figure and reason. One project row of the whole amplifier is missed on the extracted core: carrier_vds_hv, at 3.68 V at ss when the carrier returns after a 144 ns gap, after three recorded attempts (doc/failures/carrier_stop_ring.md). Every row of the specification is met, and so are the drawn blocks' own rows (signoff/pa_core.toml gives SIGNOFF PASS). The model's error in the low range at ss is 0.41 dB against 0.5 dB (doc/failures/model_supply_law.md). Design failures met on the way are in doc/failures/, the review of the plan and of the first circuit is in doc/design_review.rst, the crossings of supply, temperature and passive corners are in doc/crossings.md, and the datasheet, with the device voltages against the kit's model-card marks and what is not characterised, is doc/datasheet.md.

@@ -1,0 +1,168 @@
+# abitx datasheet
+
+abitx is a 433.92 MHz class E power amplifier macro on IHP SG13G2 for the transmit path of a sensor-node microcontroller. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C and delivers at least 7 dBm into 50 ohm in its high range, and about 8 dB less in its low range. The switch is an sg13_lv device under an sg13_hv cascode whose gate is lifted above VDD by a clocked doubler, so that the two devices share the drain's peak. A self-biased input buffer takes a 0 dBm carrier from 50 ohm, a tapered driver switches the stack, and a small state machine, pa_ctrl, sequences the enable and the range from the microcontroller's requests. The inductors and the L-match are off chip.
+
+Every figure below names its source:
+- **extracted**: the transistor circuit with the driver, the switch and the cascode bias from their extracted layout (capacitance only), and the input buffer, output capacitors and wires from their schematic and estimated loads;
+- **model**: the Verilog-A model (model/abitx.va) with the parameters that tb_model fitted at that corner;
+- **flow** and **Icarus**: pa_ctrl after the kit's OpenROAD flow, and in simulation.
+
+Unless a figure says otherwise, the extracted, flow and Icarus figures come from the sign-off run (`.ci/run`, which calls `make test`) on a clean clone of commit 10d3737 with an empty HOME, made on 2026-12-23, and the model figures from `make model-records` on the circuits of the same commit. Typical is tt (1.2 V, 27 C); the minimum and maximum are taken over tt, ss (1.08 V, -40 C, wcs passives) and ff (1.32 V, 85 C, bcs passives), and rows marked 1.32 V are run at 1.32 V at each of them.
+
+## Pins
+
+### abitx
+
+| Pin | Direction | Description |
+|---|---|---|
+| rf_in | input | carrier, 433.92 MHz, 0 dBm available from 50 ohm, AC coupled on chip |
+| en | input | enable, CMOS level on the VDD domain, active high |
+| range_hi | input | range select, high for the high range; must be steady while en is high |
+| drain | output | switch drain, to the DC feed inductor and the pad |
+| tank | output | series tank capacitor, to L0 |
+| trap | output | second harmonic trap capacitor, to L2 |
+| vdd | supply | 1.08 to 1.32 V |
+| vss | ground | four bond wires |
+
+### pa_ctrl
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | input | the microcontroller's clock, 50 MHz |
+| rst_n | input | asynchronous reset, active low; gives en = 0 and range_hi = 0 |
+| en_req | input | enable request, may change at any time; synchronised by two flops |
+| range_req | input | range request; synchronised by two flops |
+| en | output | to abitx en |
+| range_hi | output | to abitx range_hi |
+
+pa_ctrl loads range_hi one clock after it first sees the synchronised en_req high and raises en one clock later. While en is high range_hi is held, and a new range request waits for the next burst. When en_req falls, en falls one clock after the synchroniser.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Carrier frequency | | 433.92 | | MHz |
+| Carrier power available from 50 ohm | | 0 | | dBm |
+| Load | | 50 | | ohm |
+| pa_ctrl clock | | 50 | | MHz |
+
+The carrier must be present before en rises, and a burst may end by en falling or by the carrier stopping at any phase.
+
+## Application network
+
+The board network that every bench uses, with Q = 30 on each inductor and on the match capacitor (circuits/network.sp), and 1 nH with 0.1 ohm for each bond wire (one on each signal pin, four on vss).
+
+| Element | Between | Value |
+|---|---|---|
+| L_feed | supply to drain | 30 nH |
+| L0 | tank to the match | 82.4 nH |
+| L2 | trap to ground | 22.1 nH |
+| C_m | match to ground | 3.31 pF |
+| L_m | match to the 50 ohm load | 11.6 nH |
+| C0 (on chip) | drain to tank | 1.73 pF cap_cmim |
+| C2 (on chip) | drain to trap | 1.44 pF cap_cmim |
+| Supply decoupling (on chip) | vdd to vss | 4 x 5 pF cap_cmim |
+
+## Electrical characteristics
+
+| Parameter | Condition | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Output power, high range | | 7.65 (ss) | 9.74 | 10.78 (ff) | dBm | extracted |
+| Output power, low range | | 0.12 (ss) | 1.76 | 2.63 (ff) | dBm | extracted |
+| Range step | | 7.53 (ss) | 7.98 | 8.15 (ff) | dB | extracted |
+| Range step, 8 mismatch samples | tt | 7.79 | | 8.05 | dB | extracted |
+| Output power, high range, 8 mismatch samples | tt | 9.72 | | 9.78 | dBm | extracted |
+| Drain efficiency, high range | | 59.3 (ff) | 61.3 | 61.3 (tt) | % | extracted |
+| PAE, high range, 1 mW input subtracted | | 43.6 (ss) | 47.7 | 47.7 (tt) | % | extracted |
+| Supply power, high range | | 11.06 (ss) | 17.68 | 23.53 (ff) | mW | extracted |
+| Second harmonic at the load, high range | | | -52.2 | -35.7 (ss) | dBc | extracted |
+| Second harmonic at the load, low range | | | -50.7 | -35.1 (ss) | dBc | extracted |
+| Output frequency | | 433.89 (ss) | 433.92 | 433.92 | MHz | extracted |
+| Supply current enabled, no carrier | 1.32 V | 0.70 (ss) | 0.96 | 1.27 (ff) | mA | extracted |
+| Input buffer bias settling after power-up | | 13.7 (ff) | 21.7 | 34.5 (ss) | ns | schematic (buffer) |
+| Input buffer self-bias loop phase margin | | 66.1 (ss) | 72.6 | | deg | schematic (buffer) |
+| Cascode gate settling after en | | 24.5 (ff) | 65.7 | 157.7 (ss) | ns | extracted |
+| Settled cascode lift above VDD | | 123.4 (ff) | 305 | 499 (ss) | mV | extracted |
+| Output power, high range, against the model | 1.2 V | | | 0.11 (ss) | dB | model against extracted |
+| Output power, low range, against the model | 1.2 V | | | 0.41 (ss) | dB | model against extracted |
+| pa_ctrl setup slack, 5 % derate | slow / fast Liberty | 14.46 / 14.78 | | | ns | flow |
+| pa_ctrl hold slack, 5 % derate | slow / fast Liberty | 0.297 / 0.125 | | | ns | flow |
+| pa_ctrl routing violations | | | 0 | | | flow |
+| pa_ctrl bench failures, unknown outputs after reset | | | 0, 0 | | | Icarus |
+
+The rows of the input buffer come from its schematic, which is not drawn; every other analog row simulates the driver, the switch and the cascode bias from their extracted netlists. Output power at 1.32 V is 10.71 dBm at tt and 10.07 dBm at ss in the high range (tb_pa at 1.32 V, same run). The low range's power and the supply power are printed by tb_pa and carry no row of their own.
+
+## Curves
+
+Output power and drain efficiency of the model against supply at 27 C and against temperature at 1.2 V, in both ranges, with the parameters fitted at each process corner (doc/model_records.csv from `make model-records` on the circuits of commit 10d3737, drawn by `make datasheet-plots`). The supply dependence of each corner's fit is checked against the extracted circuit at 1.2 V (see Model). The temperature dependence comes from the switch's own on-resistance alone, and the whole amplifier was not run away from each corner's own temperature, so these curves are the model's and not a measurement of the transistors.
+
+![Output power and drain efficiency against supply](images/model_vs_supply.png)
+
+![Output power and drain efficiency against temperature](images/model_vs_temperature.png)
+
+The drain, the high segment's gate and cascode gate, and the load, over the last four carrier periods of a high-range run at the typical corner (extracted, `make waveforms`):
+
+![Waveforms at the typical corner](images/waveforms_tt.png)
+
+The drawn core (`make images`) and pa_ctrl after the flow (`make pa_ctrl-image`):
+
+![driver](images/driver.png)
+![switch](images/switch.png)
+![cascode bias](images/casc_bias.png)
+![pa_ctrl](images/pa_ctrl.png)
+
+## Device voltages
+
+The specification limits the drain-source voltage of every sg13_lv device to 1.32 V, and the drain-source and drain-gate voltages of every sg13_hv device to 3.6 V. The kit's model cards carry their own marks (VDS_MAX and the like in the PSP parameter sets), which the simulator does not enforce. The worst figures are from tb_pa at 1.32 V at each corner, in both ranges, and from tb_carrier (carrier stops and restores, en toggled) at 1.32 V, on the extracted core.
+
+| Device, terminals | Specification | Kit's mark | Worst, tb_pa | Worst, tb_carrier |
+|---|---|---|---|---|
+| sg13_lv, drain to source | 1.32 V | 1.6 V | 1.237 V (ss, pump clock to quiet rail) | 1.305 V (ss) |
+| sg13_lv, gate to drain or source | none | 1.6 V | 1.655 V (ss, input buffer's first inverter) | not measured |
+| sg13_lv, any terminal to bulk | none | 1.6 V | 1.926 V (ss, doubler device in the cascode bias) | not measured |
+| sg13_hv, drain to source | 3.6 V | 3.0 V | 2.90 V (tt, drain to the high mid node) | 3.68 V (ss), over the limit |
+| sg13_hv, drain or source to gate | 3.6 V | 3.0 V | 2.69 V (tt) | 2.96 V (tt) |
+| sg13_hv, any terminal to bulk | none | 1.6 V (drain, source), 3.0 V (gate) | 3.61 V (tt, switch drain to vss) | not measured |
+
+Every limit of the specification is held in steady operation. Through a carrier restore after a 144 ns gap the hv drain-source voltage reaches 3.68 V at ss, over the specification's 3.6 V; this row stays open after three recorded attempts (doc/failures/carrier_stop_ring.md). The kit's marks are exceeded in four places: the input buffer's first inverter has 1.65 V from gate to source, because its gate swings with the carrier around its trip point; the lv nmos of the cascode doubler carry up to 1.93 V to bulk, recorded with its reason in doc/failures/cbias_doubler_bulk.md; the hv devices of the switch see the drain's peak against their bulk at vss; and through carrier restores the hv drain-source voltage passes 3.0 V. The specification sets no limit on these terminals, and no reliability run was made.
+
+## Model
+
+model/abitx.va is compiled by OpenVAF and uses only continuous-time operators. Its pins are en, range_hi, vdd, vss and out. It draws from vdd the current that its efficiency implies (output stage and driver) and drives out with the carrier behind 50 ohm, so that an external 50 ohm load receives its modelled output power.
+
+| Parameter | Meaning | Default (tt fit) |
+|---|---|---|
+| r_on_hi, r_on_lo | stack on-resistance at 1.2 V and 27 C in each range, ohm | 3.436, 36.87 |
+| kv_on_hi, kv_on_lo | supply coefficients of the on-resistance, 1/V | -0.532, -0.191 |
+| tc_on_hi, tc_on_lo | temperature coefficients of the on-resistance, 1/K | 2.67e-3, 5.78e-4 |
+| v_knee_hi, v_knee_lo | supply lost in each range, V | 0.130, -0.030 |
+| r_ds | class E resistance at the drain, ohm | 41.08 |
+| k_sw | loss weight of the on-resistance | 2.81 |
+| eta_net | efficiency of the network from drain to load | 0.882 |
+| c_drv_hi, c_drv_lo | switched capacitance of driver and buffer, F | 8.07e-12, 7.51e-12 |
+| v_rail | quiet rail's drop below the supply, V | 0.649 |
+
+tb_model fits the parameters at each corner from the extracted switch alone (three supplies, three temperatures) and the whole amplifier at 1.08 and 1.32 V in both ranges, and compares the compiled model with the transistors at 1.2 V, which the fit does not use:
+
+| Corner | Range | Transistors | Model | Error | Drain efficiency, transistors / model |
+|---|---|---|---|---|---|
+| tt | high | 9.739 dBm | 9.682 dBm | -0.057 dB | 61.3 / 63.7 % |
+| tt | low | 1.763 dBm | 1.798 dBm | 0.035 dB | 26.5 / 25.7 % |
+| ss | high | 9.042 dBm | 8.929 dBm | -0.113 dB | 61.2 / 62.8 % |
+| ss | low | 1.998 dBm | 1.585 dBm | -0.414 dB | 28.4 / 27.0 % |
+| ff | high | 9.827 dBm | 9.787 dBm | -0.039 dB | 58.3 / 61.8 % |
+| ff | low | 1.719 dBm | 1.786 dBm | 0.067 dB | 25.9 / 24.6 % |
+
+The low range at the slow corner is the model's weak point (0.41 dB against the specification's 0.5 dB). Its power rises 1.9 dB from 1.08 to 1.2 V and 0.9 dB from 1.2 to 1.32 V, which a square law with one knee cannot follow.
+
+## Not characterised
+
+- Noise, phase noise and spurious emission other than the second harmonic. ngspice's devices are silent in transient, and no .noise estimate was made.
+- Harmonics above the second, input match and return loss, stability against load mismatch (VSWR), and ESD.
+- The transistors away from each corner's own temperature. The model's temperature curves rest on the switch's own temperature coefficients.
+- Mismatch other than eight fixed-seed samples at tt (range step and high-range power).
+- Wiring between the blocks, which is not drawn (estimated loads), inductance of the drawn core (capacitance is extracted, no resistance or inductance), and the inductors and match, which are lumped models with Q = 30.
+- Power-up splatter; a ramped power-up is later work.
+- pa_ctrl's routed GDS was not run through the kit's KLayout DRC, its timing uses one RC extraction for both corners, and no clock uncertainty is set.
