@@ -103,6 +103,10 @@ rtl/pa_ctrl.sv samples en_req and range_req through two flops each. One clock af
 | logic_reset | pa_ctrl in Icarus with unknown and random requests before and during reset, counting x and z outputs after it (benches/logic_reset.tcl) |
 | logic_flow | the kit's stock OpenROAD flow (flow/pa_ctrl.tcl, flow/config.mk) to a routed and filled 100 x 100 um block with a 20 ns clock, then OpenSTA on the routed design with the slow and the fast Liberty, one at a time, with a 5 % derate on cells and nets |
 
+The flow gives no routing violation, and with the 5 % derate a setup slack of 14.46 ns and a hold slack of 0.297 ns with the slow Liberty, and 14.78 ns and 0.125 ns with the fast one (clean-clone sign-off run of commit 10d3737). The picture is drawn from the flow's GDS by `make pa_ctrl-image`.
+
+![pa_ctrl](doc/images/pa_ctrl.png)
+
 The planted fault tests/faults/pa_ctrl_early_range.patch loads range_hi on the clock that first sees en_req, which logic_bench catches in the burst whose range request comes a cycle late.
 
 ## Results

@@ -92,7 +92,7 @@ The board network that every bench uses, with Q = 30 on each inductor and on the
 | pa_ctrl routing violations | | | 0 | | | flow |
 | pa_ctrl bench failures, unknown outputs after reset | | | 0, 0 | | | Icarus |
 
-The rows of the input buffer come from its schematic, which is not drawn; every other analog row simulates the driver, the switch and the cascode bias from their extracted netlists. Output power at 1.32 V is 10.71 dBm at tt and 10.07 dBm at ss in the high range (tb_pa at 1.32 V, same run). The low range's power and the supply power are printed by tb_pa and carry no row of their own.
+The rows of the input buffer come from its schematic, which is not drawn; every other analog row simulates the driver, the switch and the cascode bias from their extracted netlists. Output power at 1.32 V is 10.72 dBm at tt and 10.07 dBm at ss in the high range (tb_pa at 1.32 V, same run). The low range's power is printed by tb_pa and carries no row of its own, and the supply power's row (at most 30 mW) is set at tt alone.
 
 ## Curves
 
@@ -105,6 +105,8 @@ Output power and drain efficiency of the model against supply at 27 C and agains
 The drain, the high segment's gate and cascode gate, and the load, over the last four carrier periods of a high-range run at the typical corner (extracted, `make waveforms`):
 
 ![Waveforms at the typical corner](images/waveforms_tt.png)
+
+The drain peaks at 2.86 V, and the trap gives it two humps in each period. Switching is not fully zero-voltage: as the switch gate crosses half its swing the drain is at 0.90 V and falling at 14 V/ns at tt, 0.41 V at ss and 2.05 V at ff (tb_pa, sign-off run). The efficiency rows are met with that loss included.
 
 The drawn core (`make images`) and pa_ctrl after the flow (`make pa_ctrl-image`):
 
@@ -126,7 +128,7 @@ The specification limits the drain-source voltage of every sg13_lv device to 1.3
 | sg13_hv, drain or source to gate | 3.6 V | 3.0 V | 2.69 V (tt) | 2.96 V (tt) |
 | sg13_hv, any terminal to bulk | none | 1.6 V (drain, source), 3.0 V (gate) | 3.61 V (tt, switch drain to vss) | not measured |
 
-Every limit of the specification is held in steady operation. Through a carrier restore after a 144 ns gap the hv drain-source voltage reaches 3.68 V at ss, over the specification's 3.6 V; this row stays open after three recorded attempts (doc/failures/carrier_stop_ring.md). The kit's marks are exceeded in four places: the input buffer's first inverter has 1.65 V from gate to source, because its gate swings with the carrier around its trip point; the lv nmos of the cascode doubler carry up to 1.93 V to bulk, recorded with its reason in doc/failures/cbias_doubler_bulk.md; the hv devices of the switch see the drain's peak against their bulk at vss; and through carrier restores the hv drain-source voltage passes 3.0 V. The specification sets no limit on these terminals, and no reliability run was made.
+Every limit of the specification is held in steady operation. Through a carrier restore after a 144 ns gap the hv drain-source voltage reaches 3.68 V at ss, over the specification's 3.6 V; this row stays open after three recorded attempts (doc/failures/carrier_stop_ring.md). The kit's marks are exceeded in four places: the input buffer's first inverter has 1.65 V from gate to source or drain, because its gate swings with the carrier around its trip point; the lv nmos of the cascode doubler carry up to 1.93 V to bulk, recorded with its reason in doc/failures/cbias_doubler_bulk.md; the hv devices of the switch see the drain's peak against their bulk at vss; and through carrier restores the hv drain-source voltage passes 3.0 V. The specification sets no limit on the first three of these terminal pairs, and no reliability run was made.
 
 ## Model
 
