@@ -17,8 +17,8 @@ vcarrier carrier 0 sin(0 0.632 {f0})
 
 * CONTROL
 * Range first and en at 15 ns, as in tb_pa. The window opens 229 ns after en, past the
-* 200 ns that cbias_startup allows. Steps of 10 ps move the output power by less than
-* 0.01 dB against the 5 ps of tb_pa, at a quarter less run time.
+* 200 ns that cbias_startup allows. At tt in the high range, steps of 10 ps moved the output
+* power by 0.004 dB against the 5 ps of tb_pa, at a quarter less run time.
 venable enable_step vss pwl(0 0 15n 0 15.1n {vdd})
 vrange range_step vss pwl(0 0 1n 0 1.1n {vdd*range})
 

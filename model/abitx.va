@@ -20,8 +20,8 @@ module abitx_model(en, range_hi, vdd, vss, out);
     parameter real kv_on_lo = -0.1905;
     parameter real tc_on_hi = 2.673e-3;               // per K
     parameter real tc_on_lo = 5.777e-4;
-    parameter real v_knee_hi = 0.1302;                // supply lost to the stack's saturation, V
-    parameter real v_knee_lo = -0.0299;
+    parameter real v_knee_hi = 0.1302;                // fitted knee of the supply law, V; negative where
+    parameter real v_knee_lo = -0.0299;               // the power rises faster than the square law
 
     // LOAD NETWORK
     parameter real r_ds = 41.08 from (0:inf);         // class E resistance seen by the drain, ohm
@@ -31,7 +31,7 @@ module abitx_model(en, range_hi, vdd, vss, out);
     // DRIVER AND BUFFER
     parameter real c_drv_hi = 8.074e-12 from [0:inf); // switched capacitance, F
     parameter real c_drv_lo = 7.505e-12 from [0:inf);
-    parameter real v_rail = 0.649 from [0:inf);       // quiet rail's drop below the supply, V
+    parameter real v_rail = 0.649 from [0:inf);       // supply at which the fitted driver current ends, V
 
     parameter real t_nom = 27;
     parameter real v_nom = 1.2;

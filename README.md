@@ -59,7 +59,7 @@ model/abitx.va (module abitx_model, pins en range_hi vdd vss out) is compiled by
 
 - The stack's on-resistance in each range is r_on (1 + kv (VDD - 1.2 V)) (1 + tc (T - 27 C)).
 - The stage runs from v_eff = VDD - v_knee. The power into the load is eta_net 8/(pi^2 + 4) v_eff^2 / r_ds x loss^2, with loss = r_ds / (r_ds + k_sw r_on), and the drain efficiency is eta_net (v_eff / VDD) loss.
-- The driver and buffer draw c_drv f0 (VDD - v_rail), c_drv for each range.
+- The driver and buffer draw c_drv f0 (VDD - v_rail), c_drv for each range. v_rail is the fit's intercept (0.6 to 0.7 V), not the quiet rail's drop, which a run at ss read as 0.12 to 0.21 V.
 
 tb_model (benches/tb_model.tcl, a command bench) fits these at each corner. It runs the extracted switch alone (benches/tb_switch.sp) at 1.08, 1.2 and 1.32 V and at -40, 27 and 85 C for r_on, kv and tc of both ranges, and the whole amplifier (benches/model_point.sp, the extracted core, 20 periods after a 229 ns settling, 10 ps steps) at 1.08 and 1.32 V in both ranges at the corner's temperature for the rest. It then compiles the model, simulates it at 1.2 V (benches/model_check.sp), which the fit never sees, runs the transistors there too, and prints the worse of the two ranges' errors as pout_error_db. The fit itself is benches/model_fit.tcl, tested by tests/cases/model_fit.tcl. The model file's defaults are the fit at tt.
 
@@ -76,7 +76,7 @@ Fitted parameters and the check at 1.2 V, from `make model-records` on the circu
 | k_sw | loss weight of r_on | 2.81 | 1.67 | 3.34 |
 | v_knee_hi, v_knee_lo | knees, V | 0.130, -0.030 | 0.277, 0.348 | 0.062, -0.184 |
 | c_drv_hi, c_drv_lo | driver switched capacitance, pF | 8.07, 7.51 | 7.76, 6.95 | 8.45, 8.07 |
-| v_rail | quiet rail drop, V | 0.649 | 0.695 | 0.600 |
+| v_rail | intercept of the driver current, V | 0.649 | 0.695 | 0.600 |
 
 | Corner | Range | Transistors, dBm | Model, dBm | Error, dB | Drain efficiency, transistors / model |
 |---|---|---|---|---|---|
@@ -182,7 +182,7 @@ make pa_ctrl-image    # the picture of the routed pa_ctrl
 
 `.ci/run` checks the tools and the stress lists, runs `make test`, prints signoff/pending and the run time, and fails unless both configurations end in SIGNOFF PASS or SIGNOFF OPEN (every failure listed as pending).
 
-CI takes about 45 minutes on 8 cores, over the 30 minutes it aims at. In the clean-clone CI run of commit 10d3737 the layout, the extraction and both sign-off runs took 44 min 44 s: the layout, the extraction and pa_core about 4 minutes, the spec of abitx 29 minutes (1746 s) and its four faults 12.5 minutes (747 s). With the core extracted, one tb_pa run takes 7.5 to 8.7 minutes, one tb_carrier run 10 to 11.4 minutes and one tb_cbias_start run 6 to 7 minutes; tb_model adds six whole-amplifier runs of about 2.5 minutes at each corner, which it runs four at a time. signoff starts the fourteen tb_pa runs first and the three tb_carrier runs last, whatever the order of the benches in signoff/abitx.toml, so the last minutes of the spec run on three cores; that order is signoff's and no setting of it is documented. The faults run after the spec: the precharge fault reruns tb_cbias_start at the three corners after `make extract`, the tank fault one tb_pa run, and the rppd fault and the logic fault take seconds. A 10 ps time step in tb_pa was tried at ss and saved a third of its time, with the figures within 0.01 dB and the stress peaks up to 7 mV lower. It is not used in tb_pa, because the stress rows would read low; tb_model's whole-amplifier runs use it, since they read only power and current.
+CI takes about 45 minutes on 8 cores, over the 30 minutes it aims at. In the clean-clone CI run of commit 10d3737 the layout, the extraction and both sign-off runs took 44 min 44 s: the layout, the extraction and pa_core about 4 minutes, the spec of abitx 29 minutes (1746 s) and its four faults 12.5 minutes (747 s). In the clean-clone run of 06754d6, with the core extracted, one tb_pa run took 7.5 to 8.7 minutes, one tb_carrier run 10 to 11.4 minutes and one tb_cbias_start run 6 to 7 minutes; tb_model adds six whole-amplifier runs of about 2.5 minutes at each corner, which it runs four at a time. signoff starts the fourteen tb_pa runs first and the three tb_carrier runs last, whatever the order of the benches in signoff/abitx.toml, so the last minutes of the spec run on three cores; that order is signoff's and no setting of it is documented. The faults run after the spec: the precharge fault reruns tb_cbias_start at the three corners after `make extract`, the tank fault one tb_pa run, and the rppd fault and the logic fault take seconds. A 10 ps time step in tb_pa was tried at ss and saved a third of its time, with the figures within 0.01 dB and the stress peaks up to 7 mV lower. It is not used in tb_pa, because the stress rows would read low; tb_model's whole-amplifier runs use it, since they read only power and current.
 
 ## Benches
 

@@ -139,12 +139,12 @@ model/abitx.va is compiled by OpenVAF and uses only continuous-time operators. I
 | r_on_hi, r_on_lo | stack on-resistance at 1.2 V and 27 C in each range, ohm | 3.436, 36.87 |
 | kv_on_hi, kv_on_lo | supply coefficients of the on-resistance, 1/V | -0.532, -0.191 |
 | tc_on_hi, tc_on_lo | temperature coefficients of the on-resistance, 1/K | 2.67e-3, 5.78e-4 |
-| v_knee_hi, v_knee_lo | supply lost in each range, V | 0.130, -0.030 |
+| v_knee_hi, v_knee_lo | fitted knees of the supply law in each range, V | 0.130, -0.030 |
 | r_ds | class E resistance at the drain, ohm | 41.08 |
 | k_sw | loss weight of the on-resistance | 2.81 |
 | eta_net | efficiency of the network from drain to load | 0.882 |
 | c_drv_hi, c_drv_lo | switched capacitance of driver and buffer, F | 8.07e-12, 7.51e-12 |
-| v_rail | quiet rail's drop below the supply, V | 0.649 |
+| v_rail | supply at which the fitted driver current ends (a fitted intercept), V | 0.649 |
 
 tb_model fits the parameters at each corner from the extracted switch alone (three supplies, three temperatures) and the whole amplifier at 1.08 and 1.32 V in both ranges, and compares the compiled model with the transistors at 1.2 V, which the fit does not use:
 
