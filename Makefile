@@ -20,10 +20,14 @@ test: check-flow extract model logic
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
 
-# Verilog-A model, compiled for ngspice
-model: build/model/abitx.osdi
+# Verilog-A model and the benches' time-step bound, compiled for ngspice
+model: build/model/abitx.osdi build/model/step_limit.osdi
 
 build/model/abitx.osdi: model/abitx.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+build/model/step_limit.osdi: benches/step_limit.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
