@@ -1,7 +1,7 @@
 namespace eval runs {
     variable root [pwd]
     variable dir ""
-    variable jobs 4
+    variable jobs 1
     variable netlist_cells {}
     variable failed {}
     variable running
@@ -81,8 +81,9 @@ proc runs::write_deck {name source overrides front} {
 }
 
 # RUNS
-# Up to $jobs ngspice runs at once, each on one thread, from the run folder. A run that
-# exits non-zero, or a figure that a log lacks, ends the script with exit 1.
+# One ngspice run at a time on one thread, from the run folder, because signoff gives the
+# command one of its slots. A run that exits non-zero, or a figure that a log lacks, ends
+# the script with exit 1.
 proc runs::run_decks {names} {
     variable dir
     variable jobs
