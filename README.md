@@ -61,7 +61,7 @@ model/abitx.va (module abitx_model, pins en range_hi vdd vss out) is compiled by
 - The stage runs from v_eff = VDD - v_knee. The power into the load is eta_net 8/(pi^2 + 4) v_eff^2 / r_ds x loss^2, with loss = r_ds / (r_ds + k_sw r_on), and the drain efficiency is eta_net (v_eff / VDD) loss.
 - The driver and buffer draw c_drv f0 (VDD - v_rail), c_drv for each range. v_rail is the fit's intercept (0.6 to 0.7 V), not the quiet rail's drop, which a run at ss read as 0.12 to 0.21 V.
 
-tb_model (benches/tb_model.tcl, a command bench) fits these at each corner. It runs the extracted switch alone (benches/tb_switch.sp) at 1.08, 1.2 and 1.32 V and at -40, 27 and 85 C for r_on, kv and tc of both ranges, and the whole amplifier (benches/model_point.sp, the extracted core, 20 periods after a 229 ns settling, 10 ps steps) at 1.08 and 1.32 V in both ranges at the corner's temperature for the rest. It then compiles the model, simulates it at 1.2 V (benches/model_check.sp), which the fit never sees, runs the transistors there too, and prints the worse of the two ranges' errors as pout_error_db. The fit itself is benches/model_fit.tcl, tested by tests/cases/model_fit.tcl. The model file's defaults are the fit at tt.
+tb_model (benches/tb_model.tcl, a command bench) fits these at each corner. It runs the extracted switch alone (benches/tb_switch.sp) at 1.08, 1.2 and 1.32 V and at -40, 27 and 85 C for r_on, kv and tc of both ranges, and the whole amplifier (benches/model_point.sp, the extracted core, 20 periods after a 229 ns settling, 10 ps steps) at 1.08 and 1.32 V in both ranges at the corner's temperature for the rest. It then compiles the model, simulates it at 1.2 V (benches/model_check.sp), runs the whole amplifier there too, and prints the worse of the two ranges' errors as pout_error_db. The check holds out the whole amplifier at 1.2 V alone. The stack's own fit does see 1.2 V, because it runs the switch alone at all three supplies. The fit itself is benches/model_fit.tcl, tested by tests/cases/model_fit.tcl. The model file's defaults are the fit at tt.
 
 Fitted parameters and the check at 1.2 V, from `make model-records` on the circuits of commit 10d3737 (extracted core); tb_model in the clean-clone sign-off run of that commit gave the same errors:
 

@@ -146,7 +146,7 @@ model/abitx.va is compiled by OpenVAF and uses only continuous-time operators. I
 | c_drv_hi, c_drv_lo | switched capacitance of driver and buffer, F | 8.07e-12, 7.51e-12 |
 | v_rail | supply at which the fitted driver current ends (a fitted intercept), V | 0.649 |
 
-tb_model fits the parameters at each corner from the extracted switch alone (three supplies, three temperatures) and the whole amplifier at 1.08 and 1.32 V in both ranges, and compares the compiled model with the transistors at 1.2 V, which the fit does not use:
+tb_model fits the parameters at each corner from the extracted switch alone (three supplies, three temperatures) and the whole amplifier at 1.08 and 1.32 V in both ranges, and compares the compiled model with the whole amplifier at 1.2 V, which the fit runs only for the switch alone:
 
 | Corner | Range | Transistors | Model | Error | Drain efficiency, transistors / model |
 |---|---|---|---|---|---|
