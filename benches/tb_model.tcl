@@ -16,7 +16,8 @@ set step_only [expr {"--step" in $argv}]
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 
 # The fit takes the two ends of the supply range at the corner's temperature, and the
-# comparison is made at 1.2 V, where the fit runs the switch alone but never the whole amplifier.
+# comparison is made at 1.2 V, where the fit runs the switch alone but never the whole
+# amplifier.
 set fit_supplies {1.08 1.32}
 set check_supply 1.2
 set block_supplies {1.08 1.2 1.32}
