@@ -7,6 +7,7 @@ abitx class E amplifier, high and low range
 .param range=1
 .param f0=433.92e6
 .csparam f0={f0}
+.csparam supply_level={vdd}
 
 * CARRIER, 0 DBM AVAILABLE
 vcarrier carrier 0 sin(0 0.632 {f0})
@@ -24,9 +25,22 @@ vrange range_step vss pwl(0 0 1n 0 1.1n {vdd*range})
 .control
 set num_threads=1
 
+* TIME STEP
+* The stress rows are judged at the top supply, so the stress is read there alone, with a
+* 5 ps step. At a lower supply (the corners' own and the mismatch samples) the bench reads
+* power, harmonics and the turn-on with a 10 ps step, which at tt moved the output power by
+* 0.005 dB and the step by 0.006 dB and took a third less time.
+let stress_run = supply_level gt 1.3
+let max_step = 10e-12
+if stress_run
+  let max_step = 5e-12
+end
+
 save v(out) v(drain) v(vss) v(supply) i(vfeed) i(vchip) v(xdut.g_hi) v(xdut.g_lo) v(xdut.cg_hi) v(xdut.cg_lo)
-foreach node $lv_drain $lv_gate $lv_source $lv_bulk $hv_drain $hv_gate $hv_source $hv_bulk
-  save v($node)
+if stress_run
+  foreach node $lv_drain $lv_gate $lv_source $lv_bulk $hv_drain $hv_gate $hv_source $hv_bulk
+    save v($node)
+  end
 end
 
 let periods = 40
@@ -47,7 +61,7 @@ foreach range 1 0
   end
   alterparam range = $range
   reset
-  tran 5p $&t_stop 0 5p
+  tran $&max_step $&t_stop 0 $&max_step
 
   * FUNDAMENTAL AND SECOND HARMONIC AT THE LOAD
   let harmonic_signal = v(out)
@@ -103,12 +117,14 @@ foreach range 1 0
 
   * DEVICE STRESS
   * The worst of each kind is carried over from the high range into the low range.
-  .include benches/measure/stress.ctl
-  .include benches/measure/bulk_stress.ctl
-  .include benches/measure/terminal_stress.ctl
-  if stress_valid = 0 or stress_bulk_valid = 0 or stress_terminal_valid = 0
-    echo device lists of unequal length in the $side range
-    set failed = 1
+  if stress_run
+    .include benches/measure/stress.ctl
+    .include benches/measure/bulk_stress.ctl
+    .include benches/measure/terminal_stress.ctl
+    if stress_valid = 0 or stress_bulk_valid = 0 or stress_terminal_valid = 0
+      echo device lists of unequal length in the $side range
+      set failed = 1
+    end
   end
 
   if harmonic_valid = 1 and amp1 > 0 and i_feed > 0 and i_chip > 0 and v_supply > 0
@@ -164,7 +180,7 @@ foreach range 1 0
   destroy all
 end
 
-if $failed = 0
+if $failed = 0 and stress_run
   echo worst lv device from $stress_vds_lv_pair[1] to $stress_vds_lv_pair[2]
   echo worst hv device from $stress_vds_hv_pair[1] to $stress_vds_hv_pair[2]
   echo "worst lv bulk pair at the terminal of the device from $stress_bulk_lv_device[1] to $stress_bulk_lv_device[2], against $stress_bulk_lv_device[3]"
