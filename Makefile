@@ -13,11 +13,15 @@ BLOCKS = driver switch casc_bias
 sim:
 	signoff sim $(CONFIG) tb_pa --corner tt --samples 0
 
-# Every row, corner, mismatch sample and planted fault, on the drawn core and the whole amplifier
+# Every row, corner, mismatch sample and planted fault, on the drawn core and the whole amplifier.
+# The drawn blocks' short run goes on two cores beside the whole amplifier's, and its log is
+# printed when it ends.
 test: check-flow extract model logic
 	status=0; \
-	signoff run signoff/pa_core.toml || status=1; \
+	signoff run signoff/pa_core.toml -j 2 > build/pa_core.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG) || status=1; \
+	wait $$core || status=1; \
+	cat build/pa_core.log; \
 	exit $$status
 
 # Verilog-A model and the benches' time-step bound, compiled for ngspice
