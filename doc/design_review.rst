@@ -122,7 +122,7 @@ Review of the first circuit
 
 The first transistor circuit was reviewed again against the specification, with its
 waveforms and held-out runs read at the same time. Cases 14 to 19 are that review's, and
-20 to 22 come from the same pass over margins, stress lists and benches. Figures are from
+25 to 27 come from the same pass over margins, stress lists and benches. Figures are from
 the sign-off run on the extracted core unless the row says otherwise.
 
 .. list-table::
@@ -185,14 +185,14 @@ the sign-off run on the extracted core unless the row says otherwise.
        The sign-off run on the extracted core needed no fallback, and an earlier version
        of it did at ss.
      - failure note on the operating point
-   * - 20
+   * - 25
      - Margins before layout: 0.59 dB on pout_hi and 32 mV on vds_lv at ss.
      - serious
      - The extracted core gives 7.66 dBm at ss (0.66 dB) and 1.237 V on the lv devices at
        ss and 1.32 V (83 mV). A shunt of an hv diode and rppd in the input buffer's rail
        load conducts only near the top of the supply, so the rail's drop grows with VDD.
      - pout_hi, vds_lv, carrier_vds_lv; the crossings in doc/crossings.md
-   * - 21
+   * - 26
      - The stress lists were typed by hand, so a device added later escaped every stress
        row, and an inner net of a drawn block keeps its name only if it is labelled.
      - serious
@@ -200,7 +200,7 @@ the sign-off run on the extracted core unless the row says otherwise.
        committed file differs, and every net in the lists is labelled in the drawn
        blocks.
      - the stress list check in .ci/run; pa_core lvs
-   * - 22
+   * - 27
      - tb_pa, tb_carrier and tb_cbias_start repeated the same supply, carrier, control,
        macro and network lines.
      - minor
