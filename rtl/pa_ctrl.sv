@@ -1,7 +1,9 @@
 // Enable and range sequencer of the abitx amplifier, on the microcontroller's clock.
 `timescale 1ns / 1ps
 
-module pa_ctrl (
+module pa_ctrl #(
+    parameter int LEAD = 1  // clocks from loading range_hi to raising en
+) (
     input  logic clk,
     input  logic rst_n,
     input  logic en_req,
@@ -39,6 +41,16 @@ module pa_ctrl (
 
     state_t state;
 
+    // The load counts its own clocks, so that LEAD sets the wait in LOAD alone.
+    logic [$clog2(LEAD + 1) - 1:0] lead_count;
+    wire lead_done = lead_count == LEAD - 1;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) lead_count <= '0;
+        else if (state == LOAD && !lead_done) lead_count <= lead_count + 1'b1;
+        else lead_count <= '0;
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state    <= IDLE;
@@ -59,11 +71,11 @@ module pa_ctrl (
                     end
                 end
                 LOAD: begin
-                    if (en_seen) begin
+                    if (!en_seen) begin
+                        state <= IDLE;
+                    end else if (lead_done) begin
                         en    <= 1'b1;
                         state <= ON;
-                    end else begin
-                        state <= IDLE;
                     end
                 end
                 ON: begin
