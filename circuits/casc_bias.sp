@@ -57,10 +57,16 @@ xcb_hi12 cg_hi vss cap_cmim w=29u l=29u
 xcc_hi drain cg_hi cap_cmim w=6u l=6u                    ; drain coupling
 
 * RANGE GATING
-* In the low range cg_hi is cut from the lifted node and pulled to vss.
-xinv_p range_lo range_hi vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
-xinv_n range_lo range_hi vss vss sg13_hv_nmos w=2u l=0.45u ng=1
-xpass cg_hi range_lo lift lift sg13_hv_pmos w=160u l=0.45u ng=16  ; hv pmos is weak at 1.2 V of gate, and 15 pF must charge in tens of ns
-xpd cg_hi range_lo vss vss sg13_hv_nmos w=10u l=0.45u ng=1
+* cg_hi is pulled to vss only while en is high in the low range. Disabled, in either range,
+* it stays on the lift, so that the precharge holds both gate banks at VDD between bursts
+* and the high range starts from VDD after a low-range burst.
+xinv_p disabled en vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
+xinv_n disabled en vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xnor_p1 nor_mid range_hi vdd vdd sg13_hv_pmos w=8u l=0.45u ng=1   ; twice the inverter's pmos, two in series
+xnor_p2 hi_off disabled nor_mid vdd sg13_hv_pmos w=8u l=0.45u ng=1
+xnor_n1 hi_off range_hi vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xnor_n2 hi_off disabled vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xpass cg_hi hi_off lift lift sg13_hv_pmos w=160u l=0.45u ng=16  ; hv pmos is weak at 1.2 V of gate, and 15 pF must charge in tens of ns
+xpd cg_hi hi_off vss vss sg13_hv_nmos w=10u l=0.45u ng=1
 
 .ends casc_bias

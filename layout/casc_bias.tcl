@@ -506,7 +506,7 @@ riser $pd_vss [expr {$row_y - 3.5}] 1 4
 vwire m4 $pd_vss 62.1 $pd_source
 riser $pd_vss 62.1 4 5
 
-# inverter
+# en inverter
 set invp_y 86.0
 set invn_y 76.0
 mos xinv_p sg13_hv_pmos $inv_x $invp_y bottom w 4 l 0.45 nf 1
@@ -516,28 +516,25 @@ lassign [straps $inv_x $invn_y 2 1 $hv up] invn_drain invn_source
 set invp_gate [gate_bar $invp_y 4 bottom [expr {$inv_x - 0.7}] [expr {$inv_x + 0.3}]]
 set invn_gate [gate_bar $invn_y 2 top [expr {$inv_x - 0.7}] [expr {$inv_x + 0.3}]]
 
-set range_hi_x [expr {$inv_x - 0.4}]
-riser $range_hi_x $invp_gate 1 4
-riser $range_hi_x $invn_gate 1 4
-vwire m4 $range_hi_x $invn_gate [expr {$top_edge - 0.25}]
+# en comes over on metal5 from the precharge gate's wire.
+set en_y 100.0
+set en_x [expr {$inv_x - 0.4}]
+riser $en_x $invp_gate 1 4
+riser $en_x $invn_gate 1 4
+vwire m4 $en_x $invn_gate $en_y
+riser $en_x $en_y 4 5
+riser $pre_x $en_y 4 5
+hwire m5 $pre_x $en_x $en_y
 
-set range_lo_x [expr {$inv_x + 1.2}]
-set range_lo_y 91.0
-rect m3 $inv_x [expr {$invp_y - 1.95}] [expr {$range_lo_x + 0.3}] [expr {$invp_y - 0.25}]
-rect m3 $inv_x [expr {$invn_y + 0.25}] [expr {$range_lo_x + 0.3}] [expr {$invn_y + 0.95}]
-riser $range_lo_x $invp_drain 3 4
-riser $range_lo_x $invn_drain 3 4
-vwire m4 $range_lo_x $invn_drain $range_lo_y
-riser $range_lo_x $range_lo_y 3 4
-foreach {x y} [list $pass_x $pass_gate $pd_x $pd_gate] {
-    riser $x $y 1 4
-    vwire m4 $x $y $range_lo_y
-    riser $x $range_lo_y 3 4
-}
-hwire m3 $pass_x $range_lo_x $range_lo_y
-tag range_lo metal3 [expr {$pass_x + 10}] [expr {$range_lo_y - 0.2}] [expr {$pass_x + 11}] [expr {$range_lo_y + 0.2}]
+set disabled_x [expr {$inv_x + 1.2}]
+set disabled_y 80.5
+rect m3 $inv_x [expr {$invp_y - 1.95}] [expr {$disabled_x + 0.3}] [expr {$invp_y - 0.25}]
+rect m3 $inv_x [expr {$invn_y + 0.25}] [expr {$disabled_x + 0.3}] [expr {$invn_y + 0.95}]
+riser $disabled_x $invp_drain 3 4
+riser $disabled_x $invn_drain 3 4
+vwire m4 $disabled_x $invn_drain $invp_drain
+riser $disabled_x $disabled_y 3 4
 
-# inverter supplies
 set invp_vdd [expr {$inv_x + 2.6}]
 rect nwell [expr {$inv_x - 1.2}] [expr {$invp_y - 2.62}] [expr {$invp_vdd + 1.0}] [expr {$invp_y + 2.62}]
 tap hvnsd [expr {$invp_vdd - 0.3}] [expr {$invp_y - 1.5}] [expr {$invp_vdd + 0.3}] [expr {$invp_y + 1.5}]
@@ -554,6 +551,73 @@ riser $invn_vss $invn_source 3 4
 riser $invn_vss [expr {$invn_y - 2.9}] 1 4
 vwire m4 $invn_vss 62.1 $invn_source
 riser $invn_vss 62.1 4 5
+
+# NOR of range_hi and disabled
+# Two columns, range_hi on the left and disabled on the right. The series pmos meet on
+# the lower strap and the parallel nmos drains on the upper one.
+set nor_a 232.0
+set nor_b 242.0
+mos xnor_p1 sg13_hv_pmos $nor_a $invp_y bottom w 8 l 0.45 nf 1
+mos xnor_p2 sg13_hv_pmos $nor_b $invp_y bottom w 8 l 0.45 nf 1
+mos xnor_n1 sg13_hv_nmos $nor_a $invn_y top w 2 l 0.45 nf 1
+mos xnor_n2 sg13_hv_nmos $nor_b $invn_y top w 2 l 0.45 nf 1
+lassign [straps $nor_a $invp_y 8 1 $hv down] p1_drain p1_source
+lassign [straps $nor_b $invp_y 8 1 $hv up] p2_drain p2_source
+lassign [straps $nor_a $invn_y 2 1 $hv up] n1_drain n1_source
+lassign [straps $nor_b $invn_y 2 1 $hv up] n2_drain n2_source
+
+foreach x [list $nor_a $nor_b] {
+    set p_gate [gate_bar $invp_y 8 bottom [expr {$x - 0.7}] [expr {$x + 0.3}]]
+    set n_gate [gate_bar $invn_y 2 top [expr {$x - 0.7}] [expr {$x + 0.3}]]
+    riser [expr {$x - 0.4}] $p_gate 1 4
+    riser [expr {$x - 0.4}] $n_gate 1 4
+    vwire m4 [expr {$x - 0.4}] $n_gate $p_gate
+}
+set range_hi_x [expr {$nor_a - 0.4}]
+vwire m4 $range_hi_x $n_gate [expr {$top_edge - 0.25}]
+riser [expr {$nor_b - 0.4}] $disabled_y 3 4
+hwire m3 $disabled_x [expr {$nor_b - 0.4}] $disabled_y
+tag disabled metal3 [expr {$nor_a + 3}] [expr {$disabled_y - 0.2}] [expr {$nor_a + 4}] [expr {$disabled_y + 0.2}]
+
+# pmos pair in one well, tapped on the left column
+set nor_vdd [expr {$nor_a + 2.6}]
+rect nwell [expr {$nor_a - 1.2}] [expr {$invp_y - 4.62}] [expr {$nor_b + 1.5}] [expr {$invp_y + 4.62}]
+tap hvnsd [expr {$nor_vdd - 0.3}] [expr {$invp_y - 1.5}] [expr {$nor_vdd + 0.3}] [expr {$invp_y + 1.5}]
+rect m3 $nor_a [expr {$invp_y + 0.25}] [expr {$nor_vdd + 0.3}] [expr {$invp_y + 3.95}]
+riser $nor_vdd $p1_source 3 4
+riser $nor_vdd [expr {$invp_y + 1.0}] 1 4
+vwire m4 $nor_vdd $p1_source $vdd_bus
+riser $nor_vdd $vdd_bus 3 4
+rect m3 $nor_a [expr {$invp_y - 3.95}] $nor_b [expr {$invp_y - 2.25}]
+tag nor_mid metal3 [expr {$nor_a + 4}] [expr {$invp_y - 3.3}] [expr {$nor_a + 5}] [expr {$invp_y - 2.9}]
+
+# nmos sources to vss, taps below
+foreach x [list $nor_a $nor_b] source [list $n1_source $n2_source] {
+    set x_vss [expr {$x - 1.8}]
+    rect m3 [expr {$x_vss - 0.3}] [expr {$invn_y - 0.95}] $x [expr {$invn_y - 0.25}]
+    tap hvpsd [expr {$x - 2.4}] [expr {$invn_y - 3.2}] [expr {$x + 2.4}] [expr {$invn_y - 2.6}]
+    riser $x_vss $source 3 4
+    riser $x_vss [expr {$invn_y - 2.9}] 1 4
+    vwire m4 $x_vss 62.1 $source
+    riser $x_vss 62.1 4 5
+}
+
+# output: both nmos drains and the upper pmos drain, up to the pass and pull-down gates
+set hi_off_x [expr {$nor_b + 1.2}]
+rect m3 $nor_a [expr {$invn_y + 0.25}] [expr {$hi_off_x + 0.3}] [expr {$invn_y + 0.95}]
+rect m3 $nor_b [expr {$invp_y + 2.25}] [expr {$hi_off_x + 0.3}] [expr {$invp_y + 3.95}]
+riser $hi_off_x $n2_drain 3 4
+riser $hi_off_x $p2_drain 3 4
+set hi_off_y 91.0
+vwire m4 $hi_off_x $n2_drain $hi_off_y
+riser $hi_off_x $hi_off_y 3 4
+foreach {x y} [list $pass_x $pass_gate $pd_x $pd_gate] {
+    riser $x $y 1 4
+    vwire m4 $x $y $hi_off_y
+    riser $x $hi_off_y 3 4
+}
+hwire m3 $pass_x $hi_off_x $hi_off_y
+tag hi_off metal3 [expr {$pass_x + 10}] [expr {$hi_off_y - 0.2}] [expr {$pass_x + 11}] [expr {$hi_off_y + 0.2}]
 
 # SUPPLY BUSES
 
