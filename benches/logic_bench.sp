@@ -1,39 +1,41 @@
 pa_ctrl bursts through the abitx model, self-checking
 
-.param t_clock=20n
+.include benches/sequence.sp
+
 .param f0=433.92e6
-.csparam t_clock={t_clock}
 .csparam f0={f0}
 .csparam vdd_level={vdd}
 
 vsupply vdd 0 {vdd}
 
 * CLOCK AND REQUESTS
-* The 50 MHz clock crosses half supply on its rising edge at 10 ns + k 20 ns. Every request
-* edge takes 0.5 ns and is centred on the time named below.
-*   burst 1 (high), en_req and range_req together at 200 ns
-*   burst 2 (low), en_req and range_req together at 600 ns
-*   burst 3 (high), range_req 2 ns after the clock edge that first samples en_req (1008, 1012 ns)
-*   burst 4 (low), range_req 2 ns before the clock edge, en_req 2 ns after it (1408, 1412 ns)
-*   burst 5 (high), range_req falls at 1950 ns while en is high
-*   burst 6 (low), reset from 2455 ns to 2515 ns with en_req held, range_req rises at 2480 ns
+* The clock crosses half supply on its rising edge at (k + 1/2) t_clock, and every request
+* edge takes 0.5 ns and is centred on the time named below, in clocks.
+*   burst 1 (high), en_req and range_req together at 10
+*   burst 2 (low), en_req and range_req together at 30
+*   burst 3 (high), range_req 2 ns after the clock edge at 50.5 that first samples en_req,
+*     which comes 2 ns before it
+*   burst 4 (low), range_req 2 ns before the clock edge at 70.5, en_req 2 ns after it
+*   burst 5 (high), range_req falls at 97.5 while en is high
+*   burst 6 (low), reset from 122.75 to 125.75 with en_req held, range_req rises at 124
 *   burst 7 (high), en_req still held after the reset
-vclock clock 0 pulse(0 {vdd} 9.75n 0.5n 0.5n 9.5n {t_clock})
-vreset reset_n 0 pwl(0 0 54.75n 0 55.25n {vdd} 2454.75n {vdd} 2455.25n 0 2514.75n 0 2515.25n {vdd})
+vclock clock 0 pulse(0 {vdd} {t_clock/2-0.25n} 0.5n 0.5n {t_clock/2-0.5n} {t_clock})
+vreset reset_n 0 pwl(0 0
++ {2.75*t_clock-0.25n} 0 {2.75*t_clock+0.25n} {vdd} {122.75*t_clock-0.25n} {vdd} {122.75*t_clock+0.25n} 0 {125.75*t_clock-0.25n} 0 {125.75*t_clock+0.25n} {vdd})
 venable en_request 0 pwl(0 0
-+ 199.75n 0 200.25n {vdd} 439.75n {vdd} 440.25n 0
-+ 599.75n 0 600.25n {vdd} 839.75n {vdd} 840.25n 0
-+ 1007.75n 0 1008.25n {vdd} 1239.75n {vdd} 1240.25n 0
-+ 1411.75n 0 1412.25n {vdd} 1639.75n {vdd} 1640.25n 0
-+ 1799.75n 0 1800.25n {vdd} 2119.75n {vdd} 2120.25n 0
-+ 2299.75n 0 2300.25n {vdd} 2759.75n {vdd} 2760.25n 0)
++ {10*t_clock-0.25n} 0 {10*t_clock+0.25n} {vdd} {22*t_clock-0.25n} {vdd} {22*t_clock+0.25n} 0
++ {30*t_clock-0.25n} 0 {30*t_clock+0.25n} {vdd} {42*t_clock-0.25n} {vdd} {42*t_clock+0.25n} 0
++ {50.5*t_clock-2n-0.25n} 0 {50.5*t_clock-2n+0.25n} {vdd} {62*t_clock-0.25n} {vdd} {62*t_clock+0.25n} 0
++ {70.5*t_clock+2n-0.25n} 0 {70.5*t_clock+2n+0.25n} {vdd} {82*t_clock-0.25n} {vdd} {82*t_clock+0.25n} 0
++ {90*t_clock-0.25n} 0 {90*t_clock+0.25n} {vdd} {106*t_clock-0.25n} {vdd} {106*t_clock+0.25n} 0
++ {115*t_clock-0.25n} 0 {115*t_clock+0.25n} {vdd} {138*t_clock-0.25n} {vdd} {138*t_clock+0.25n} 0)
 vrange range_request 0 pwl(0 0
-+ 199.75n 0 200.25n {vdd}
-+ 599.75n {vdd} 600.25n 0
-+ 1011.75n 0 1012.25n {vdd}
-+ 1407.75n {vdd} 1408.25n 0
-+ 1799.75n 0 1800.25n {vdd} 1949.75n {vdd} 1950.25n 0
-+ 2479.75n 0 2480.25n {vdd})
++ {10*t_clock-0.25n} 0 {10*t_clock+0.25n} {vdd}
++ {30*t_clock-0.25n} {vdd} {30*t_clock+0.25n} 0
++ {50.5*t_clock+2n-0.25n} 0 {50.5*t_clock+2n+0.25n} {vdd}
++ {70.5*t_clock-2n-0.25n} {vdd} {70.5*t_clock-2n+0.25n} 0
++ {90*t_clock-0.25n} 0 {90*t_clock+0.25n} {vdd} {97.5*t_clock-0.25n} {vdd} {97.5*t_clock+0.25n} 0
++ {124*t_clock-0.25n} 0 {124*t_clock+0.25n} {vdd})
 
 * CONTROL LOGIC IN ICARUS
 * The bridges default to 1 ns delays. They are cut to 1 ps so that the request edges keep
@@ -63,7 +65,7 @@ save v(en) v(range_hi) v(out) v(out_high) v(out_low)
 
 let period = 1/f0
 let t_step = period/64
-let t_stop = 2900n
+let t_stop = 145*t_clock
 tran $&t_step $&t_stop 0 $&t_step
 
 let t_end = time[length(time) - 1]
@@ -73,11 +75,12 @@ if t_end lt t_stop - 1e-12
 end
 
 * BURST WINDOWS AND REQUESTED RANGES
-compose slot_start values 150n 550n 950n 1350n 1750n 2250n 2515n
-compose slot_end values 550n 950n 1350n 1750n 2250n 2515n 2900n
+compose slot_clocks values 7.5 27.5 47.5 67.5 87.5 112.5 125.75 145
+let slot_start = t_clock*slot_clocks[0,6]
+let slot_end = t_clock*slot_clocks[1,7]
 compose wanted_high values 1 0 1 0 1 0 1
 let bursts = length(slot_start)
-let checks = 6*bursts + 5
+let checks = 7*bursts + 5
 let passed = 0
 
 * POWER OVER WHOLE CARRIER PERIODS
@@ -88,7 +91,7 @@ let tolerance_db = 0.2
 let power = v(out)*v(out)/50
 let power_high = v(out_high)*v(out_high)/50
 let power_low = v(out_low)*v(out_low)/50
-let reference_from = 100n
+let reference_from = 5*t_clock
 let reference_to = reference_from + span
 meas tran reference_high avg power_high from=$&reference_from to=$&reference_to > /dev/null
 meas tran reference_low avg power_low from=$&reference_from to=$&reference_to > /dev/null
@@ -183,6 +186,15 @@ while burst lt bursts
       echo burst $&number: en rose $&gap_ns ns after range_hi changed
     end
 
+    * Both edges leave the logic on a clock edge through the same bridge, so the gap is a
+    * whole number of clocks to within the bridge's own spread.
+    let gap_clocks = (t_rise - t_load)/t_clock
+    if abs(gap_clocks - lead_clocks) lt 0.1
+      let passed = passed + 1
+    else
+      echo burst $&number: en rose $&gap_clocks clocks after range_hi changed instead of $&lead_clocks
+    end
+
     * The window must lie in the run and en must hold through it, so that a short en
     * pulse or a late one can't pass on the power alone.
     let window_from = t_rise + settle
@@ -218,8 +230,10 @@ while burst lt bursts
 end
 
 * RESET DURING BURST 6
-meas tran en_before_reset find v(en) at=2450n > /dev/null
-meas tran en_in_reset find v(en) at=2510n > /dev/null
+let t_before_reset = 122.5*t_clock
+let t_in_reset = 125.5*t_clock
+meas tran en_before_reset find v(en) at=$&t_before_reset > /dev/null
+meas tran en_in_reset find v(en) at=$&t_in_reset > /dev/null
 if en_before_reset gt half
   let passed = passed + 1
 else
