@@ -3,6 +3,7 @@ abitx at one supply, temperature and range, for the model's fit
 .include circuits/abitx.sp
 .include circuits/network.sp
 .include circuits/wires.sp
+.include benches/sequence.sp
 
 .param range=1
 .param f0=433.92e6
@@ -16,11 +17,13 @@ abitx at one supply, temperature and range, for the model's fit
 vcarrier carrier 0 sin(0 0.632 {f0})
 
 * CONTROL
-* Range first and en at 15 ns, as in tb_pa. The window opens 229 ns after en, past the
+* Range first and en one lead later, as in tb_pa. The window opens 223 ns after en, past the
 * 200 ns that cbias_startup allows. At tt in the high range, steps of 10 ps moved the output
 * power by 0.004 dB against the 5 ps of tb_pa, at a quarter less run time.
-venable enable_step vss pwl(0 0 15n 0 15.1n {vdd})
-vrange range_step vss pwl(0 0 1n 0 1.1n {vdd*range})
+.param t_range=1n
+.param t_enable={t_range + t_lead}
+venable enable_step vss pwl(0 0 {t_enable-50p} 0 {t_enable+50p} {vdd})
+vrange range_step vss pwl(0 0 {t_range-50p} 0 {t_range+50p} {vdd*range})
 
 .include benches/harness.sp
 

@@ -3,6 +3,7 @@ abitx class E amplifier, high and low range
 .include circuits/abitx.sp
 .include circuits/network.sp
 .include circuits/wires.sp
+.include benches/sequence.sp
 
 .param range=1
 .param f0=433.92e6
@@ -12,10 +13,14 @@ abitx class E amplifier, high and low range
 vcarrier carrier 0 sin(0 0.632 {f0})
 
 * CONTROL
-* Range is set first and en follows at 15 ns, so the window opens 273 ns after en,
-* clear of the 200 ns that cbias_startup allows and of the lift's last few mV of settling.
-venable enable_step vss pwl(0 0 15n 0 15.1n {vdd})
-vrange range_step vss pwl(0 0 1n 0 1.1n {vdd*range})
+* Range is set first and en follows one lead later, as the control logic gives them. The
+* run ends 365 ns after en, so the window opens 273 ns after en, clear of the 200 ns that
+* cbias_startup allows and of the lift's last few mV of settling.
+.param t_range=1n
+.param t_enable={t_range + t_lead}
+.csparam t_enable={t_enable}
+venable enable_step vss pwl(0 0 {t_enable-50p} 0 {t_enable+50p} {vdd})
+vrange range_step vss pwl(0 0 {t_range-50p} 0 {t_range+50p} {vdd*range})
 
 .include benches/harness.sp
 .include benches/stress_devices.sp
@@ -30,7 +35,7 @@ foreach node $lv_drain $lv_gate $lv_source $lv_bulk $hv_drain $hv_gate $hv_sourc
 end
 
 let periods = 40
-let t_stop = 380n
+let t_stop = t_enable + 365n
 let t_start = t_stop - periods/f0
 set failed = 0
 
