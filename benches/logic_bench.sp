@@ -19,6 +19,8 @@ vsupply vdd 0 {vdd}
 *   burst 5 (high), range_req falls at 97.5 while en is high
 *   burst 6 (low), reset from 122.75 to 125.75 with en_req held, range_req rises at 124
 *   burst 7 (high), en_req still held after the reset
+*   burst 8 (low), en_req and range_req fall together at 138 and en_req returns one clock
+*     later, so that en stays low for the shortest time that the logic allows
 vclock clock 0 pulse(0 {vdd} {t_clock/2-0.25n} 0.5n 0.5n {t_clock/2-0.5n} {t_clock})
 vreset reset_n 0 pwl(0 0
 + {2.75*t_clock-0.25n} 0 {2.75*t_clock+0.25n} {vdd} {122.75*t_clock-0.25n} {vdd} {122.75*t_clock+0.25n} 0 {125.75*t_clock-0.25n} 0 {125.75*t_clock+0.25n} {vdd})
@@ -28,14 +30,15 @@ venable en_request 0 pwl(0 0
 + {50.5*t_clock-2n-0.25n} 0 {50.5*t_clock-2n+0.25n} {vdd} {62*t_clock-0.25n} {vdd} {62*t_clock+0.25n} 0
 + {70.5*t_clock+2n-0.25n} 0 {70.5*t_clock+2n+0.25n} {vdd} {82*t_clock-0.25n} {vdd} {82*t_clock+0.25n} 0
 + {90*t_clock-0.25n} 0 {90*t_clock+0.25n} {vdd} {106*t_clock-0.25n} {vdd} {106*t_clock+0.25n} 0
-+ {115*t_clock-0.25n} 0 {115*t_clock+0.25n} {vdd} {138*t_clock-0.25n} {vdd} {138*t_clock+0.25n} 0)
++ {115*t_clock-0.25n} 0 {115*t_clock+0.25n} {vdd} {138*t_clock-0.25n} {vdd} {138*t_clock+0.25n} 0
++ {139*t_clock-0.25n} 0 {139*t_clock+0.25n} {vdd} {146*t_clock-0.25n} {vdd} {146*t_clock+0.25n} 0)
 vrange range_request 0 pwl(0 0
 + {10*t_clock-0.25n} 0 {10*t_clock+0.25n} {vdd}
 + {30*t_clock-0.25n} {vdd} {30*t_clock+0.25n} 0
 + {50.5*t_clock+2n-0.25n} 0 {50.5*t_clock+2n+0.25n} {vdd}
 + {70.5*t_clock-2n-0.25n} {vdd} {70.5*t_clock-2n+0.25n} 0
 + {90*t_clock-0.25n} 0 {90*t_clock+0.25n} {vdd} {97.5*t_clock-0.25n} {vdd} {97.5*t_clock+0.25n} 0
-+ {124*t_clock-0.25n} 0 {124*t_clock+0.25n} {vdd})
++ {124*t_clock-0.25n} 0 {124*t_clock+0.25n} {vdd} {138*t_clock-0.25n} {vdd} {138*t_clock+0.25n} 0)
 
 * CONTROL LOGIC IN ICARUS
 * The bridges default to 1 ns delays. They are cut to 1 ps so that the request edges keep
@@ -65,7 +68,7 @@ save v(en) v(range_hi) v(out) v(out_high) v(out_low)
 
 let period = 1/f0
 let t_step = period/64
-let t_stop = 145*t_clock
+let t_stop = 150*t_clock
 tran $&t_step $&t_stop 0 $&t_step
 
 let t_end = time[length(time) - 1]
@@ -75,12 +78,12 @@ if t_end lt t_stop - 1e-12
 end
 
 * BURST WINDOWS AND REQUESTED RANGES
-compose slot_clocks values 7.5 27.5 47.5 67.5 87.5 112.5 125.75 145
-let slot_start = t_clock*slot_clocks[0,6]
-let slot_end = t_clock*slot_clocks[1,7]
-compose wanted_high values 1 0 1 0 1 0 1
+compose slot_clocks values 7.5 27.5 47.5 67.5 87.5 112.5 125.75 141 150
+let slot_start = t_clock*slot_clocks[0,7]
+let slot_end = t_clock*slot_clocks[1,8]
+compose wanted_high values 1 0 1 0 1 0 1 0
 let bursts = length(slot_start)
-let checks = 7*bursts + 5
+let checks = 7*bursts + 6
 let passed = 0
 
 * POWER OVER WHOLE CARRIER PERIODS
@@ -189,10 +192,10 @@ while burst lt bursts
     * Both edges leave the logic on a clock edge through the same bridge, so the gap is a
     * whole number of clocks to within the bridge's own spread.
     let gap_clocks = (t_rise - t_load)/t_clock
-    if abs(gap_clocks - lead_clocks) lt 0.1
+    if abs(gap_clocks - setup_clocks) lt 0.1
       let passed = passed + 1
     else
-      echo burst $&number: en rose $&gap_clocks clocks after range_hi changed instead of $&lead_clocks
+      echo burst $&number: en rose $&gap_clocks clocks after range_hi changed instead of $&setup_clocks
     end
 
     * The window must lie in the run and en must hold through it, so that a short en
@@ -243,6 +246,25 @@ if en_in_reset lt half
   let passed = passed + 1
 else
   echo burst 6: en stayed high in the reset
+end
+
+* SHORTEST TIME WITH EN LOW
+* en_req is low for one clock between bursts 7 and 8, which the logic turns into its
+* shortest time with en low, the figure that the benches take as t_off.
+let slot_7 = (t ge slot_start[6])*(t lt slot_end[6])
+let slot_8 = (t ge slot_start[7])*(t lt slot_end[7])
+let off_falls = floor(mean(en_falls*slot_7)*length(t) + 0.5)
+let off_rises = floor(mean(en_rises*slot_8)*length(t) + 0.5)
+if off_falls eq 1 and off_rises eq 1
+  let off_time = vecmax(t*en_rises*slot_8) - vecmax(t*en_falls*slot_7)
+  let off_measured = off_time/t_clock
+  if abs(off_measured - off_clocks) lt 0.1
+    let passed = passed + 1
+  else
+    echo en stayed low $&off_measured clocks between bursts 7 and 8 instead of $&off_clocks
+  end
+else
+  echo no single en edge on each side of the gap between bursts 7 and 8
 end
 
 let failures = checks - passed

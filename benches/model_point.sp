@@ -17,11 +17,12 @@ abitx at one supply, temperature and range, for the model's fit
 vcarrier carrier 0 sin(0 0.632 {f0})
 
 * CONTROL
-* Range first and en one lead later, as in tb_pa. The window opens 223 ns after en, past the
-* 200 ns that cbias_startup allows. At tt in the high range, steps of 10 ps moved the output
-* power by 0.004 dB against the 5 ps of tb_pa, at a quarter less run time.
+* Range first and en one range setup time later, as in tb_pa. The window opens 223 ns
+* after en, past the 200 ns that cbias_startup allows. At tt in the high range, steps of
+* 10 ps moved the output power by 0.004 dB against the 5 ps of tb_pa, at a quarter less
+* run time.
 .param t_range=1n
-.param t_enable={t_range + t_lead}
+.param t_enable={t_range + t_setup}
 venable enable_step vss pwl(0 0 {t_enable-50p} 0 {t_enable+50p} {vdd})
 vrange range_step vss pwl(0 0 {t_range-50p} 0 {t_range+50p} {vdd*range})
 

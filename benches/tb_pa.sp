@@ -13,11 +13,11 @@ abitx class E amplifier, high and low range
 vcarrier carrier 0 sin(0 0.632 {f0})
 
 * CONTROL
-* Range is set first and en follows one lead later, as the control logic gives them. The
+* Range is set first and en follows one range setup time later, as pa_ctrl gives them. The
 * run ends 365 ns after en, so the window opens 273 ns after en, clear of the 200 ns that
 * cbias_startup allows and of the lift's last few mV of settling.
 .param t_range=1n
-.param t_enable={t_range + t_lead}
+.param t_enable={t_range + t_setup}
 .csparam t_enable={t_enable}
 venable enable_step vss pwl(0 0 {t_enable-50p} 0 {t_enable+50p} {vdd})
 vrange range_step vss pwl(0 0 {t_range-50p} 0 {t_range+50p} {vdd*range})

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module pa_ctrl #(
-    parameter int LEAD = 1  // clocks from loading range_hi to raising en
+    parameter int RANGE_SETUP = 1  // clocks from loading range_hi to raising en
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -41,14 +41,14 @@ module pa_ctrl #(
 
     state_t state;
 
-    // The load counts its own clocks, so that LEAD sets the wait in LOAD alone.
-    logic [$clog2(LEAD + 1) - 1:0] lead_count;
-    wire lead_done = lead_count == LEAD - 1;
+    // The load counts its own clocks, so that RANGE_SETUP sets the wait in LOAD alone.
+    logic [$clog2(RANGE_SETUP + 1) - 1:0] setup_count;
+    wire setup_done = setup_count == RANGE_SETUP - 1;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) lead_count <= '0;
-        else if (state == LOAD && !lead_done) lead_count <= lead_count + 1'b1;
-        else lead_count <= '0;
+        if (!rst_n) setup_count <= '0;
+        else if (state == LOAD && !setup_done) setup_count <= setup_count + 1'b1;
+        else setup_count <= '0;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -73,7 +73,7 @@ module pa_ctrl #(
                 LOAD: begin
                     if (!en_seen) begin
                         state <= IDLE;
-                    end else if (lead_done) begin
+                    end else if (setup_done) begin
                         en    <= 1'b1;
                         state <= ON;
                     end
