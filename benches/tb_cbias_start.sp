@@ -1,21 +1,27 @@
-abitx cascode gate settling after enable, high range
+abitx cascode gate settling after enable, high range after a low-range burst
 
 .include circuits/abitx.sp
 .include circuits/network.sp
 .include circuits/wires.sp
+.include benches/sequence.sp
 
 .param f0=433.92e6
-.param t_range=20n
-.param t_enable=120n
+.param t_fall=100n
+.param t_enable={t_fall + t_off}
+.param t_range={t_enable - t_setup}
+.param t_max_step=10p
 .csparam f0={f0}
 .csparam t_enable={t_enable}
+.csparam t_max_step={t_max_step}
 
 * CARRIER, 0 DBM AVAILABLE FROM 50 OHM
 vcarrier carrier 0 sin(0 0.632 {f0})
 
 * CONTROL
-* Range is loaded 100 ns ahead of en, as the control logic does.
-venable enable_step vss pwl(0 0 {t_enable-50p} 0 {t_enable+50p} {vdd})
+* A low-range burst from the start leaves cg_hi at vss. en then stays low for the shortest
+* time that the control logic allows between bursts, and the high range is loaded one
+* range setup time before en rises again.
+venable enable_step vss pwl(0 {vdd} {t_fall-50p} {vdd} {t_fall+50p} 0 {t_enable-50p} 0 {t_enable+50p} {vdd})
 vrange range_step vss pwl(0 0 {t_range-50p} 0 {t_range+50p} {vdd})
 
 .include benches/harness.sp
@@ -27,13 +33,14 @@ set num_threads=1
 save v(en) v(vss) v(vdd) v(xdut.cg_hi)
 
 * The output step is exactly 1/64 of a carrier period, so that linearize puts 64 points
-* in every period.
+* in every period. No peak is read here, and at ss on the extracted core 10 ps steps gave
+* the same settling time as 5 ps in two thirds of the run time.
 let period = 1/f0
 let t_step = period/64
-let t_stop = 620n
+let t_stop = t_enable + 400n
 let band = 0.02
 let final_count = 10
-tran $&t_step $&t_stop 0 5p
+tran $&t_step $&t_stop 0 $&t_max_step
 
 let t_end = time[length(time) - 1]
 if t_end lt t_stop - 1e-12
@@ -55,8 +62,8 @@ end
 
 * PERIOD MEANS OF THE GATE
 * The gate is taken as its mean over each carrier period, so the drain's ripple on it and
-* the phase of the switching instants do not enter the settling time. The gate starts at
-* VDD from the precharge.
+* the phase of the switching instants do not enter the settling time. The gate starts
+* from where the precharge brought it in the time with en low.
 linearize v(xdut.cg_hi) v(vdd) v(vss)
 let settling_status = 3
 if $t_en_found = 1
