@@ -1,5 +1,7 @@
-cascode bias alone: lifted cascode gate level with the pump clocks running
+cascode bias on the driver's pump clocks: lifted cascode gate level
 
+.include circuits/inbuf.sp
+.include circuits/driver.sp
 .include circuits/casc_bias.sp
 .include circuits/switch.sp
 
@@ -10,19 +12,30 @@ cascode bias alone: lifted cascode gate level with the pump clocks running
 vsupply vdd 0 {vdd}
 
 * PUMP CLOCKS
-* Two standard-cell inverters on their own supply stand in for the driver's pump stage.
-vlogic logic 0 {vdd}
-vsquare square 0 pulse(0 {vdd} 0 40p 40p {0.5/f0-40p} {1/f0})
-xpump pump square logic 0 sg13g2_inv_8
-xpumpb pumpb pump logic 0 sg13g2_inv_8
+* The driver's own pump stage gives the clocks, on its quiet rail with the input buffer
+* and both chains loading it, and the carrier reaches it through the input buffer.
+vcarrier carrier 0 sin(0 0.632 {f0})
+rsource carrier rf_board 50
+rbond rf_board rf_bond 0.1
+lbond rf_bond rf_in 1n
+xinbuf rf_in in en vq 0 inbuf
 ven en 0 pwl(0 0 20n 0 20.1n {vdd})
 vrange range_hi 0 {vdd}
+xdriver in en range_hi g_hi g_lo pump pumpb vq vdd 0 driver
 
 * LOAD
-* The switch's cascode gates, with its lv gates off and its drain at the supply.
+* The switch, driven by the driver, with its cascode gates on the bias and its drain held
+* at the supply through 50 ohm. The wires between the blocks carry their estimated loads.
 rdrain vdd drain 50
 xbias cg_hi cg_lo drain pump pumpb en range_hi vdd 0 casc_bias
-xswitch 0 0 cg_hi cg_lo drain 0 switch
+xswitch g_hi g_lo cg_hi cg_lo drain 0 switch
+cgate_hi g_hi 0 50f
+cgate_lo g_lo 0 10f
+ccascode_hi cg_hi 0 20f
+ccascode_lo cg_lo 0 10f
+cbuffered in 0 10f
+cpump pump 0 10f
+cpumpb pumpb 0 10f
 
 .options method=gear reltol=1e-4
 .control
