@@ -13,11 +13,12 @@ cascode bias alone: both gates precharged to VDD in the shortest time between tw
 vsupply vdd 0 {vdd}
 
 * PUMP CLOCKS
-* Standard cells on their own supply stand in for the driver's pump stage, gated by en as
-* the driver gates it.
+* Standard cells on their own supply stand in for the driver's pump stage. As there, pump
+* follows a NAND of the carrier and en, so it rests high with en low and the clamp is off.
 vlogic logic 0 {vdd}
 vsquare square 0 pulse(0 {vdd} 0 40p 40p {0.5/f0-40p} {1/f0})
-xgate pump_n square en logic 0 sg13g2_nand2_2
+xgate gated square en logic 0 sg13g2_nand2_2
+xpump_n pump_n gated logic 0 sg13g2_inv_2
 xpump pump pump_n logic 0 sg13g2_inv_8
 xpumpb pumpb pump logic 0 sg13g2_inv_8
 
