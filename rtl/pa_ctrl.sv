@@ -1,7 +1,9 @@
 // Enable and range sequencer of the abitx amplifier, on the microcontroller's clock.
 `timescale 1ns / 1ps
 
-module pa_ctrl (
+module pa_ctrl #(
+    parameter int RANGE_SETUP = 1  // clocks from loading range_hi to raising en
+) (
     input  logic clk,
     input  logic rst_n,
     input  logic en_req,
@@ -39,6 +41,16 @@ module pa_ctrl (
 
     state_t state;
 
+    // The load counts its own clocks, so that RANGE_SETUP sets the wait in LOAD alone.
+    logic [$clog2(RANGE_SETUP + 1) - 1:0] setup_count;
+    wire setup_done = setup_count == RANGE_SETUP - 1;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) setup_count <= '0;
+        else if (state == LOAD && !setup_done) setup_count <= setup_count + 1'b1;
+        else setup_count <= '0;
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state    <= IDLE;
@@ -59,11 +71,11 @@ module pa_ctrl (
                     end
                 end
                 LOAD: begin
-                    if (en_seen) begin
+                    if (!en_seen) begin
+                        state <= IDLE;
+                    end else if (setup_done) begin
                         en    <= 1'b1;
                         state <= ON;
-                    end else begin
-                        state <= IDLE;
                     end
                 end
                 ON: begin
