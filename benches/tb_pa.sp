@@ -20,11 +20,17 @@ vrange range_step vss pwl(0 0 1n 0 1.1n {vdd*range})
 .include benches/harness.sp
 .include benches/stress_devices.sp
 
+* THRESHOLD FIXTURE
+* A diode-connected switch device at 100 nA times W/L gives the lv threshold at the corner and
+* temperature of the run, against chip vss like the switch's own source.
+xvth vth_lv vth_lv vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+ivth 0 vth_lv 769.2n
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 
-save v(out) v(drain) v(vss) v(supply) i(vfeed) i(vchip) v(xdut.g_hi) v(xdut.g_lo) v(xdut.cg_hi) v(xdut.cg_lo)
+save v(out) v(drain) v(vss) v(supply) i(vfeed) i(vchip) v(vth_lv) v(xdut.g_hi) v(xdut.g_lo) v(xdut.cg_hi) v(xdut.cg_lo)
 foreach node $lv_drain $lv_gate $lv_source $lv_bulk $hv_drain $hv_gate $hv_source $hv_bulk
   save v($node)
 end
@@ -74,22 +80,19 @@ foreach range 1 0
   .include benches/measure/frequency.ctl
 
   * TURN-ON
-  * Drain voltage and slope, both against chip vss, as the switch gate crosses half the rail.
-  * The slope is the difference of the drain 10 ps either side of that instant (at least
-  * four 5 ps steps), because ngspice's deriv fits polynomials that fail on the uneven steps.
+  * The switch starts to conduct where its gate, against chip vss, rises through the lv
+  * threshold of the fixture. The slope is taken 10 ps either side, at least two 5 ps steps.
   let drain_chip = v(drain) - v(vss)
   let gate_chip = v(xdut.g_$side) - v(vss)
-  let t_on = -1
-  meas tran t_on when gate_chip=0.5 rise=last > /dev/null
-  let t_on_before = t_on - 10e-12
-  let t_on_after = t_on + 10e-12
-  let drain_on = -100
-  let drain_before = -100
-  let drain_after = -100
-  meas tran drain_on find drain_chip at=$&t_on > /dev/null
-  meas tran drain_before find drain_chip at=$&t_on_before > /dev/null
-  meas tran drain_after find drain_chip at=$&t_on_after > /dev/null
-  let slope_on = (drain_after - drain_before)/20e-12
+  let vth_chip = v(vth_lv) - v(vss)
+  let vth_lv = -1
+  meas tran vth_lv avg vth_chip from=$&t_start to=$&t_stop > /dev/null
+  let turn_gate = gate_chip
+  let turn_drain = drain_chip
+  let turn_level = vth_lv
+  let turn_from = t_start
+  let turn_step = 10e-12
+  .include benches/measure/turn_on.ctl
   let cascode_chip = v(xdut.cg_$side) - v(vss)
   let cascode_on = cascode_chip*(gate_chip gt 0.5) + 10*(gate_chip le 0.5)
   let cascode_min = -1
@@ -145,9 +148,12 @@ foreach range 1 0
     echo no output or no supply current in the $side range
     set failed = 1
   end
-  if t_on > 0 and cascode_min > 0 and drain_on > -50 and drain_before > -50 and drain_after > -50
-    let slope_on_v_ns = slope_on*1e-9
-    echo drain_on_{$side}_v = $&drain_on
+  if turn_valid = 1 and cascode_min > 0
+    let slope_on_v_ns = turn_slope*1e-9
+    if $range = 1
+      echo vth_lv_v = $&vth_lv
+    end
+    echo drain_on_{$side}_v = $&turn_voltage
     echo drain_slope_on_{$side}_v_ns = $&slope_on_v_ns
     echo cascode_on_min_{$side}_v = $&cascode_min
   else
