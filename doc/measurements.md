@@ -14,13 +14,16 @@ The benches compute their figures in their own .control blocks. Each measurement
 | event_peaks.ctl | tb_carrier | event_signal, event_times, event_end | event_peaks, event_valid |
 | window_means.ctl | tb_carrier | window_signal, window_from, window_to | window_means, window_largest, window_valid |
 | edge.ctl | tb_cbias_start | edge_signal, edge_before, edge_after, edge_swing | edge_time, edge_valid |
+| turn_on.ctl | tb_pa | turn_gate, turn_drain, turn_level, turn_from, turn_step | turn_time, turn_voltage (V), turn_slope (V/s), turn_valid |
 | settling_periods.ctl | tb_cbias_start | settling_signal, settling_reference, settling_points, settling_step, settling_period, settling_start, settling_band, settling_final_count | settling_status, settling_time, settling_final, settling_reference_final, settling_index, settling_after |
 | settling_samples.ctl | tb_inbuf_start | settling_signal, settling_start, settling_final_from, settling_band, settling_wander_limit, settling_latest | settling_status, settling_time, settling_final, settling_wander |
 | loop_margin.ctl | tb_inbuf_loop | loop_v1, loop_i1 (voltage run), loop_v2, loop_i2 (current run) | loop_margin (deg), loop_unity (Hz), loop_crossings, loop_dc_gain (dB), loop_valid |
 
 The device lists are the ones that benches/stress_list.tcl writes into benches/stress_devices.sp. The stress files keep the worst so far in variables, which carry over from one run of a deck to the next, so tb_pa gets the worst of both ranges from two includes. A deck that starts a new set of devices unsets stress_vds_lv, stress_vds_hv, stress_vdg_hv, stress_bulk_lv, stress_gate_lv or stress_bulk_hv first.
 
-The turn-on drain voltage and slope, the cascode gate minimum, the coupling share and the supply means of tb_pa are still computed in the bench itself, with no test of their own.
+The cascode gate minimum, the coupling share and the supply means of tb_pa are still computed in the bench itself, with no test of their own.
+
+tb_pa takes turn_level from a diode-connected sg13_lv_nmos (1 um by 0.13 um, fed 769.2 nA, which is 100 nA times W/L) in the same run, so the turn-on follows the threshold of the corner and temperature. turn_on.ctl picks the last rise of the gate through that level and reads the drain there and turn_step either side.
 
 ## Refusals
 
@@ -34,6 +37,7 @@ A measurement checks its input before it asks meas for anything. A meas that fai
 | event_peaks.ctl | an event before the run, a last window past it, or a window with no time point (events out of order) |
 | window_means.ctl | a window outside the run or with fewer than two time points |
 | edge.ctl | a level read outside the run, no rise through half the swing, a swing under edge_swing, or a rise before edge_before |
+| turn_on.ctl | a level of zero or less (the fixture's meas failed), a start outside the run, no rise through the level after turn_from, or a drain read outside the run |
 | settling_periods.ctl | status 1, the first period mean after the start is already inside the band |
 | settling_periods.ctl | status 2, not settled before the final periods, or fewer than 100 periods after the start |
 | settling_periods.ctl | status 3, no linearized grid of settling_points per period, or a start that does not fit the run |
@@ -69,6 +73,7 @@ Each measurement has a test deck in tests/cases/, a [[bench]] of signoff/abitx.t
 | stress.sp | lv peaks 1.1 and 1.3 V, hv drain-source 2.0 and 3.0 V, hv gate 3.3 V from source and 2.8 V from drain, bulk peaks of 1.2, 1.5 and 1.7 V from drain, gate and source | both list orders, both orders over two runs | short source list, short bulk list |
 | windows.sp | peaks of 1.0, 2.0 and 0.5 V between events, means of 1 and 3 V under a 0.5 V ripple | both orders of peaks and of means | last window past the run, events out of order, window past the run, window reversed |
 | edge.sp | rise at 100 ns, also after a fall at 50 ns | | fall, 0.3 V rise, flat line, level read before the run |
+| turn_on.sp | drain falling at 2 V/ns through 0.3 V and rising at 3 V/ns through -0.2 V where the gate rises through 0.45 V at 49.95 ns | an earlier gate pulse with another drain level, which must not be picked | gate under the level, gate only falling, rises only before the window, no level |
 | settling_periods.sp | 1.2 to 1.5 V with a 20 ns time constant settles in 45.93 ns (2 percent band, period means) | | grid as tran leaves it, start inside the band, step inside the final periods |
 | settling_samples.sp | 0 to 0.46 V with a 5 ns time constant settles in 19.2 ns (10 mV band, 0.1 ns samples) | | start inside the band, drift at the end, entry after 700 ns, start after the run |
 | loop_margin.sp | two-pole loop, 52.56 deg at 78.61 MHz; three-pole loop, -72.78 deg at 9.950 MHz | margins of 80 and 60 deg in both orders of frequency | no crossing |
