@@ -85,15 +85,12 @@ xfreshn fresh late vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * HIGH CHAIN
 * in sits on the top NMOS of each NAND. On the bottom one, the stack node floated
 * below vss with the segment off and the top device saw 1.36 V.
-* The NMOS stack is kept weak so that g_hi rises about 80 ps later at tt and 110 ps later at
-* ss, after the low segment has pulled the drain down. Below 2u the delay grows steeply at
-* ss (1.8u gave 330 ps more and cost 2.5 dB).
 xnhip1 nand_hi in_filtered vq vq sg13_lv_pmos w=2.2u l=0.13u ng=1     ; matches the NMOS stack, duty
 xnhip2 nand_hi sel_hi vq vq sg13_lv_pmos w=2u l=0.13u ng=1             ; holds nand_hi high when off
 xnhip3 nand_hi fresh vq vq sg13_lv_pmos w=2u l=0.13u ng=1
-xnhin1 nand_hi in_filtered nand_hi_stack vss sg13_lv_nmos w=2.2u l=0.13u ng=1 ; three in series, weak so that g_hi rises late, see below
-xnhin3 nand_hi_stack fresh nand_hi_stack2 vss sg13_lv_nmos w=2.2u l=0.13u ng=1
-xnhin2 nand_hi_stack2 sel_hi vss vss sg13_lv_nmos w=2.2u l=0.13u ng=1
+xnhin1 nand_hi in_filtered nand_hi_stack vss sg13_lv_nmos w=3u l=0.13u ng=1 ; three in series, widened to keep the duty
+xnhin3 nand_hi_stack fresh nand_hi_stack2 vss sg13_lv_nmos w=3u l=0.13u ng=1
+xnhin2 nand_hi_stack2 sel_hi vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 xkeephi2 nand_hi_stack2 sel_hi_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xcnandhi vss nand_hi vss vss sg13_lv_nmos w=2u l=1u ng=1       ; gate capacitor, loads the node against the kick from in
 

@@ -25,9 +25,7 @@ lb_vss4 vss gnd_4 1n
 rb_vss4 gnd_4 gnd 0.1
 
 * DC FEED
-* 21 nH brings the drain down earlier before the high segment turns on. Below that the
-* low range loses power faster than the high range and the range step nears 9.5 dB.
-.param lfeed = 21n
+.param lfeed = 30n
 lfeed feed_board feed_r {lfeed}
 rfeed feed_r drain_p {w0*lfeed/qu}
 

@@ -385,11 +385,11 @@ inverter xfresh 84.5 2 1 1 1 late fresh
 fet xnhip1 sg13_lv_pmos 88.0 2.2 1
 fet xnhip3 sg13_lv_pmos 90.8 2 1
 fet xnhip2 sg13_lv_pmos 93.6 2 1
-fet xnhin1 sg13_lv_nmos 88.0 2.2 1
+fet xnhin1 sg13_lv_nmos 88.0 3 1
 fet xkeephi sg13_lv_nmos 89.4 1 1
-fet xnhin3 sg13_lv_nmos 90.8 2.2 1
+fet xnhin3 sg13_lv_nmos 90.8 3 1
 fet xkeephi2 sg13_lv_nmos 92.2 1 1
-fet xnhin2 sg13_lv_nmos 93.6 2.2 1
+fet xnhin2 sg13_lv_nmos 93.6 3 1
 foreach {name net} {xnhip1 in_filtered xnhin1 in_filtered xnhip3 fresh xnhin3 fresh
         xnhip2 sel_hi xnhin2 sel_hi xkeephi sel_hi_n xkeephi2 sel_hi_n} {
     gate $name $net
