@@ -15,12 +15,4 @@ L_feed was set to 30 nH and the trim to the smallest cmim. In the sign-off run o
 
 ## Retune on the extracted core
 
-With the drawn core extracted and the turn-on read where the gate rises through the lv threshold, the drain was at 1.01 V at tt, 0.40 V at ss and 2.22 V at ff. L_feed is now 21 nH, and the high NAND's NMOS are 2.2u so that the high segment turns on 80 to 110 ps later. C0, C2, L0, L2, the match and the trim are unchanged. tb_pa on the extracted core gives:
-
-| Corner | Drain at turn-on | Slope | At 1.32 V | Output power | Drain efficiency | PAE | Step |
-|---|---|---|---|---|---|---|---|
-| tt | 0.284 V | -1.27 V/ns | 0.334 V | 9.75 dBm | 62.8 % | 48.7 % | 8.62 dB |
-| ss | 0.211 V | +0.28 V/ns | 0.223 V | 7.41 dBm | 59.1 % | 41.9 % | 8.92 dB |
-| ff | 0.452 V | -1.88 V/ns | 0.452 V | 10.92 dBm | 63.4 % | 49.7 % | 8.33 dB |
-
-The drain is still above 0.3 V at ff and at tt and 1.32 V. What limits it is in the failure note "High range turns on above zero drain voltage".
+With the drawn core extracted and the turn-on read where the gate rises through the lv threshold, the drain is at about 1.0 V at tt, 0.4 V at ss and 2.2 V at ff when the high segment starts to conduct. A retune to L_feed 21 nH with a later high segment brought it to 0.21 to 0.45 V and kept every locked row of tb_pa, but it took tb_carrier past its device rows and was reverted. L_feed stays at 30 nH and C0, C2, L0, L2, the match and the trim are unchanged. The attempts and what limits the turn-on are in the failure note "High range turns on above zero drain voltage".

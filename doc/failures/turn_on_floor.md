@@ -34,6 +34,18 @@ Screening runs, high range unless a step is given, L_feed 30 nH unless stated.
 - A larger trap capacitor lets L_feed go lower still, but the drain peak then passes what the hv device can take at 1.32 V.
 - Weakening the high NAND's NMOS delays only the rising edge of g_hi. The delay grows steeply at ss, where it costs output power, and helps little there because ss already sits on its floor.
 
-## Fix, in part
+## Best candidate, not kept
 
-L_feed is 21 nH and the high NAND's three NMOS are 2.2u. In tb_pa on the extracted core the drain at turn-on is 0.284 V at tt, 0.211 V at ss and 0.452 V at ff, and 0.334 V at tt and 0.223 V at ss at 1.32 V. drain_on_hi is missed at ff and drain_on_hi_top at tt and ff, and both stand in signoff/pending. A turn-on within 0.15 V at every corner needs the low segment's lead and floor dealt with in the low chain and the switch, or a shunt capacitance closer to the class E value, which the stack's own capacitance does not allow today.
+L_feed at 21 nH with the high NAND's three NMOS at 2.2u was the best balance found. In tb_pa on the extracted core it gave:
+
+| Corner | Drain at turn-on | Slope | At 1.32 V | Output power | Drain efficiency | PAE | Step |
+|---|---|---|---|---|---|---|---|
+| tt | 0.284 V | -1.27 V/ns | 0.334 V | 9.75 dBm | 62.8 % | 48.7 % | 8.62 dB |
+| ss | 0.211 V | +0.28 V/ns | 0.223 V | 7.41 dBm | 59.1 % | 41.9 % | 8.92 dB |
+| ff | 0.452 V | -1.88 V/ns | 0.452 V | 10.92 dBm | 63.4 % | 49.7 % | 8.33 dB |
+
+Every locked row of tb_pa stayed met, with less margin on pout_hi at ss (0.41 dB), h2_hi at ss (-32.4 dBc) and the range step (8.92 dB at ss), and vds_hv rose to 3.08 V at tt and 1.32 V. tb_model gave 0.156, 0.363 and 0.057 dB at tt, ss and ff. tb_carrier at 1.32 V, however, gave 4.36 V on the hv cascode at ss (3.68 V before), 3.68 V from hv drain to gate at ff (2.96 V before) and 1.328 V on the lv devices at ff (1.305 V before). The smaller L_feed rings harder at the carrier's stops and restores, which takes two met rows past their limits. The candidate was reverted, so the circuit is back at L_feed 30 nH with the NAND at 3u.
+
+## What is left
+
+A turn-on within 0.15 V at every corner needs the low segment's lead and floor dealt with in the low chain and the switch, or a shunt capacitance closer to the class E value, which the stack's own capacitance does not allow today. Any lower L_feed must be run through tb_carrier as well as tb_pa.
