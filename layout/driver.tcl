@@ -60,6 +60,7 @@ set lane_top 25.8
 set lane_end 143.5
 set cap_pitch 32.0
 set cell_left [expr {$lane_end - 5 * $cap_pitch}]
+set port_left [expr {$cell_left - 20.0}]
 
 proc track_y {t} {
     global yn
@@ -342,28 +343,111 @@ set x [resistor xrlate rppd 0.5 20 2 $x]
 res_drop xrlate first late_r
 res_drop xrlate last late
 
+# RESTART HOLD-OFF
+
+# Left of the rail switch, on its own vq rail and well. ready runs along the
+# top track to the select NAND, and en_n comes back along the one below it
+# from the en inverter's output drop.
+array set track {idle 4 ready_r 5 idle_r 6 en_n_hold 9 ready 10}
+
+set x [resistor xridle rhigh 0.5 18.75 4 [expr {$port_left + 1.5}]]
+res_rail xridle first $rail_high
+res_drop xridle last idle_r
+
+set x [resistor xrready rhigh 0.5 18.75 4 $x]
+res_rail xrready first $rail_high
+res_drop xrready last ready_r
+
+set hold_x [expr {$x + 0.5}]
+set hold_well_left [expr {$hold_x - 1.2}]
+fet xcready sg13_lv_pmos $hold_x 5 1 8
+rail xcready 0 1
+gate xcready ready
+fet xidlereset sg13_lv_nmos $hold_x 2 1
+gate xidlereset in
+rail xidlereset 1
+drop xidlereset 0 idle
+
+fet xcidle sg13_lv_pmos [expr {$hold_x + 9.6}] 3 1 4
+rail xcidle 0 1
+gate xcidle idle
+
+set hold_x [expr {$hold_x + 15.0}]
+fet xreadyp sg13_lv_pmos $hold_x 1 1
+fet xreadyn sg13_lv_nmos $hold_x 2 1
+gate xreadyp idle
+gate xreadyn idle
+drop xreadyp 0 ready_r
+drop xreadyp 1 ready
+rail xreadyn 0
+drop xreadyn 1 ready
+
+fet xreadypre sg13_lv_pmos [expr {$hold_x + 1.6}] 1 1
+gate xreadypre en
+rail xreadypre 0
+drop xreadypre 1 ready
+
+fet xidlesw sg13_lv_pmos [expr {$hold_x + 3.2}] 1 1
+fet xidlepre sg13_lv_nmos [expr {$hold_x + 3.2}] 1 1
+gate xidlesw en_n_hold
+gate xidlepre en_n_hold
+drop xidlesw 0 idle_r
+drop xidlesw 1 idle
+rail xidlepre 0
+drop xidlepre 1 idle
+
+# vq rail and well, tied to the capacitor's TopMetal1 band by a strip
+set hold_rail_left [expr {$port_left + 0.5}]
+set hold_rail_right -1.2
+stack {m1 m2 m3} $hold_rail_left $rail_high $hold_rail_right $lane_top
+stack {via1 via2} [expr {$hold_rail_left + 0.2}] [expr {$rail_high + 0.2}] [expr {$hold_rail_right - 0.2}] [expr {$lane_top - 0.2}]
+rect nwell $hold_well_left [expr {$yp - 0.31}] [expr {$hold_rail_right - 1.8}] $lane_top
+rect nsd [expr {$hold_well_left + 0.4}] 24.5 [expr {$hold_rail_right - 2.2}] 25.1
+rect nsc [expr {$hold_well_left + 0.5}] 24.6 [expr {$hold_rail_right - 2.3}] 25.0
+set sx -10.0
+rect m6 [expr {$sx - 4}] 0 [expr {$sx + 4}] [expr {$lane_top + 0.3}]
+rect m4 [expr {$sx - 3.6}] $rail_high [expr {$sx + 3.6}] $lane_top
+rect m5 [expr {$sx - 3.6}] [expr {$rail_high + 0.1}] [expr {$sx + 3.6}] [expr {$lane_top - 0.1}]
+rect via3 [expr {$sx - 3.4}] [expr {$rail_high + 0.2}] [expr {$sx + 3.4}] [expr {$lane_top - 0.2}]
+rect via4 [expr {$sx - 3.4}] [expr {$rail_high + 0.2}] [expr {$sx + 3.4}] [expr {$lane_top - 0.2}]
+rect via5 [expr {$sx - 3.5}] [expr {$rail_high + 0.15}] [expr {$sx + 3.5}] [expr {$lane_top - 0.15}]
+
 # SELECT LOGIC
 
-gate_cap xcen 62.0 2 1 en_filtered
-gate_cap xcrange 64.3 2 1 range_filtered
+gate_cap xcen 60.2 2 1 en_filtered
+gate_cap xcrange 62.5 2 1 range_filtered
 
-fet xselhip1 sg13_lv_pmos 67.0 1 1
-fet xselhip2 sg13_lv_pmos 68.6 1 1
-fet xselhin1 sg13_lv_nmos 67.0 1 1
-fet xselhin2 sg13_lv_nmos 68.6 1 1
+fet xselhip1 sg13_lv_pmos 65.0 1 1
+fet xselhip2 sg13_lv_pmos 66.6 1 1
+fet xselhip3 sg13_lv_pmos 68.2 1 1
+fet xselhin1 sg13_lv_nmos 65.0 1 1
+fet xselhin2 sg13_lv_nmos 66.6 1 1
+fet xselhin3 sg13_lv_nmos 68.2 1 1
 foreach name {xselhip1 xselhin1} {gate $name en_filtered}
 foreach name {xselhip2 xselhin2} {gate $name range_filtered}
+foreach name {xselhip3 xselhin3} {gate $name ready}
 rail xselhip1 0
 rail xselhip2 1
-rail xselhin2 1
+rail xselhip3 0
+rail xselhin3 1
 drop xselhip1 1 sel_hi_n
 drop xselhip2 0 sel_hi_n
+drop xselhip3 1 sel_hi_n
 drop xselhin1 0 sel_hi_n
 bridge sel_hi_stack xselhin1 1 xselhin2 0
+bridge sel_hi_stack2 xselhin2 1 xselhin3 0
 
 inverter xselhi 70.6 1 1 1 1 sel_hi_n sel_hi
 gate_cap xcselhi 72.5 1 1 sel_hi
 inverter xen 75.0 1 1 1 1 en_filtered en_n
+
+# en_n's track, ended on the en inverter's pmos drop, which passes through it
+lassign $span(en_n_hold) en_n_left
+unset span(en_n_hold)
+set en_n_x [column xenp 1]
+set yt [track_y $track(en_n_hold)]
+rect m3 [expr {$en_n_left - 0.25}] [expr {$yt - 0.15}] [expr {$en_n_x + 0.15}] [expr {$yt + 0.15}]
+cut 3 $en_n_x $yt 0.3
 
 # ON-TIME LIMIT
 
@@ -478,7 +562,7 @@ reach pump $xc
 
 foreach net [array names span] {
     lassign $span($net) x0 x1
-    if {$net in {in en range_hi}} {set x0 [expr {$cell_left + 0.25}]}
+    if {$net in {in en range_hi}} {set x0 [expr {$port_left + 0.25}]}
     set yt [track_y $track($net)]
     rect m3 [expr {$x0 - 0.25}] [expr {$yt - 0.15}] [expr {$x1 + 0.25}] [expr {$yt + 0.15}]
     if {$net ni {in en range_hi pump}} {
@@ -489,10 +573,10 @@ foreach net [array names span] {
 # RAILS AND WELLS
 
 # vss along the bottom, on metal1 to metal4, tapped all along
-stack {m1 m2 m3 m4} 0 0 $lane_end $rail_low
-rect psd 0.3 0.7 [expr {$lane_end - 0.3}] 1.3
-rect psc 0.4 0.8 [expr {$lane_end - 0.4}] 1.2
-stack {via1 via2 via3} 0.2 0.2 [expr {$lane_end - 0.2}] [expr {$rail_low - 0.2}]
+stack {m1 m2 m3 m4} $port_left 0 $lane_end $rail_low
+rect psd [expr {$port_left + 0.3}] 0.7 [expr {$lane_end - 0.3}] 1.3
+rect psc [expr {$port_left + 0.4}] 0.8 [expr {$lane_end - 0.4}] 1.2
+stack {via1 via2 via3} [expr {$port_left + 0.2}] 0.2 [expr {$lane_end - 0.2}] [expr {$rail_low - 0.2}]
 
 # vdd over the switch, vq over the rest, each on its own well
 set vdd_end 25.3
@@ -547,7 +631,7 @@ foreach sx {36.0 66.0 92.0 116.0 138.0} {
 
 foreach net {in en range_hi} {
     set yt [track_y $track($net)]
-    tag $net metal3 $cell_left [expr {$yt - 0.15}] [expr {$cell_left + 0.5}] [expr {$yt + 0.15}] 1
+    tag $net metal3 $port_left [expr {$yt - 0.15}] [expr {$port_left + 0.5}] [expr {$yt + 0.15}] 1
 }
 foreach net {g_hi g_lo pump pumpb} {
     lassign $plate_x($net) x0 x1
