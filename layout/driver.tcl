@@ -360,7 +360,7 @@ res_drop xrready last ready_r
 
 set hold_x [expr {$x + 0.5}]
 set hold_well_left [expr {$hold_x - 1.2}]
-fet xcready sg13_lv_pmos $hold_x 5 1 8
+fet xcready sg13_lv_pmos $hold_x 5 1 3
 rail xcready 0 1
 gate xcready ready
 fet xidlereset sg13_lv_nmos $hold_x 2 1
