@@ -1,4 +1,4 @@
-abitx carrier loss and enable toggle, high range
+abitx carrier stops at 0 and 270 deg, high range
 
 .include circuits/abitx.sp
 .include circuits/network.sp
@@ -8,48 +8,52 @@ abitx carrier loss and enable toggle, high range
 .param period={1/f0}
 
 * TIMELINE, IN CARRIER PERIODS FROM T = 0
+* A restore holds the high segment off for about 80 ns, so each stop waits until the stage
+* has run at full strength again. tb_carrier_enable stops at 180 and 90 deg and toggles en.
+.param range=1
 .param enable_on=9
 .param first_drop=90
-.param spacing=92.75        ; drop to drop, moves the drop phase by 270 deg
 .param gap=62.5             ; carrier off, restores 180 deg from the drop
-.param enable_off=460
-.param enable_back=482
-.param cycles=520
+.param run_on=70.25         ; restore to the next drop, moves the drop phase by 270 deg
+.param cycles={first_drop + 2*gap + 2*run_on}
 .csparam f0={f0}
 .csparam enable_on={enable_on}
 .csparam first_drop={first_drop}
-.csparam spacing={spacing}
 .csparam gap={gap}
-.csparam enable_off={enable_off}
-.csparam enable_back={enable_back}
+.csparam run_on={run_on}
 .csparam cycles={cycles}
 
 * CARRIER, 0 DBM AVAILABLE FROM 50 OHM
-* The envelope edges are 100 ps long and centred on the drop and restore instants.
+* Edges of about 90 ps, centred on the drop and restore instants. The envelope is a smooth
+* function of time because a PWL corner on the restore stopped ngspice with a time step too
+* small after the coarse stretch of a long gap.
+.param drop1={first_drop*period}
+.param restore1={(first_drop + gap)*period}
+.param drop2={(first_drop + gap + run_on)*period}
+.param restore2={(first_drop + 2*gap + run_on)*period}
 vcarrier carrier_free 0 sin(0 0.632 {f0})
-venvelope envelope 0 pwl(0 1
-+ {(first_drop)*period-50p} 1 {(first_drop)*period+50p} 0
-+ {(first_drop+gap)*period-50p} 0 {(first_drop+gap)*period+50p} 1
-+ {(first_drop+spacing)*period-50p} 1 {(first_drop+spacing)*period+50p} 0
-+ {(first_drop+spacing+gap)*period-50p} 0 {(first_drop+spacing+gap)*period+50p} 1
-+ {(first_drop+2*spacing)*period-50p} 1 {(first_drop+2*spacing)*period+50p} 0
-+ {(first_drop+2*spacing+gap)*period-50p} 0 {(first_drop+2*spacing+gap)*period+50p} 1
-+ {(first_drop+3*spacing)*period-50p} 1 {(first_drop+3*spacing)*period+50p} 0
-+ {(first_drop+3*spacing+gap)*period-50p} 0 {(first_drop+3*spacing+gap)*period+50p} 1)
+benvelope envelope 0 v=1 - 0.5*(tanh((time - {drop1})/40p) - tanh((time - {restore1})/40p))
++ - 0.5*(tanh((time - {drop2})/40p) - tanh((time - {restore2})/40p))
 bcarrier carrier 0 v=v(carrier_free)*v(envelope)
 
 * CONTROL
-venable enable_step vss pwl(0 0
-+ {enable_on*period-50p} 0 {enable_on*period+50p} {vdd}
-+ {enable_off*period-50p} {vdd} {enable_off*period+50p} 0
-+ {enable_back*period-50p} 0 {enable_back*period+50p} {vdd})
-vrange range_step vss pwl(0 0 1n 0 1.1n {vdd})
+venable enable_step vss pwl(0 0 {enable_on*period-50p} 0 {enable_on*period+50p} {vdd})
+vrange range_step vss pwl(0 0 1n 0 1.1n {vdd*range})
+
+* TIME STEP
+* Fine while the carrier runs and for 80 ns after each stop, coarse through the rest of a gap.
+vstep step_control 0 pwl(0 1
++ {drop1+80n} 1 {drop1+80.1n} 0 {restore1-2n} 0 {restore1-1.9n} 1
++ {drop2+80n} 1 {drop2+80.1n} 0 {restore2-2n} 0 {restore2-1.9n} 1)
+nbound step_control bound_model
+.model bound_model step_limit fine=5p coarse=100p
 
 .include benches/harness.sp
 .include benches/stress_devices.sp
 
 .options method=gear reltol=1e-4
 .control
+pre_osdi $ROOT/build/model/step_limit.osdi
 set num_threads=1
 
 save v(vss) i(vfeed) i(vchip) v(xdut.cg_hi)
@@ -58,8 +62,11 @@ foreach node $lv_drain $lv_source $hv_drain $hv_gate $hv_source
 end
 
 let period = 1/f0
+* The step bound can leave the last point a few ps short of the stop time, so the run goes
+* on 20 ps past it.
 let t_stop = cycles*period
-tran 5p $&t_stop 0 5p
+let t_run = t_stop + 20e-12
+tran 100p $&t_run 0 100p
 
 let t_end = time[length(time) - 1]
 if t_end lt t_stop - 1e-12
@@ -68,26 +75,24 @@ if t_end lt t_stop - 1e-12
 end
 
 * EVENTS
-let event_cycles = vector(11)
+let event_cycles = vector(5)
 let event_cycles[0] = enable_on
 let gap_index = 0
-while gap_index lt 4
-  let event_cycles[2*gap_index + 1] = first_drop + gap_index*spacing
-  let event_cycles[2*gap_index + 2] = first_drop + gap_index*spacing + gap
+while gap_index lt 2
+  let event_cycles[2*gap_index + 1] = first_drop + gap_index*(gap + run_on)
+  let event_cycles[2*gap_index + 2] = first_drop + gap_index*(gap + run_on) + gap
   let gap_index = gap_index + 1
 end
-let event_cycles[9] = enable_off
-let event_cycles[10] = enable_back
 let event_times = event_cycles*period
-set event_kinds = ( enable_rise carrier_drop carrier_restore carrier_drop carrier_restore carrier_drop carrier_restore carrier_drop carrier_restore enable_fall enable_rise )
+set event_kinds = ( enable_rise carrier_drop carrier_restore carrier_drop carrier_restore )
 
 * IDLE SUPPLY CURRENT
-* Taken over the last 40 ns of each gap, and the largest of the four is printed.
+* Taken over the last 40 ns of each gap, and the larger of the two is printed.
 let window_signal = i(vfeed) + i(vchip)
-let window_from = vector(4)
-let window_to = vector(4)
+let window_from = vector(2)
+let window_to = vector(2)
 let gap_index = 0
-while gap_index lt 4
+while gap_index lt 2
   let t_restore = event_times[2*gap_index + 2]
   let window_from[gap_index] = t_restore - 45e-9
   let window_to[gap_index] = t_restore - 5e-9
@@ -99,7 +104,7 @@ if window_valid = 0
   quit 1
 end
 let gap_index = 0
-while gap_index lt 4
+while gap_index lt 2
   let idle_gap_ma = window_means[gap_index]*1e3
   echo idle current in gap $&gap_index: $&idle_gap_ma mA
   let gap_index = gap_index + 1

@@ -1,0 +1,131 @@
+abitx carrier arriving long after en, high range
+
+.include circuits/abitx.sp
+.include circuits/network.sp
+.include circuits/wires.sp
+
+.param range=1
+.param f0=433.92e6
+.param period={1/f0}
+
+* TIMELINE, IN CARRIER PERIODS FROM T = 0
+* The carrier arrives at phase 0, which gave tb_carrier's highest restore peaks at ss and tt
+* before the high segment was held off after a gap.
+.param enable_on=9
+.param arrival=461         ; about 1.04 us after en
+.param cycles=600
+.csparam f0={f0}
+.csparam enable_on={enable_on}
+.csparam arrival={arrival}
+.csparam cycles={cycles}
+
+* CARRIER, 0 DBM AVAILABLE FROM 50 OHM
+* Smooth edges, as in tb_carrier.
+vcarrier carrier_free 0 sin(0 0.632 {f0})
+benvelope envelope 0 v=0.5*(1 + tanh((time - {arrival*period})/40p))
+bcarrier carrier 0 v=v(carrier_free)*v(envelope)
+
+* CONTROL
+venable enable_step vss pwl(0 0 {enable_on*period-50p} 0 {enable_on*period+50p} {vdd})
+vrange range_step vss pwl(0 0 1n 0 1.1n {vdd*range})
+
+* TIME STEP
+* Fine for 80 ns after en rises and from just before the carrier arrives, coarse between.
+vstep step_control 0 pwl(0 1
++ {enable_on*period+80n} 1 {enable_on*period+80.1n} 0
++ {arrival*period-2n} 0 {arrival*period-1.9n} 1)
+nbound step_control bound_model
+.model bound_model step_limit fine=5p coarse=100p
+
+.include benches/harness.sp
+.include benches/stress_devices.sp
+
+.options method=gear reltol=1e-4
+.control
+pre_osdi $ROOT/build/model/step_limit.osdi
+set num_threads=1
+
+save v(vss) v(xdut.cg_hi)
+foreach node $lv_drain $lv_source $hv_drain $hv_gate $hv_source
+  save v($node)
+end
+
+let period = 1/f0
+* The step bound can leave the last point a few ps short of the stop time, so the run goes
+* on 20 ps past it.
+let t_stop = cycles*period
+let t_run = t_stop + 20e-12
+tran 100p $&t_run 0 100p
+
+let t_end = time[length(time) - 1]
+if t_end lt t_stop - 1e-12
+  echo run ended early
+  quit 1
+end
+
+* EVENTS
+let event_cycles = vector(2)
+let event_cycles[0] = enable_on
+let event_cycles[1] = arrival
+let event_times = event_cycles*period
+set event_kinds = ( enable_rise carrier_arrival )
+
+let t_arrival = event_times[1]
+meas tran lift_arrival find v(xdut.cg_hi) at=$&t_arrival > /dev/null
+echo cascode gate at the arrival $&lift_arrival V
+
+* DEVICE STRESS
+.include benches/measure/stress.ctl
+if stress_valid = 0
+  echo device lists of unequal length
+  quit 1
+end
+
+* WORST PAIRS BY EVENT
+set first = $stress_vds_lv_pair[1]
+set second = $stress_vds_lv_pair[2]
+let stress_lv = abs(v($first) - v($second))
+echo worst vds_lv from $first to $second
+set first = $stress_vds_hv_pair[1]
+set second = $stress_vds_hv_pair[2]
+let stress_hv = abs(v($first) - v($second))
+echo worst vds_hv from $first to $second
+set first = $stress_vdg_hv_pair[1]
+set second = $stress_vdg_hv_pair[2]
+let stress_dg = abs(v($first) - v($second))
+echo worst vdg_hv from $first to $second
+echo peaks of these three pairs after each event in V
+
+let event_end = t_stop
+let event_signal = stress_lv
+.include benches/measure/event_peaks.ctl
+let peaks_lv = event_peaks
+let event_signal = stress_hv
+.include benches/measure/event_peaks.ctl
+let peaks_hv = event_peaks
+let event_signal = stress_dg
+.include benches/measure/event_peaks.ctl
+let peaks_dg = event_peaks
+if event_valid = 0
+  echo event windows outside the run
+  quit 1
+end
+
+let k = 0
+while k lt length(event_times)
+  let t_from_ns = event_times[k]*1e9
+  let phase_deg = floor(360*(event_cycles[k] - floor(event_cycles[k] + 1e-6)) + 0.5)
+  let slot = k + 1
+  set kind = $event_kinds[$&slot]
+  let peak_lv = peaks_lv[k]
+  let peak_hv = peaks_hv[k]
+  let peak_dg = peaks_dg[k]
+  echo from $&t_from_ns ns $kind at carrier phase $&phase_deg deg peaks $&peak_lv $&peak_hv $&peak_dg V
+  let k = k + 1
+end
+
+echo vds_lv_max_v = $stress_vds_lv
+echo vds_hv_max_v = $stress_vds_hv
+echo vdg_hv_max_v = $stress_vdg_hv
+.endc
+.end
