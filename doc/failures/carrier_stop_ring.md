@@ -10,7 +10,7 @@ The waveforms of single stops at ff and 1.32 V showed that the ring is not a fre
 
 ## Attempts
 
-Each attempt was run through tb_carrier at ss, tt and ff with the supply at 1.32 V (signoff sim, schematic with estimated wire loads). The last line is the sign-off run of the extracted core.
+Each attempt was run through tb_carrier at ss, tt and ff with the supply at 1.32 V (signoff sim, schematic with estimated wire loads). The line of attempt 3 on the extracted core is its sign-off run, and attempt 4 was run with signoff sim on the extracted core. From attempt 4 on, tb_carrier holds the stops at 0 and 270 deg and tb_carrier_enable the stops at 180 and 90 deg and the enable toggle, and the figures are the worse of the two benches.
 
 | # | Change | carrier_vds_hv (ss, tt, ff) | carrier_vdg_hv | carrier_vds_lv | Kept |
 |---|---|---|---|---|---|
@@ -19,13 +19,37 @@ Each attempt was run through tb_carrier at ss, tt and ff with the supply at 1.32
 | 2 | attempt 1, and the lift clamp switched by pumpb instead of en | 3.58, 3.08, 3.79 V | 3.32 V | 1.52 V at ff | no |
 | 3 | attempt 1, and the clamp switched by a pump activity node that decays in about 20 ns | 3.52, 3.27, 3.12 V | 2.88 V | 1.348 V at ss | yes |
 | 3, extracted | attempt 3 with the drawn core extracted, the rail shunt in the buffer and the low rppd at 25 ohm | 3.72, 3.66, 3.54 V | 3.00 V | 1.304 V at ss | |
+| 4, extracted | attempts 1 and 3, and the high segment held off after a gap until the carrier has run on the low segment (restart hold-off) | 2.98, 2.87, 3.28 V | 2.35 V at ff | 1.294 V at ss | yes |
 
 - Attempt 1 removed every stop peak: the worst stop now gives 3.24 V at ss and 2.85 V at ff. What remained were the restores at ss, up to 3.73 V. After 144 ns without a carrier the clamp had pulled the lift down to 1.33 V, so the first cycles ran with low cascode gates and low mid nodes. In a single restore with the lift held at 1.65 V the same restore gave 3.45 V.
 - Attempt 2 kept the lift up in the gaps but halved the clamp's duty while pumping. The lift rose at every corner, the high mid node followed it, and the lv switch saw 1.52 V at ff in tb_carrier and 1.42 V in tb_pa at ss and 1.32 V, where the range step also fell to 6.6 dB. It was dropped.
 - Attempt 3 keeps the clamp fully on while the pump runs and lets it go about 20 ns after the pump stops. The lift then decays through the 17 kohm floor alone and is still near 1.55 V when the carrier returns.
 
+## Restart hold-off
+
+The restores were the last open case, and a restore after a 1.04 us gap gave 3.68 V at ss and 3.63 V at tt on the extracted core. Probe runs at ss and 1.32 V showed why the en rise stays soft while a restore does not. At the en rise the quiet rail starts from the standby divider (1.05 V) and the buffer's self-bias settles over tens of ns. At a restore the rail and buffer are at full strength, the tank is at rest and the lift has decayed, and the first high-segment pulse winds L_feed up from rest. A carrier that first arrives long after en is the same case, and gave 3.56 V at ss with 380 ns between en and the carrier.
+
+Attempt 4 holds the high segment off after a gap. In the driver, idle is emptied by every pulse of in and charges through 200 kohm while the carrier is away, and ready, which gates the high segment's select, falls as soon as idle passes an nmos threshold. When the carrier comes back, ready charges again through 200 kohm, so the low segment and the pump run alone for a while first. The low segment's rppd bounds its current while it rings the tank up, and the pump restores the lift. While en is low, idle is held at vss and ready at vq, so the en rise with the carrier present is unchanged.
+
+- The worst restore phase was taken from tb_carrier before the change, where the four restores at 1.32 V peaked at 3.648, 3.338, 3.684 and 3.581 V at ss for phases 180, 90, 0 and 270 deg (3.586, 2.969, 3.608, 3.524 V at tt, and 3.491, 3.100, 3.481, 3.459 V at ff). The new benches restore and start the carrier at 0 deg.
+- A first sizing (600 fF on ready) held the high segment off for about 240 ns at ss and 150 ns at tt, measured from the carrier's arrival to sel_hi. The kept sizing has 2.7 times less capacitance on ready.
+- Gaps shorter than the release are not held off. At ss and 1.32 V, gaps of 19.6 ns and 28.8 ns ending at 0 deg gave 3.62 and 3.63 V with the first sizing, whose release is the same as the kept one.
+
 ## Result on the extracted core
 
-Attempts 1 and 3 are in the circuit. In the sign-off run with the drawn core extracted (driver, switch and cascode bias), every stop stays at 3.07 V or less, and carrier_vdg_hv (3.00 V) and carrier_vds_lv (1.304 V) are met. carrier_vds_hv is missed at two corners by the restores: 3.72 V at ss, 3.66 V at tt and 3.54 V at ff. The extraction adds about 0.7 pF to the high mid node and 0.5 pF to the drain, and the first cycles after the carrier returns then open a larger gap from drain to mid node. In single restores at ss on the extracted core, taking the mid-node cmim from four units to three or two lowered the peak only to 3.67 V and 3.60 V, at the cost of the lv switch's margin, so that was not kept. After three recorded attempts the row stays in signoff/pending with its best figure.
+Attempts 1, 3 and 4 are in the circuit. The runs below are signoff sim of the four carrier benches on the extracted core at 1.32 V, high range (hv drain to source, worst device).
 
-A carrier that first arrives long after en has risen finds the lift at VDD, like a restore after a long gap. A single run of that case at ss and 1.32 V on the schematic gave 3.75 V, so the carrier must be running before en rises. The README states this rule, and tb_pa and tb_carrier start every burst that way.
+| Bench | Event | ss | tt | ff |
+|---|---|---|---|---|
+| tb_carrier | en rise | 2.98 | 2.80 | 2.26 |
+| tb_carrier | stops at 0 and 270 deg | 2.26 | 2.27 | 3.28 |
+| tb_carrier | restores after 144 ns at 180 and 90 deg | 2.70 | 2.80 | 2.69 |
+| tb_carrier_enable | stops at 180 and 90 deg | 2.83 | 2.87 | 2.82 |
+| tb_carrier_enable | restores after 144 ns at 0 and 270 deg | 2.76 | 2.79 | 2.93 |
+| tb_carrier_enable | en fall and en rise with the carrier running | 2.95 | 2.73 | 2.53 |
+| tb_carrier_gap | restore after 1.04 us at 0 deg | 2.84 | 2.79 | 2.68 |
+| tb_carrier_late | carrier 1.04 us after en at 0 deg | 2.92 | 2.79 | 2.92 |
+
+Every restore now stays below the en rise at ss and tt, and every row of the four benches is met, the worst being 3.28 V (the stop at 0 deg at ff, against 3.22 V before). carrier_vdg_hv is 2.35 V at worst and carrier_vds_lv 1.294 V. The idle current is unchanged (0.705, 0.955 and 1.270 mA at ss, tt and ff).
+
+A gap shorter than the release (25 to 40 ns) still restarts the high segment at full strength and is not covered by any bench. The tank has nearly come to rest after 20 ns, so the release should be brought down to a few carrier periods. That needs a faster timer that still does not trip before the buffer's first pulse after en (about 9 ns at ss).
