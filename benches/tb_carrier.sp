@@ -3,6 +3,7 @@ abitx carrier stops at 0 and 270 deg, high range
 .include circuits/abitx.sp
 .include circuits/network.sp
 .include circuits/wires.sp
+.include benches/sequence.sp
 
 .param f0=433.92e6
 .param period={1/f0}
@@ -38,7 +39,7 @@ bcarrier carrier 0 v=v(carrier_free)*v(envelope)
 
 * CONTROL
 venable enable_step vss pwl(0 0 {enable_on*period-50p} 0 {enable_on*period+50p} {vdd})
-vrange range_step vss pwl(0 0 1n 0 1.1n {vdd*range})
+vrange range_step vss pwl(0 0 {enable_on*period-t_setup-50p} 0 {enable_on*period-t_setup+50p} {vdd*range})
 
 * TIME STEP
 * Fine while the carrier runs and for 80 ns after each stop, coarse through the rest of a gap.

@@ -3,6 +3,7 @@ abitx carrier stops at 180 and 90 deg and an enable toggle, high range
 .include circuits/abitx.sp
 .include circuits/network.sp
 .include circuits/wires.sp
+.include benches/sequence.sp
 
 .param f0=433.92e6
 .param period={1/f0}
@@ -16,7 +17,7 @@ abitx carrier stops at 180 and 90 deg and an enable toggle, high range
 .param gap=62.5             ; carrier off, restores 180 deg from the drop
 .param run_on=70.25         ; restore to the next drop, moves the drop phase by 270 deg
 .param enable_off={first_drop + 2*gap + 2*run_on}
-.param enable_back={enable_off + 22}
+.param enable_back={enable_off + t_off/period}   ; the shortest time with en low that pa_ctrl gives
 .param cycles={enable_back + 38}
 .csparam f0={f0}
 .csparam enable_on={enable_on}
@@ -45,7 +46,7 @@ venable enable_step vss pwl(0 0
 + {enable_on*period-50p} 0 {enable_on*period+50p} {vdd}
 + {enable_off*period-50p} {vdd} {enable_off*period+50p} 0
 + {enable_back*period-50p} 0 {enable_back*period+50p} {vdd})
-vrange range_step vss pwl(0 0 1n 0 1.1n {vdd*range})
+vrange range_step vss pwl(0 0 {enable_on*period-t_setup-50p} 0 {enable_on*period-t_setup+50p} {vdd*range})
 
 * TIME STEP
 * Fine while the carrier runs and for 80 ns after each stop, coarse through the rest of a gap.

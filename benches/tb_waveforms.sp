@@ -3,6 +3,7 @@ abitx waveforms, high range
 .include circuits/abitx.sp
 .include circuits/network.sp
 .include circuits/wires.sp
+.include benches/sequence.sp
 
 .param f0=433.92e6
 .csparam f0={f0}
@@ -12,8 +13,8 @@ vcarrier carrier 0 sin(0 0.632 {f0})
 
 * CONTROL
 * The same sequence as tb_pa, so the window at 380 ns sees the settled cascode bias.
-venable enable_step vss pwl(0 0 15n 0 15.1n {vdd})
-vrange range_step vss pwl(0 0 1n 0 1.1n {vdd})
+venable enable_step vss pwl(0 0 {1n+t_setup-50p} 0 {1n+t_setup+50p} {vdd})
+vrange range_step vss pwl(0 0 0.95n 0 1.05n {vdd})
 
 .include benches/harness.sp
 
