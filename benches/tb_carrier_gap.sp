@@ -1,4 +1,4 @@
-abitx carrier restored after a long gap, high range
+abitx carrier restored after a long gap and after a short one, high range
 
 .include circuits/abitx.sp
 .include circuits/network.sp
@@ -10,22 +10,28 @@ abitx carrier restored after a long gap, high range
 .param period={1/f0}
 
 * TIMELINE, IN CARRIER PERIODS FROM T = 0
-* The restore lands at carrier phase 0, which gave tb_carrier's highest restore peaks at ss
-* and tt before the high segment was held off after a gap.
+* The restores land at carrier phase 0, which gave tb_carrier's highest restore peaks at ss
+* and tt before the high segment was held off after a gap. The short gap is shorter than the
+* hold-off's release and comes once the high segment has run again after the long one.
 .param enable_on=9
 .param drop=90
 .param gap=452             ; about 1.04 us
-.param cycles=680
+.param short_drop={drop + gap + 100}
+.param short_gap=12        ; about 28 ns
+.param cycles={short_drop + short_gap + 60}
 .csparam f0={f0}
 .csparam enable_on={enable_on}
 .csparam drop={drop}
 .csparam gap={gap}
+.csparam short_drop={short_drop}
+.csparam short_gap={short_gap}
 .csparam cycles={cycles}
 
 * CARRIER, 0 DBM AVAILABLE FROM 50 OHM
 * Smooth edges, as in tb_carrier.
 vcarrier carrier_free 0 sin(0 0.632 {f0})
-benvelope envelope 0 v=1 - 0.5*(tanh((time - {drop*period})/40p) - tanh((time - {(drop+gap)*period})/40p))
+benvelope envelope 0 v=(1 - 0.5*(tanh((time - {drop*period})/40p) - tanh((time - {(drop+gap)*period})/40p)))
++ *(1 - 0.5*(tanh((time - {short_drop*period})/40p) - tanh((time - {(short_drop+short_gap)*period})/40p)))
 bcarrier carrier 0 v=v(carrier_free)*v(envelope)
 
 * CONTROL
@@ -67,12 +73,14 @@ if t_end lt t_stop - 1e-12
 end
 
 * EVENTS
-let event_cycles = vector(3)
+let event_cycles = vector(5)
 let event_cycles[0] = enable_on
 let event_cycles[1] = drop
 let event_cycles[2] = drop + gap
+let event_cycles[3] = short_drop
+let event_cycles[4] = short_drop + short_gap
 let event_times = event_cycles*period
-set event_kinds = ( enable_rise carrier_drop carrier_restore )
+set event_kinds = ( enable_rise carrier_drop carrier_restore carrier_drop carrier_restore )
 
 let t_restore = event_times[2]
 meas tran lift_restore find v(xdut.cg_hi) at=$&t_restore > /dev/null

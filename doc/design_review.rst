@@ -206,3 +206,76 @@ the sign-off run on the extracted core unless the row says otherwise.
      - minor
      - benches/harness.sp holds them once.
      - every whole-amplifier bench
+
+Review of the drawn core, the model and the control logic
+---------------------------------------------------------
+
+With the core drawn and extracted, the model fitted and pa_ctrl built, the whole design was
+read again for faults between the parts, and each finding was run on the extracted core
+before it was kept. Figures are from signoff sim runs on the extracted core unless the row
+names the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 20
+     - pa_ctrl loads range_hi one clock (20 ns) before en, while tb_cbias_start gave the
+       cascode bias 100 ns. From a low-range burst with a 20 ns setup the gate settled in
+       245 ns at ss.
+     - serious
+     - The range gating pulls cg_hi to vss only while en is high in the low range, so the
+       precharge lifts both gate banks to VDD between bursts. pa_ctrl's RANGE_SETUP and the
+       clock of flow/pa_ctrl.sdc are the one source of the benches' timing
+       (benches/sequence.sp, generated and checked in CI). tb_cbias_start starts from a
+       low-range burst with the shortest time with en low (60 ns) and settles in 166 ns
+       at ss.
+     - cbias_startup and cbias_lift; cbias_precharge in pa_core with the precharge fault;
+       logic_bench checks the setup clocks and the shortest time with en low
+   * - 21
+     - The stage does not switch at zero voltage. Taken where the high segment's gate
+       rises through the lv threshold, the drain is at 1.00 V at tt, 0.41 V at ss and
+       2.21 V at ff.
+     - serious
+     - Open. The stack's own drain capacitance and the trap are several times the class E
+       shunt capacitance, and the low segment turns on 110 to 300 ps ahead of the high one
+       and pulls the drain down through its rppd to a floor of 0.12 to 0.45 V. A retune to
+       21 nH of L_feed and a later high segment reached 0.21 to 0.45 V but took the carrier
+       benches past two device rows, so it was reverted. The attempts are in the failure
+       note on the turn-on.
+     - drain_on_hi and drain_on_hi_top (pending); tb_pa prints the threshold, the drain
+       and its slope in both ranges
+   * - 22
+     - A carrier that returns after a gap, or first arrives after en, restarts the stage at
+       full strength into a tank at rest with a decayed lift. The hv cascode saw 3.68 V at
+       ss and 1.32 V after 144 ns and after 1.04 us.
+     - serious
+     - The driver holds the high segment off once the carrier has been away for about
+       25 to 40 ns, and lets it on again when the carrier has run on the low segment and the
+       pump long enough to bring the lift back. Every restore after 144 ns and 1.04 us, and
+       a carrier 1.04 us after en, now stays under 2.95 V. A gap shorter than the release
+       is not held off and still restarts at full strength.
+     - carrier_vds_hv and the rows of tb_carrier_enable, tb_carrier_gap (with a 28 ns
+       gap) and tb_carrier_late
+   * - 23
+     - The low range never went through the carrier and enable events.
+     - minor
+     - The carrier benches take a range parameter, and make crossings runs them in the
+       low range at every corner and 1.32 V.
+     - make crossings; doc/crossings.md
+   * - 24
+     - The README said the model's check point is never seen by the fit, the block
+       benches drove their blocks from full-VDD standard cells, and the turn-on was taken
+       at a fixed 0.5 V.
+     - minor
+     - The check holds out the whole amplifier at 1.2 V, which the README now says.
+       tb_cbias is clocked by the driver's own pump stage on the quiet rail (124.7 mV of
+       lift at ff against 123.4 mV in the amplifier), and tb_driver is fed through the
+       input buffer. The turn-on is taken at the lv threshold that a fixture in tb_pa
+       measures at the corner.
+     - README; tb_driver, tb_cbias; tb_pa and the turn-on test

@@ -17,21 +17,21 @@ abitx is a 433.92 MHz class E power amplifier macro on IHP SG13G2 for the transm
 | Block | Ports | Contents | Drawn |
 |---|---|---|---|
 | inbuf | in out en vdd vss | 1 pF cmim coupling, first inverter self-biased by rhigh with an rppd offset divider, second inverter with a low trip point so that a resting buffer holds the switches off, rail load with an hv diode shunt | no |
-| driver | in en range_hi g_hi g_lo pump pumpb vq vdd vss | quiet rail with its switch and standby divider, segment select, on-time limit of the high segment, high chain for about 1 pF of gate, low chain, pump clocks | yes |
+| driver | in en range_hi g_hi g_lo pump pumpb vq vdd vss | quiet rail with its switch and standby divider, segment select, restart hold-off of the high segment after a carrier gap, on-time limit of the high segment, high chain for about 1 pF of gate, low chain, pump clocks | yes |
 | switch | g_hi g_lo cg_hi cg_lo drain vss | high segment 400u lv under 1600u hv with 2.5 pF on the mid node, low segment 120u lv and about 25 ohm of rppd under 1000u hv | yes |
-| casc_bias | cg_hi cg_lo drain pump pumpb en range_hi vdd vss | rhigh floor from VDD, cross-coupled doubler with 1 pF flying caps, precharge while disabled, hv and lv diode clamp that runs only while the pump does, gate banks of 15.4 pF and 5.1 pF, 54 fF coupling from the drain, range gating | yes |
+| casc_bias | cg_hi cg_lo drain pump pumpb en range_hi vdd vss | rhigh floor from VDD, cross-coupled doubler with 1 pF flying caps, precharge of the lift and both gate banks while disabled, hv and lv diode clamp that runs only while the pump does, gate banks of 15.4 pF and 5.1 pF, 54 fF coupling from the drain, range gating that pulls cg_hi to vss only while en is high in the low range | yes |
 | outcaps | drain tank trap vss | series tank capacitor C0, trap capacitor C2, shunt trim | no |
 | abitx | rf_in en range_hi drain tank trap vdd vss | the macro, with 20 pF of supply decoupling | no |
 | network | drain tank trap vdd vss rf_in out feed_board vdd_board rf_board gnd | board models: L_feed, L0, L2, L-match with Q = 30, 1 nH bond wires | board |
-| pa_ctrl | clk rst_n en_req range_req en range_hi | rtl/pa_ctrl.sv: two-flop synchronisers, range loaded one clock after the synchronised en_req is first seen, en a clock later, range held while en is high | flow |
+| pa_ctrl | clk rst_n en_req range_req en range_hi | rtl/pa_ctrl.sv: two-flop synchronisers, range loaded one clock after the synchronised en_req is first seen, en RANGE_SETUP clocks later (one), range held while en is high | flow |
 
-In the high range both segments switch, and in the low range only the low one, with the high segment's lv gate and cascode gate at vss. The wires between the blocks are not drawn, so their estimated loads stay in circuits/wires.sp, which the benches instantiate beside the macro.
+In the high range both segments switch, and in the low range only the low one, with the high segment's lv gate and cascode gate at vss. While en is low both cascode gates rest on the precharged lift at VDD, whatever the range. The wires between the blocks are not drawn, so their estimated loads stay in circuits/wires.sp, which the benches instantiate beside the macro.
 
 The cascode gates are lifted above VDD by the doubler, and the drain coupling is small. The cascode gate moves by 5.9 to 7.3 percent of the drain swing on cg_hi and 9.8 to 11.6 percent on cg_lo, most of it through the hv devices' own gate-drain capacitance, so the peak is shared between the two devices of each stack by the static lift.
 
 ## Using the macro
 
-- The carrier must be running before en rises. A carrier that first arrives long after en finds the cascode gates at VDD, and its first cycles took the hv devices to 3.75 V at ss and 1.32 V in a single run on the schematic. Every bench starts a burst with the carrier already present.
+- The carrier may arrive before or after en rises, and it may stop and return while en is high. After the carrier has been away for about 25 to 40 ns the driver holds the high segment off, and when the carrier returns the low segment and the pump run alone until the cascode lift is back (at most about 160 ns at ss). A gap shorter than that release restarts the high segment at full strength, which is not yet safe at 1.32 V (see Open items).
 - A burst may end by en falling or by the carrier stopping, at any phase. The high segment's on-time limit keeps the last pulse from winding up the feed inductor.
 - range_hi must be steady while en is high. pa_ctrl keeps it so.
 
@@ -95,11 +95,13 @@ tb_model_step runs the switch alone and takes the stage from the model's default
 
 ## Control logic
 
-rtl/pa_ctrl.sv samples en_req and range_req through two flops each. One clock after it first sees the synchronised en_req high it loads range_hi, and one clock later it raises en. range_hi is held while en is high, and reset (rst_n low, asynchronous) gives en = 0 and range_hi = 0. A range request and an enable request made in the same cycle may reach the logic a cycle apart, and the extra clock before the load covers that.
+rtl/pa_ctrl.sv samples en_req and range_req through two flops each. One clock after it first sees the synchronised en_req high it loads range_hi, and RANGE_SETUP clocks later (one, 20 ns at 50 MHz) it raises en. range_hi is held while en is high, and reset (rst_n low, asynchronous) gives en = 0 and range_hi = 0. A range request and an enable request made in the same cycle may reach the logic a cycle apart, and the extra clock before the load covers that. The shortest time with en low between two bursts is 2 + RANGE_SETUP clocks (60 ns).
+
+The benches take this sequence from benches/sequence.sp, which benches/sequence.tcl writes from RANGE_SETUP in the RTL and the clock period in flow/pa_ctrl.sdc. `.ci/run` fails when the file is stale. The cascode bias precharges both gates while en is low, so one clock of setup is enough: tb_cbias_start starts from a low-range burst, holds en low for the shortest time, loads the range one setup time before en, and times the settling from there.
 
 | Bench | What it does |
 |---|---|
-| logic_bench | pa_ctrl in Icarus through ngspice's d_cosim, driving the Verilog-A model: seven bursts with both requests in one cycle in each range, the range request a cycle before and after the enable request, a range request while enabled, and a reset in a burst; 47 checks of the sequence and of each burst's power against the model in the requested range (benches/logic_bench.sp) |
+| logic_bench | pa_ctrl in Icarus through ngspice's d_cosim, driving the Verilog-A model: eight bursts with both requests in one cycle in each range, the range request a cycle before and after the enable request, a range request while enabled, a reset in a burst, and an enable request that drops for one clock; 62 checks of the sequence (the setup clocks before each en and the shortest time with en low among them) and of each burst's power against the model in the requested range (benches/logic_bench.sp) |
 | logic_reset | pa_ctrl in Icarus with unknown and random requests before and during reset, counting x and z outputs after it (benches/logic_reset.tcl) |
 | logic_flow | the kit's stock OpenROAD flow (flow/pa_ctrl.tcl, flow/config.mk) to a routed and filled 100 x 100 um block with a 20 ns clock, then OpenSTA on the routed design with the slow and the fast Liberty, one at a time, with a 5 % derate on cells and nets |
 
@@ -188,20 +190,24 @@ CI takes about 45 minutes on 8 cores, over the 30 minutes it aims at. In the cle
 
 | Bench | Figures |
 |---|---|
-| tb_pa | both ranges in one deck: output power, efficiency, PAE, supply power, step, second harmonics, frequency (printed only above a floor of delivered power), device stress including every lv device's terminals to its bulk, drain voltage and slope at turn-on, cascode gate minimum in the on phase and its share of the drain swing |
+| tb_pa | both ranges in one deck: output power, efficiency, PAE, supply power, step, second harmonics, frequency (printed only above a floor of delivered power), device stress including every lv device's terminals to its bulk (at 1.32 V alone, with 5 ps steps; the other runs take 10 ps), the lv threshold from a diode-connected fixture and the drain voltage and slope where the segment's gate rises through it, cascode gate minimum in the on phase and its share of the drain swing |
 | tb_inbuf_loop | phase margin of the buffer's self-bias loop (Tian's double injection at the in-cell probe) |
 | tb_inbuf_start | buffer bias settling after a 1 ns supply ramp |
-| tb_cbias_start | cascode gate settling after en and the settled lift, from the gate's mean over each period |
-| tb_carrier | device stress through four carrier stops, four restores and an en toggle, and the no-carrier supply current |
+| tb_cbias_start | cascode gate settling after en and the settled lift, from the gate's mean over each period, starting from a low-range burst and the shortest time with en low |
+| tb_carrier | device stress through carrier stops at 0 and 270 deg with restores after 144 ns, and the no-carrier supply current |
+| tb_carrier_enable | device stress through stops at 180 and 90 deg with their restores, and an en toggle with the shortest time with en low |
+| tb_carrier_gap | device stress through a restore after a 1.04 us gap and one after a 28 ns gap |
+| tb_carrier_late | device stress with the carrier first arriving 1.04 us after en |
 | tb_switch | the switch alone: on-resistance in both ranges and off-state drain capacitance |
-| tb_driver | the driver into the switch: edges and duty at g_hi |
-| tb_cbias | the cascode bias with the switch's gates as load: lift above VDD |
+| tb_driver | the driver fed through the input buffer, into the switch, with the cascode bias on its pump stage: edges and duty at g_hi |
+| tb_cbias | the cascode bias with the switch's gates as load, clocked by the driver's pump stage on the quiet rail: lift above VDD |
+| tb_cbias_precharge | the cascode bias alone after a low-range burst: both gates' distance from VDD after the shortest time with en low |
 | tb_model | the model fitted to the switch and the whole amplifier at the corner, and its error against the transistors at 1.2 V |
 | tb_model_step | the model's range step with the switch fitted at the corner and the stage at the model's defaults |
 | logic_bench, logic_reset, logic_flow | pa_ctrl's self-checking bench around the model, its reset test and its flow |
 | test_* | known answers for each measurement of the benches (tests/cases/, doc/measurements.md) |
 
-benches/harness.sp holds the supplies, control, macro and board lines that the whole-amplifier benches share. benches/stress_devices.sp lists the terminals of every lv and hv device of the macro and is written by benches/stress_list.tcl from the circuits. The measurements that the benches compute themselves (harmonics, frequency, device stress, event peaks, settling, loop margin) are each one file in benches/measure/, included by the bench and by its known-answer test deck in tests/cases/ (doc/measurements.md). The planted faults in tests/faults/ tie the precharge gate to vdd (caught by cbias_startup), put the tank capacitor's plate on vss (caught by function_tt), draw the low segment's rppd at twice its length (caught by model_step), load range_hi on the clock that first sees en_req (caught by logic_bench) and leave out the vias of the low segment's lv drains (caught by LVS of the switch).
+benches/harness.sp holds the supplies, control, macro and board lines that the whole-amplifier benches share, and benches/sequence.sp the control timing of pa_ctrl. The carrier benches bound the time step with benches/step_limit.va (compiled by `make model`): 5 ps while the carrier runs and for 80 ns after it stops, 100 ps through idle stretches, where nothing peaks. benches/stress_devices.sp lists the terminals of every lv and hv device of the macro and is written by benches/stress_list.tcl from the circuits. The measurements that the benches compute themselves (harmonics, frequency, device stress, event peaks, settling, loop margin, turn-on) are each one file in benches/measure/, included by the bench and by its known-answer test deck in tests/cases/ (doc/measurements.md). The planted faults in tests/faults/ tie the precharge gate to vdd (caught by cbias_precharge in signoff/pa_core.toml), put the tank capacitor's plate on vss (caught by function_tt), draw the low segment's rppd at twice its length (caught by model_step), load range_hi on the clock that first sees en_req (caught by logic_bench) and leave out the vias of the low segment's lv drains (caught by LVS of the switch).
 
 ## Open items
 

@@ -35,7 +35,7 @@ Unless a figure says otherwise, the extracted, flow and Icarus figures come from
 | en | output | to abitx en |
 | range_hi | output | to abitx range_hi |
 
-pa_ctrl loads range_hi one clock after it first sees the synchronised en_req high and raises en one clock later. While en is high range_hi is held, and a new range request waits for the next burst. When en_req falls, en falls one clock after the synchroniser.
+pa_ctrl loads range_hi one clock after it first sees the synchronised en_req high and raises en RANGE_SETUP clocks later (one clock, 20 ns). Between two bursts en stays low for at least 2 + RANGE_SETUP clocks (60 ns). While en is high range_hi is held, and a new range request waits for the next burst. When en_req falls, en falls one clock after the synchroniser.
 
 ## Operating conditions
 
@@ -48,7 +48,7 @@ pa_ctrl loads range_hi one clock after it first sees the synchronised en_req hig
 | Load | | 50 | | ohm |
 | pa_ctrl clock | | 50 | | MHz |
 
-The carrier must be present before en rises, and a burst may end by en falling or by the carrier stopping at any phase.
+The carrier may arrive before or after en rises, and may stop and return while en is high. Once the carrier has been away for about 25 to 40 ns the high segment is held off, and when the carrier returns the low segment and the cascode lift run alone first, for at most about 160 ns at ss. A gap shorter than that release restarts the high segment at full strength (see Device voltages). A burst may end by en falling or by the carrier stopping at any phase.
 
 ## Application network
 
