@@ -70,16 +70,17 @@ xenn en_n en_filtered vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * carrier has run on the low segment and the pump alone for tens of ns, which rings the tank
 * up through the low segment's rppd and pumps the lift back. A ramp of the whole stage would
 * have needed the rail or the buffer to be slowed, and both are shared with the en rise.
-* idle is emptied by every pulse of in and reaches the release 25 to 40 ns after the last one
-* (tt, ss), and ready then falls at once. While en is low, idle is held at vss and ready at vq,
-* so that an en rise with the carrier present, which the slow rail already softens, is not
-* delayed. Each resistor sits on the vq side of its switch. With the switch on the vq side, the
+* idle is emptied by every pulse of in and reaches the release a few carrier periods after the
+* last one, and ready then falls at once. A release of 25 to 40 ns let a 28 ns gap restart the
+* high segment at full strength (3.68 V on the hv cascode at ss and 1.32 V), so xcidle is
+* small. While en is low, idle is held at vss and ready at vq. At ss the buffer's first pulse
+* after en can come after the release, and the en rise is then held off too. Each resistor sits on the vq side of its switch. With the switch on the vq side, the
 * small node between them was kicked below vss when idle fell, and the switch saw 1.48 V.
 xridle vq idle_r vss rhigh w=0.5u l=75u                       ; about 200 kohm
 xidlesw idle en_n idle_r vq sg13_lv_pmos w=1u l=0.13u ng=1    ; no current from vq while disabled
 xidlepre idle en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xidlereset idle in vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xcidle vq idle vq vq sg13_lv_pmos w=3u l=4u ng=1              ; gate capacitor, sets the release with xridle, inverted over its range
+xcidle vq idle vq vq sg13_lv_pmos w=0.6u l=4u ng=1            ; gate capacitor, sets the release with xridle, inverted over its range
 xrready vq ready_r vss rhigh w=0.5u l=75u                     ; about 200 kohm
 xreadyp ready idle ready_r vq sg13_lv_pmos w=1u l=0.13u ng=1
 xreadyn ready idle vss vss sg13_lv_nmos w=2u l=0.13u ng=1     ; fast release
