@@ -255,11 +255,10 @@ names the sign-off run.
        full strength into a tank at rest with a decayed lift. The hv cascode saw 3.68 V at
        ss and 1.32 V after 144 ns and after 1.04 us.
      - serious
-     - The driver holds the high segment off once the carrier has been away for about
-       25 to 40 ns, and lets it on again when the carrier has run on the low segment and the
-       pump long enough to bring the lift back. Every restore after 144 ns and 1.04 us, and
-       a carrier 1.04 us after en, now stays under 2.95 V. A gap shorter than the release
-       is not held off and still restarts at full strength.
+     - The driver holds the high segment off once the carrier has been away for a few
+       periods, and lets it on again when the carrier has run on the low segment and the
+       pump long enough to bring the lift back. A first release of 25 to 40 ns left a 28 ns
+       gap at 3.68 V, so the release was shortened; that gap now gives 2.95 V at ss.
      - carrier_vds_hv and the rows of tb_carrier_enable, tb_carrier_gap (with a 28 ns
        gap) and tb_carrier_late
    * - 23

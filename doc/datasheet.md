@@ -48,7 +48,7 @@ pa_ctrl loads range_hi one clock after it first sees the synchronised en_req hig
 | Load | | 50 | | ohm |
 | pa_ctrl clock | | 50 | | MHz |
 
-The carrier may arrive before or after en rises, and may stop and return while en is high. Once the carrier has been away for about 25 to 40 ns the high segment is held off, and when the carrier returns the low segment and the cascode lift run alone first, for at most about 160 ns at ss. A gap shorter than that release restarts the high segment at full strength (see Device voltages). A burst may end by en falling or by the carrier stopping at any phase.
+The carrier may arrive before or after en rises, and may stop and return while en is high. Once the carrier has been away for a few periods the high segment is held off, and when the carrier returns the low segment and the cascode lift run alone first. A burst may end by en falling or by the carrier stopping at any phase.
 
 ## Application network
 

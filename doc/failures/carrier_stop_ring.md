@@ -52,4 +52,6 @@ Attempts 1, 3 and 4 are in the circuit. The runs below are signoff sim of the fo
 
 Every restore now stays below the en rise at ss and tt, and every row of the four benches is met, the worst being 3.28 V (the stop at 0 deg at ff, against 3.22 V before). carrier_vdg_hv is 2.35 V at worst and carrier_vds_lv 1.294 V. The idle current is unchanged (0.705, 0.955 and 1.270 mA at ss, tt and ff).
 
-A gap shorter than the release (25 to 40 ns) still restarts the high segment at full strength and is not covered by any bench. The tank has nearly come to rest after 20 ns, so the release should be brought down to a few carrier periods. That needs a faster timer that still does not trip before the buffer's first pulse after en (about 9 ns at ss).
+A gap shorter than the release (25 to 40 ns) still restarted the high segment at full strength. tb_carrier_gap now adds a 28 ns gap ending at 0 deg after the long one, and at ss and 1.32 V it gave 3.678 V on the hv cascode with the first release.
+
+Attempt 5 shortens the release to a few carrier periods by taking idle's gate capacitor (xcidle) from 3u to 0.6u wide. At ss the buffer's first pulse after en can then come after the release, so the en rise is held off as well, which is as safe as a restore. With it, tb_carrier_gap at ss and 1.32 V gives 2.951 V at worst (the en rise), and tb_cbias_start at ss settles in 172.9 ns against 166 ns before (signoff sim, extracted core). The other corners and benches are in the sign-off run.
