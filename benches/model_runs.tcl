@@ -1,7 +1,7 @@
 namespace eval runs {
     variable root [pwd]
     variable dir ""
-    variable jobs 1
+    variable jobs 2
     variable netlist_cells {}
     variable failed {}
     variable running
@@ -81,9 +81,10 @@ proc runs::write_deck {name source overrides front} {
 }
 
 # RUNS
-# One ngspice run at a time on one thread, from the run folder, because signoff gives the
-# command one of its slots. A run that exits non-zero, or a figure that a log lacks, ends
-# the script with exit 1.
+# Two ngspice runs at a time, each on one thread, from the run folder. signoff gives the
+# command one slot, but its six whole-amplifier runs one after another made it the longest
+# job of the sign-off (about 15 minutes), so each corner's fit takes one core more while it
+# runs. A run that exits non-zero, or a figure that a log lacks, ends the script with exit 1.
 proc runs::run_decks {names} {
     variable dir
     variable jobs
