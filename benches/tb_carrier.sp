@@ -42,10 +42,11 @@ venable enable_step vss pwl(0 0 {enable_on*period-50p} 0 {enable_on*period+50p} 
 vrange range_step vss pwl(0 0 {enable_on*period-t_setup-50p} 0 {enable_on*period-t_setup+50p} {vdd*range})
 
 * TIME STEP
-* Fine while the carrier runs and for 80 ns after each stop, coarse through the rest of a gap.
+* Fine while the carrier runs and for 30 ns after each stop, over ten time constants of the
+* tank's ring, and coarse through the rest of a gap.
 vstep step_control 0 pwl(0 1
-+ {drop1+80n} 1 {drop1+80.1n} 0 {restore1-2n} 0 {restore1-1.9n} 1
-+ {drop2+80n} 1 {drop2+80.1n} 0 {restore2-2n} 0 {restore2-1.9n} 1)
++ {drop1+30n} 1 {drop1+30.1n} 0 {restore1-2n} 0 {restore1-1.9n} 1
++ {drop2+30n} 1 {drop2+30.1n} 0 {restore2-2n} 0 {restore2-1.9n} 1)
 nbound step_control bound_model
 .model bound_model step_limit fine=5p coarse=100p
 

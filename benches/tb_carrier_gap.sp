@@ -39,9 +39,9 @@ venable enable_step vss pwl(0 0 {enable_on*period-50p} 0 {enable_on*period+50p} 
 vrange range_step vss pwl(0 0 {enable_on*period-t_setup-50p} 0 {enable_on*period-t_setup+50p} {vdd*range})
 
 * TIME STEP
-* Fine while the carrier runs and for 80 ns after it stops, coarse through the rest of the gap.
+* Fine while the carrier runs and for 30 ns after it stops, coarse through the rest of the gap.
 vstep step_control 0 pwl(0 1
-+ {drop*period+80n} 1 {drop*period+80.1n} 0
++ {drop*period+30n} 1 {drop*period+30.1n} 0
 + {(drop+gap)*period-2n} 0 {(drop+gap)*period-1.9n} 1)
 nbound step_control bound_model
 .model bound_model step_limit fine=5p coarse=100p

@@ -31,9 +31,9 @@ venable enable_step vss pwl(0 0 {enable_on*period-50p} 0 {enable_on*period+50p} 
 vrange range_step vss pwl(0 0 {enable_on*period-t_setup-50p} 0 {enable_on*period-t_setup+50p} {vdd*range})
 
 * TIME STEP
-* Fine for 80 ns after en rises and from just before the carrier arrives, coarse between.
+* Fine for 30 ns after en rises and from just before the carrier arrives, coarse between.
 vstep step_control 0 pwl(0 1
-+ {enable_on*period+80n} 1 {enable_on*period+80.1n} 0
++ {enable_on*period+30n} 1 {enable_on*period+30.1n} 0
 + {arrival*period-2n} 0 {arrival*period-1.9n} 1)
 nbound step_control bound_model
 .model bound_model step_limit fine=5p coarse=100p
