@@ -29,6 +29,7 @@ Screening runs, high range unless a step is given, L_feed 30 nH unless stated.
 | on-time limit rppd 28 um, L_feed 26 nH | 0.87 V at ff | acts at ff only |
 | match to 60 ohm, L0 88 nH, L_feed 18 nH, NAND 2.2u | 0.28 V at ff | h2 -31.1 dBc at ff |
 | match to 60 ohm, L0 90 nH, L_feed 20 nH, NAND 2.0u | 0.12 V at ss | 6.72 dBm at ss, h2 -30.5 dBc |
+| L_feed 21 nH, NAND 2.2u, on-time limit's gate capacitor 2.8u (with the restart hold-off), tb_pa | 0.438 V at ff, 0.322 V at tt and 1.32 V, 0.240 V at ss | 7.25 dBm and h2 -32.2 dBc at ss |
 
 - Lowering L_feed is the strongest lever, but below about 21 nH the low range loses power faster than the high range and the range step heads for 9.5 dB. The drain peak and the second harmonic at the cap corners rise with it.
 - A larger trap capacitor lets L_feed go lower still, but the drain peak then passes what the hv device can take at 1.32 V.
@@ -48,4 +49,4 @@ Every locked row of tb_pa stayed met, with less margin on pout_hi at ss (0.41 dB
 
 ## What is left
 
-A turn-on within 0.15 V at every corner needs the low segment's lead and floor dealt with in the low chain and the switch, or a shunt capacitance closer to the class E value, which the stack's own capacitance does not allow today. Any lower L_feed must be run through tb_carrier as well as tb_pa.
+A turn-on within 0.15 V at every corner needs the low segment's lead and floor dealt with in the low chain and the switch, or a shunt capacitance closer to the class E value, which the stack's own capacitance does not allow today. Any lower L_feed must be run through tb_carrier as well as tb_pa. A shorter on-time limit on top of the 21 nH retune (the last line of the table, run with the restart hold-off in the driver) did not move ff and took pout_hi at ss to 0.25 dB of its limit, so it was not kept either. The rows drain_on_hi and drain_on_hi_top stay open in signoff/pending.
