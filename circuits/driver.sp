@@ -80,7 +80,7 @@ xridle vq idle_r vss rhigh w=0.5u l=75u                       ; about 200 kohm
 xidlesw idle en_n idle_r vq sg13_lv_pmos w=1u l=0.13u ng=1    ; no current from vq while disabled
 xidlepre idle en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xidlereset idle in vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xcidle vq idle vq vq sg13_lv_pmos w=0.6u l=4u ng=1            ; gate capacitor, sets the release with xridle, inverted over its range
+xcidle vq idle vq vq sg13_lv_pmos w=1u l=2.4u ng=1            ; gate capacitor, sets the release with xridle, inverted over its range
 xrready vq ready_r vss rhigh w=0.5u l=75u                     ; about 200 kohm
 xreadyp ready idle ready_r vq sg13_lv_pmos w=1u l=0.13u ng=1
 xreadyn ready idle vss vss sg13_lv_nmos w=2u l=0.13u ng=1     ; fast release

@@ -368,7 +368,7 @@ gate xidlereset in
 rail xidlereset 1
 drop xidlereset 0 idle
 
-fet xcidle sg13_lv_pmos [expr {$hold_x + 9.6}] 0.6 1 4
+fet xcidle sg13_lv_pmos [expr {$hold_x + 9.6}] 1 1 2.4
 rail xcidle 0 1
 gate xcidle idle
 

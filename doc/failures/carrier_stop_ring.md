@@ -54,4 +54,4 @@ Every restore now stays below the en rise at ss and tt, and every row of the fou
 
 A gap shorter than the release (25 to 40 ns) still restarted the high segment at full strength. tb_carrier_gap now adds a 28 ns gap ending at 0 deg after the long one, and at ss and 1.32 V it gave 3.678 V on the hv cascode with the first release.
 
-Attempt 5 shortens the release to a few carrier periods by taking idle's gate capacitor (xcidle) from 3u to 0.6u wide. At ss the buffer's first pulse after en can then come after the release, so the en rise is held off as well, which is as safe as a restore. With it, tb_carrier_gap at ss and 1.32 V gives 2.951 V at worst (the en rise), and tb_cbias_start at ss settles in 172.9 ns against 166 ns before (signoff sim, extracted core). The other corners and benches are in the sign-off run.
+Attempt 5 shortens the release to a few carrier periods by taking idle's gate capacitor (xcidle) from 3u by 4u to 1u by 2.4u, a fifth of its gate area. At ss the buffer's first pulse after en can then come after the release, so the en rise is held off as well, which is as safe as a restore. With it, tb_carrier_gap at ss and 1.32 V gives 2.951 V at worst (the en rise), and tb_cbias_start at ss settles in 172.9 ns against 166 ns before (signoff sim, extracted core). The other corners and benches are in the sign-off run.
