@@ -100,13 +100,15 @@ foreach range 1 0
 
   * TURN-ON
   * The switch starts to conduct where its gate, against chip vss, rises through the lv
-  * threshold of the fixture. The slope is taken 10 ps either side, at least two 5 ps steps.
+  * threshold of the fixture. The slope is taken 10 ps either side. The last 50 ps of the
+  * gate are left out, because a rise there has no drain reading after it and the
+  * measurement refuses it (the low range at ss ended on one).
   let drain_chip = v(drain) - v(vss)
   let gate_chip = v(xdut.g_$side) - v(vss)
   let vth_chip = v(vth_lv) - v(vss)
   let vth_lv = -1
   meas tran vth_lv avg vth_chip from=$&t_start to=$&t_stop > /dev/null
-  let turn_gate = gate_chip
+  let turn_gate = gate_chip*(time lt t_stop - 50e-12)
   let turn_drain = drain_chip
   let turn_level = vth_lv
   let turn_from = t_start

@@ -41,3 +41,15 @@ Every row holds at every crossing. The closest are the range step with bcs passi
 | lift_hi_mv (tb_cbias) | at least 100 | 527 | 308 | 650 | 217 |
 
 The switch missed its own budget by 3 mohm with fast devices at 85 C and 1.08 V. The hv cascode takes the larger share of the drop there, so its high segment was widened from 150 to 160 fingers (doc/failures/switch_ron_hot_low.md). The switch then gives 3.876 ohm at that crossing (`signoff sim signoff/pa_core.toml tb_switch --corner ff_1p32V_85C --at vdd=1.08`), and the case stays as the row switch_ron_hot_low of signoff/pa_core.toml. With the wider switch, tb_pa at ss with bcs passives and 1.08 V gave a step of 6.78 dB (6.82 dB before), 8.39 dBm and 56.0 percent; the other figures of the tables above were not run again.
+
+## Low range through the carrier benches
+
+The carrier benches run the high range. The low range was run through them as a crossing, at 1.32 V and on the extracted core, by the low-range part of `make crossings` (signoff sim with range = 0). Only three of the twelve runs were made, on the circuit with the first sizing of the restart hold-off (a release of 25 to 40 ns), and all three stayed within the limits:
+
+| Bench, corner | vds_hv_max_v | vdg_hv_max_v | vds_lv_max_v |
+|---|---|---|---|
+| tb_carrier_enable, ss | 2.60 | 2.68 | 1.288 |
+| tb_carrier_gap, ff | 2.62 | 2.74 | 1.212 |
+| tb_carrier_late, ff | 2.63 | 2.76 | 1.212 |
+
+The tables above are from an earlier circuit. `make crossings` was not run again after the restart hold-off and the new range gating.
