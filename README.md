@@ -31,7 +31,7 @@ The cascode gates are lifted above VDD by the doubler, and the drain coupling is
 
 ## Using the macro
 
-- The carrier may arrive before or after en rises, and it may stop and return while en is high. Once the carrier has been away for a few periods the driver holds the high segment off, and when the carrier returns the low segment and the pump run alone until the cascode lift is back. At ss the en rise is held off the same way.
+- The carrier may arrive before or after en rises, and it may stop and return while en is high. Once the carrier has been away for a few periods the driver holds the high segment off, and when the carrier returns the low segment and the pump run alone until the cascode lift is back. At ss the buffer's first pulse after en can come after that release, and the en rise is then held off the same way.
 - A burst may end by en falling or by the carrier stopping, at any phase. The high segment's on-time limit keeps the last pulse from winding up the feed inductor.
 - range_hi must be steady while en is high. pa_ctrl keeps it so.
 
