@@ -41,9 +41,9 @@ Each block is one Magic Tcl script in layout/, run by `make layout`. The scripts
 
 | Block | Size | Wiring capacitance | Block row | Worst, extracted |
 |---|---|---|---|---|
-| driver | 160 x 187 um | 652 fF | 20 to 80 percent edge at g_hi into the switch, at most 120 ps | 64.5 ps at ss |
+| driver | 180 x 187 um | 731 fF | 20 to 80 percent edge at g_hi into the switch, fed through the input buffer, at most 120 ps | 88.2 ps at ss |
 | switch | 261 x 54 um | 1516 fF | on-resistance at 20 mA, at most 4 ohm | 3.52 ohm at ff, 3.88 ohm at ff and 1.08 V |
-| casc_bias | 260 x 112 um | 452 fF | cascode lift above VDD with the pump running, at least 100 mV | 196 mV at ff |
+| casc_bias | 260 x 112 um | 477 fF | cascode lift above VDD, clocked by the driver's pump stage, at least 100 mV; both gates within 30 mV of VDD after the shortest time with en low | 124 mV at ff; 7.3 mV at ss |
 
 ![driver](doc/images/driver.png)
 ![switch](doc/images/switch.png)
