@@ -239,8 +239,8 @@ names the sign-off run.
        logic_bench checks the setup clocks and the shortest time with en low
    * - 21
      - The stage does not switch at zero voltage. Taken where the high segment's gate
-       rises through the lv threshold, the drain is at 1.00 V at tt, 0.41 V at ss and
-       2.21 V at ff.
+       rises through the lv threshold, the drain is at 0.92 V at tt, 0.42 V at ss and
+       2.16 V at ff in the sign-off run.
      - serious
      - Open. The stack's own drain capacitance and the trap are several times the class E
        shunt capacitance, and the low segment turns on 110 to 300 ps ahead of the high one
@@ -258,7 +258,9 @@ names the sign-off run.
      - The driver holds the high segment off once the carrier has been away for a few
        periods, and lets it on again when the carrier has run on the low segment and the
        pump long enough to bring the lift back. A first release of 25 to 40 ns left a 28 ns
-       gap at 3.68 V, so the release was shortened; that gap now gives 2.95 V at ss.
+       gap at 3.68 V, so the release was shortened. In the sign-off run the carrier rows
+       read at most 3.29 V (a stop at 0 deg at ff), every restore and the late carrier at
+       most 2.95 V.
      - carrier_vds_hv and the rows of tb_carrier_enable, tb_carrier_gap (with a 28 ns
        gap) and tb_carrier_late
    * - 23

@@ -61,7 +61,7 @@ model/abitx.va (module abitx_model, pins en range_hi vdd vss out) is compiled by
 - The stage runs from v_eff = VDD - v_knee. The power into the load is eta_net 8/(pi^2 + 4) v_eff^2 / r_ds x loss^2, with loss = r_ds / (r_ds + k_sw r_on), and the drain efficiency is eta_net (v_eff / VDD) loss.
 - The driver and buffer draw c_drv f0 (VDD - v_rail), c_drv for each range. v_rail is the fit's intercept (0.6 to 0.7 V), not the quiet rail's drop, which a run at ss read as 0.12 to 0.21 V.
 
-tb_model (benches/tb_model.tcl, a command bench) fits these at each corner. It runs the extracted switch alone (benches/tb_switch.sp) at 1.08, 1.2 and 1.32 V and at -40, 27 and 85 C for r_on, kv and tc of both ranges, and the whole amplifier (benches/model_point.sp, the extracted core, 20 periods after a 229 ns settling, 10 ps steps) at 1.08 and 1.32 V in both ranges at the corner's temperature for the rest. It then compiles the model, simulates it at 1.2 V (benches/model_check.sp), runs the whole amplifier there too, and prints the worse of the two ranges' errors as pout_error_db. The check holds out the whole amplifier at 1.2 V alone. The stack's own fit does see 1.2 V, because it runs the switch alone at all three supplies. The fit itself is benches/model_fit.tcl, tested by tests/cases/model_fit.tcl. The model file's defaults are the fit at tt.
+tb_model (benches/tb_model.tcl, a command bench) fits these at each corner. It runs the extracted switch alone (benches/tb_switch.sp) at 1.08, 1.2 and 1.32 V and at -40, 27 and 85 C for r_on, kv and tc of both ranges, and the whole amplifier (benches/model_point.sp, the extracted core, 20 periods after a 229 ns settling, 10 ps steps) at 1.08 and 1.32 V in both ranges at the corner's temperature for the rest. It then compiles the model, simulates it at 1.2 V (benches/model_check.sp), runs the whole amplifier there too, and prints the worse of the two ranges' errors as pout_error_db. The check holds out the whole amplifier at 1.2 V alone. The stack's own fit does see 1.2 V, because it runs the switch alone at all three supplies. The fit itself is benches/model_fit.tcl, tested by tests/cases/model_fit.tcl. The model file's defaults are the fit at tt. In the sign-off run of c2cdc13, tb_model gave errors of 0.060, 0.420 and 0.063 dB at tt, ss and ff.
 
 Fitted parameters and the check at 1.2 V, from `make model-records` on the circuits of commit 10d3737 (extracted core); tb_model in the clean-clone sign-off run of that commit gave the same errors:
 
@@ -113,52 +113,64 @@ The planted fault tests/faults/pa_ctrl_early_range.patch loads range_hi on the c
 
 ## Results
 
-The tables are the spec/table.md of the sign-off run (`make test`, called by `.ci/run` on a clean clone of commit 10d3737 with an empty HOME) made on 2026-12-23. The driver, the switch and the cascode bias are simulated from their extracted netlists (capacitance only, fingers merged into the drawn units), and the input buffer, the output capacitors, the macro's decoupling and the wires between blocks from their schematics and estimated loads. signoff's own table marks every row of signoff/abitx.toml "on the schematic", its wording for a configuration of kind models, although the netlists of that run were the extracted ones. Worst, least and greatest are taken over tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C), each stress row also at 1.32 V, and eight mismatch samples at tt. The 98 known-answer rows of the measurement and fit tests were all met and are left out here.
+The tables are the spec/table.md of the sign-off run (`make test`, called by `.ci/run` on a clean clone of commit c2cdc13 with an empty HOME) made on 2026-12-24. The driver, the switch and the cascode bias are simulated from their extracted netlists (capacitance only, fingers merged into the drawn units), and the input buffer, the output capacitors, the macro's decoupling and the wires between blocks from their schematics and estimated loads. signoff's own table marks every row of signoff/abitx.toml "on the schematic", its wording for a configuration of kind models, although the netlists of that run were the extracted ones. Worst, least and greatest are taken over tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C), each stress row also at 1.32 V, and eight mismatch samples at tt. The 106 known-answer rows of the measurement, fit and step-bound tests were all met and are left out here.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| High range output power into 50 ohm | at least 7 | 7.6539 | dBm | ss_1p08V_m40C | 7.6539 | 10.779 | met on the schematic |
-| High range drain efficiency | at least 40 | 59.318 | % | ff_1p32V_85C | 59.318 | 61.309 | met on the schematic |
-| High range PAE, driver and buffer counted, 1 mW input subtracted | at least 28 | 43.646 | % | ss_1p08V_m40C | 43.646 | 47.674 | met on the schematic |
-| High range supply power | at most 30 | 17.675 | mW | tt | 17.675 | 17.675 | met on the schematic |
-| High range PAE, stretch goal | at least 40 | 47.674 | % | tt | 47.674 | 47.674 | met on the schematic (stretch) |
-| Range step, high range over low range | at least 6.5, at most 9.5 | 7.5293 | dB | ss_1p08V_m40C | 7.5293 | 8.1515 | met on the schematic |
-| Second harmonic at the 50 ohm load, high range | at most -30 | -35.687 | dBc | ss_1p08V_m40C | -52.179 | -35.687 | met on the schematic |
-| Second harmonic at the 50 ohm load, low range | at most -30 | -35.052 | dBc | ss_1p08V_m40C | -50.673 | -35.052 | met on the schematic |
-| Peak drain-source voltage of every sg13_lv device, both ranges | at most 1.32 | 1.2371 | V | ss_1p08V_m40C vdd=1.32 | 1.1879 | 1.2371 | met on the schematic |
-| Peak drain-source voltage of every sg13_hv device, both ranges | at most 3.6 | 2.9015 | V | tt vdd=1.32 | 2.5695 | 2.9015 | met on the schematic |
-| Peak drain-gate voltage of every sg13_hv device, both ranges | at most 3.6 | 2.6867 | V | tt vdd=1.32 | 2.6576 | 2.6867 | met on the schematic |
+| High range output power into 50 ohm | at least 7 | 7.5665 | dBm | ss_1p08V_m40C | 7.5665 | 10.769 | met on the schematic |
+| High range drain efficiency | at least 40 | 59.521 | % | ff_1p32V_85C | 59.521 | 61.654 | met on the schematic |
+| High range PAE, driver and buffer counted, 1 mW input subtracted | at least 28 | 43.287 | % | ss_1p08V_m40C | 43.287 | 47.833 | met on the schematic |
+| High range supply power | at most 30 | 17.508 | mW | tt | 17.508 | 17.508 | met on the schematic |
+| High range PAE, stretch goal | at least 40 | 47.833 | % | tt | 47.833 | 47.833 | met on the schematic (stretch) |
+| Range step, high range over low range | at least 6.5, at most 9.5 | 7.5694 | dB | ss_1p08V_m40C | 7.5694 | 8.1479 | met on the schematic |
+| Second harmonic at the 50 ohm load, high range | at most -30 | -35.531 | dBc | ss_1p08V_m40C | -52.076 | -35.531 | met on the schematic |
+| Second harmonic at the 50 ohm load, low range | at most -30 | -34.66 | dBc | ss_1p08V_m40C | -50.762 | -34.66 | met on the schematic |
+| Peak drain-source voltage of every sg13_lv device, both ranges | at most 1.32 | 1.2423 | V | ss_1p08V_m40C vdd=1.32 | 1.1865 | 1.2423 | met on the schematic |
+| Peak drain-source voltage of every sg13_hv device, both ranges | at most 3.6 | 2.9025 | V | ss_1p08V_m40C vdd=1.32 | 2.4662 | 2.9025 | met on the schematic |
+| Peak drain-gate voltage of every sg13_hv device, both ranges | at most 3.6 | 2.6078 | V | ff_1p32V_85C vdd=1.32 | 2.3189 | 2.6078 | met on the schematic |
 | Whole circuit delivers the carrier, typical corner | at least 433.8, at most 434.04 | 433.92 | MHz | tt | 433.92 | 433.92 | met on the schematic |
-| Whole circuit delivers the carrier | at least 433.8, at most 434.04 | 433.89 | MHz | ss_1p08V_m40C | 433.89 | 433.92 | met on the schematic |
-| Range step over mismatch | at least 6.5, at most 9.5 | 7.7921 | dB | tt sample 8 | 7.7921 | 8.0447 | met on the schematic |
-| High range output power over mismatch | at least 7 | 9.7231 | dBm | tt sample 2 | 9.7231 | 9.7785 | met on the schematic |
+| Whole circuit delivers the carrier | at least 433.8, at most 434.04 | 433.92 | MHz | ss_1p08V_m40C | 433.92 | 433.92 | met on the schematic |
+| Range step over mismatch | at least 6.5, at most 9.5 | 7.8077 | dB | tt sample 5 | 7.8077 | 8.0857 | met on the schematic |
+| High range output power over mismatch | at least 7 | 9.6949 | dBm | tt sample 8 | 9.6949 | 9.7554 | met on the schematic |
 | Phase margin of the input buffer's self-bias loop | at least 60 | 66.115 | deg | ss_1p08V_m40C | 66.115 | 72.605 | met on the schematic |
 | Input buffer bias settled after power-up | at most 500 | 34.5 | ns | ss_1p08V_m40C | 13.7 | 34.5 | met on the schematic |
-| Cascode gate bias settled after enable | at most 200 | 157.69 | ns | ss_1p08V_m40C | 24.478 | 157.69 | met on the schematic |
-| Verilog-A model against the transistors, output power, worst of both ranges | at most 0.5 | 0.4139 | dB | ss_1p08V_m40C | 0.0573 | 0.4139 | met on the schematic |
+| Cascode gate bias settled after enable | at most 200 | 172.91 | ns | ss_1p08V_m40C | 23.586 | 172.91 | met on the schematic |
+| Verilog-A model against the transistors, output power, worst of both ranges | at most 0.5 | 0.4195 | dB | ss_1p08V_m40C | 0.0597 | 0.4195 | met on the schematic |
 | Failures in the control logic's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations of the control logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Setup slack at the slow corner | at least 0 | 14.463 | ns | tt | 14.463 | 14.463 | met |
-| Hold slack at the slow corner | at least 0 | 0.2969 | ns | tt | 0.2969 | 0.2969 | met |
-| Setup slack at the fast corner | at least 0 | 14.781 | ns | tt | 14.781 | 14.781 | met |
-| Hold slack at the fast corner | at least 0 | 0.1254 | ns | tt | 0.1254 | 0.1254 | met |
+| Setup slack at the slow corner | at least 0 | 14.477 | ns | tt | 14.477 | 14.477 | met |
+| Hold slack at the slow corner | at least 0 | 0.2963 | ns | tt | 0.2963 | 0.2963 | met |
+| Setup slack at the fast corner | at least 0 | 14.787 | ns | tt | 14.787 | 14.787 | met |
+| Hold slack at the fast corner | at least 0 | 0.1247 | ns | tt | 0.1247 | 0.1247 | met |
 | On-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
-| Peak lv drain-source voltage through carrier and enable events | at most 1.32 | 1.3047 | V | ss_1p08V_m40C vdd=1.32 | 1.2574 | 1.3047 | met on the schematic |
-| Peak hv drain-source voltage through carrier and enable events | at most 3.6 | 3.6843 | V | ss_1p08V_m40C vdd=1.32 | 3.4914 | 3.6843 | missed on the schematic |
-| Peak hv drain-gate voltage through carrier and enable events | at most 3.6 | 2.9581 | V | tt vdd=1.32 | 2.9194 | 2.9581 | met on the schematic |
-| Supply current, enabled with no carrier | at most 2 | 1.2702 | mA | ff_1p32V_85C vdd=1.32 | 0.70498 | 1.2702 | met on the schematic |
-| Settled cascode gate mean above VDD after enable | at least 100 | 123.45 | mV | ff_1p32V_85C | 123.45 | 498.49 | met on the schematic |
+| Peak lv drain-source voltage through carrier stops at 0 and 270 deg | at most 1.32 | 1.2941 | V | ss_1p08V_m40C vdd=1.32 | 1.246 | 1.2941 | met on the schematic |
+| Peak hv drain-source voltage through carrier stops at 0 and 270 deg | at most 3.6 | 3.2863 | V | ff_1p32V_85C vdd=1.32 | 2.7811 | 3.2863 | met on the schematic |
+| Peak hv drain-gate voltage through carrier stops at 0 and 270 deg | at most 3.6 | 2.3405 | V | ff_1p32V_85C vdd=1.32 | 2.1787 | 2.3405 | met on the schematic |
+| Supply current, enabled with no carrier | at most 2 | 1.2698 | mA | ff_1p32V_85C vdd=1.32 | 0.70465 | 1.2698 | met on the schematic |
+| Peak lv drain-source voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 1.32 | 1.288 | V | ss_1p08V_m40C vdd=1.32 | 1.2566 | 1.288 | met on the schematic |
+| Peak hv drain-source voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 3.6 | 3.0256 | V | ss_1p08V_m40C vdd=1.32 | 2.8284 | 3.0256 | met on the schematic |
+| Peak hv drain-gate voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 3.6 | 2.3395 | V | ss_1p08V_m40C vdd=1.32 | 2.2303 | 2.3395 | met on the schematic |
+| Peak lv drain-source voltage, a carrier restored after gaps of about 1 us and 28 ns | at most 1.32 | 1.2808 | V | ss_1p08V_m40C vdd=1.32 | 1.2126 | 1.2808 | met on the schematic |
+| Peak hv drain-source voltage, a carrier restored after gaps of about 1 us and 28 ns | at most 3.6 | 3.2863 | V | ff_1p32V_85C vdd=1.32 | 2.793 | 3.2863 | met on the schematic |
+| Peak hv drain-gate voltage, a carrier restored after gaps of about 1 us and 28 ns | at most 3.6 | 2.3405 | V | ff_1p32V_85C vdd=1.32 | 2.1787 | 2.3405 | met on the schematic |
+| Peak lv drain-source voltage, a carrier that first arrives about 1 us after en | at most 1.32 | 1.2808 | V | ss_1p08V_m40C vdd=1.32 | 1.2126 | 1.2808 | met on the schematic |
+| Peak hv drain-source voltage, a carrier that first arrives about 1 us after en | at most 3.6 | 2.9037 | V | ss_1p08V_m40C vdd=1.32 | 2.7909 | 2.9037 | met on the schematic |
+| Peak hv drain-gate voltage, a carrier that first arrives about 1 us after en | at most 3.6 | 2.2124 | V | ff_1p32V_85C vdd=1.32 | 2.0917 | 2.2124 | met on the schematic |
+| Settled cascode gate mean above VDD after enable | at least 100 | 123.03 | mV | ff_1p32V_85C | 123.03 | 520.83 | met on the schematic |
+| High range drain voltage where the switch starts to conduct | at least -0.3, at most 0.3 | 2.1572 | V | ff_1p32V_85C | 0.42472 | 2.1572 | missed on the schematic |
+| High range drain voltage where the switch starts to conduct, top supply | at least -0.3, at most 0.3 | 2.1572 | V | ff_1p32V_85C vdd=1.32 | 0.81451 | 2.1572 | missed on the schematic |
 | Model's range step, switch fitted at the corner, stage at the model's defaults | at least 6.5, at most 9.5 | 7.5751 | dB | ff_1p32V_85C | 7.5751 | 8.2242 | met |
 
-The drawn blocks alone, from the same run of signoff/pa_core.toml (SIGNOFF PASS), each loaded by its next stage:
+The drawn blocks alone, from the same run of signoff/pa_core.toml, each loaded by its next stage:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Switch on-resistance, both segments on at 20 mA, cascode gates at 1.45 V | at most 4 | 3.5234 | ohm | ff_1p32V_85C | 3.367 | 3.5234 | met |
 | Switch on-resistance as above, fast devices at 85 C and 1.08 V | at most 4 | 3.8762 | ohm | ff_1p32V_85C vdd=1.08 | 3.8762 | 3.8762 | met |
-| Slower 20 to 80 percent edge at the high segment's gate, driving the switch | at most 120 | 64.5 | ps | ss_1p08V_m40C | 36.7 | 64.5 | met |
-| Cascode gate lift above VDD with the pump running | at least 100 | 196.22 | mV | ff_1p32V_85C | 196.22 | 526.69 | met |
+| Slower 20 to 80 percent edge at the high segment's gate, driving the switch, fed by the input buffer | at most 120 | 88.2 | ps | ss_1p08V_m40C | 42.7 | 88.2 | met |
+| Cascode gate lift above VDD, clocked by the driver's pump stage | at least 100 | 124.38 | mV | ff_1p32V_85C | 124.38 | 477.91 | met |
+| Worse cascode gate away from VDD after the shortest time with en low, from a low-range burst | at most 30 | 7.3 | mV | ss_1p08V_m40C | 0.045 | 7.3 | met |
 
 ## Running
 
@@ -182,9 +194,15 @@ make waveforms        # the waveforms at tt of doc/images/waveforms_tt.png, outs
 make pa_ctrl-image    # the picture of the routed pa_ctrl
 ```
 
-`.ci/run` checks the tools and the stress lists, runs `make test`, prints signoff/pending and the run time, and fails unless both configurations end in SIGNOFF PASS or SIGNOFF OPEN (every failure listed as pending).
+`.ci/run` checks the tools, the stress lists and the generated sequence, runs `make test`, prints signoff/pending, the wall time and the user time of the layout, extraction and sign-off, and fails unless both configurations end in SIGNOFF PASS or SIGNOFF OPEN (every failure listed as pending).
 
-CI takes about 45 minutes on 8 cores, over the 30 minutes it aims at. In the clean-clone CI run of commit 10d3737 the layout, the extraction and both sign-off runs took 44 min 44 s: the layout, the extraction and pa_core about 4 minutes, the spec of abitx 29 minutes (1746 s) and its four faults 12.5 minutes (747 s). In the clean-clone run of 06754d6, with the core extracted, one tb_pa run took 7.5 to 8.7 minutes, one tb_carrier run 10 to 11.4 minutes and one tb_cbias_start run 6 to 7 minutes; tb_model adds six whole-amplifier runs of about 2.5 minutes at each corner, which it runs four at a time. signoff starts the fourteen tb_pa runs first and the three tb_carrier runs last, whatever the order of the benches in signoff/abitx.toml, so the last minutes of the spec run on three cores; that order is signoff's and no setting of it is documented. The faults run after the spec: the precharge fault reruns tb_cbias_start at the three corners after `make extract`, the tank fault one tb_pa run, and the rppd fault and the logic fault take seconds. A 10 ps time step in tb_pa was tried at ss and saved a third of its time, with the figures within 0.01 dB and the stress peaks up to 7 mV lower. It is not used in tb_pa, because the stress rows would read low; tb_model's whole-amplifier runs use it, since they read only power and current.
+CI is over its aims of 30 minutes on 8 cores and 180 core-minutes of user time. The clean-clone run of commit c2cdc13 on an otherwise idle machine took 34 min 47 s of wall time and 235.4 core-minutes of user time. These changes saved time:
+- KLU solves the whole-amplifier benches (benches/harness.sp) about a third faster, with tb_pa's figures at tt the same to the last printed digit.
+- tb_pa reads its stress at the top supply alone with 5 ps steps, and its power, harmonics and turn-on at lower supplies and in the mismatch samples with 10 ps steps, which took a third less time and moved the output power by 0.005 dB at tt.
+- The carrier benches hold 5 ps steps while the carrier runs and for 30 ns after each stop, and 100 ps through idle stretches (benches/step_limit.va), so a 1 us gap costs little.
+- The precharge fault is caught by a one-minute bench of the cascode bias alone, and the drawn blocks' sign-off runs on two cores beside the whole amplifier's.
+
+The benches added for the restarts and the sequence took most of that back: the carrier events now run as twelve whole-amplifier runs (four benches at three corners), tb_cbias_start starts from a low-range burst, and tb_driver and tb_cbias run the input buffer and the driver's pump stage. The largest parts are tb_pa (fourteen runs of 4 to 7 minutes alone), the carrier benches (5 to 9 minutes each), tb_model (six whole-amplifier runs per corner, two at a time, so one core more than the slot signoff gives it) and the block benches of signoff/pa_core.toml. signoff starts the carrier benches after tb_pa, tb_cbias_start and tb_model, so the last minutes of the run are on fewer cores. No row, corner or mismatch sample was dropped, and no step was coarsened where a peak is read.
 
 ## Benches
 

@@ -7,7 +7,7 @@ Every figure below names its source:
 - **model**: the Verilog-A model (model/abitx.va) with the parameters that tb_model fitted at that corner;
 - **flow** and **Icarus**: pa_ctrl after the kit's OpenROAD flow, and in simulation.
 
-Unless a figure says otherwise, the extracted, flow and Icarus figures come from the sign-off run (`.ci/run`, which calls `make test`) on a clean clone of commit 10d3737 with an empty HOME, made on 2026-12-23, and the model figures from `make model-records` on the circuits of the same commit. Typical is tt (1.2 V, 27 C); the minimum and maximum are taken over tt, ss (1.08 V, -40 C, wcs passives) and ff (1.32 V, 85 C, bcs passives), and rows marked 1.32 V are run at 1.32 V at each of them.
+Unless a figure says otherwise, the extracted, flow and Icarus figures come from the sign-off run (`.ci/run`, which calls `make test`) on a clean clone of commit c2cdc13 with an empty HOME, made on 2026-12-24, and the model figures from `make model-records` on the circuits of the same commit. Typical is tt (1.2 V, 27 C); the minimum and maximum are taken over tt, ss (1.08 V, -40 C, wcs passives) and ff (1.32 V, 85 C, bcs passives), and rows marked 1.32 V are run at 1.32 V at each of them.
 
 ## Pins
 
@@ -69,30 +69,32 @@ The board network that every bench uses, with Q = 30 on each inductor and on the
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output power, high range | | 7.65 (ss) | 9.74 | 10.78 (ff) | dBm | extracted |
-| Output power, low range | | 0.12 (ss) | 1.76 | 2.63 (ff) | dBm | extracted |
-| Range step | | 7.53 (ss) | 7.98 | 8.15 (ff) | dB | extracted |
-| Range step, 8 mismatch samples | tt | 7.79 | | 8.05 | dB | extracted |
-| Output power, high range, 8 mismatch samples | tt | 9.72 | | 9.78 | dBm | extracted |
-| Drain efficiency, high range | | 59.3 (ff) | 61.3 | 61.3 (tt) | % | extracted |
-| PAE, high range, 1 mW input subtracted | | 43.6 (ss) | 47.7 | 47.7 (tt) | % | extracted |
-| Supply power, high range | | 11.06 (ss) | 17.68 | 23.53 (ff) | mW | extracted |
-| Second harmonic at the load, high range | | | -52.2 | -35.7 (ss) | dBc | extracted |
-| Second harmonic at the load, low range | | | -50.7 | -35.1 (ss) | dBc | extracted |
-| Output frequency | | 433.89 (ss) | 433.92 | 433.92 | MHz | extracted |
+| Output power, high range |  | 7.57 (ss) | 9.72 | 10.77 (ff) | dBm | extracted |
+| Output power, low range |  | 0.00 (ss) | 1.77 | 2.62 (ff) | dBm | extracted |
+| Range step |  | 7.57 (ss) | 7.95 | 8.15 (ff) | dB | extracted |
+| Range step, 8 mismatch samples | tt | 7.81 | | 8.09 | dB | extracted |
+| Output power, high range, 8 mismatch samples | tt | 9.69 | | 9.76 | dBm | extracted |
+| Drain efficiency, high range |  | 59.5 (ff) | 61.7 | 61.7 (tt) | % | extracted |
+| PAE, high range, 1 mW input subtracted |  | 43.3 (ss) | 47.8 | 47.8 (tt) | % | extracted |
+| Supply power, high range |  | 10.88 (ss) | 17.51 | 23.42 (ff) | mW | extracted |
+| Second harmonic at the load, high range |  | | -52.1 | -35.5 (ss) | dBc | extracted |
+| Second harmonic at the load, low range |  | | -50.8 | -34.7 (ss) | dBc | extracted |
+| Output frequency |  | 433.92 (ss) | 433.92 | 433.92 (tt) | MHz | extracted |
+| Drain at the high segment's turn-on (gate at the lv threshold) |  | 0.42 (ss) | 0.92 | 2.16 (ff) | V | extracted |
+| Drain slope at that instant |  | -15.6 (ff) | -14.1 | -1.0 (ss) | V/ns | extracted |
 | Supply current enabled, no carrier | 1.32 V | 0.70 (ss) | 0.96 | 1.27 (ff) | mA | extracted |
-| Input buffer bias settling after power-up | | 13.7 (ff) | 21.7 | 34.5 (ss) | ns | schematic (buffer) |
-| Input buffer self-bias loop phase margin | | 66.1 (ss) | 72.6 | | deg | schematic (buffer) |
-| Cascode gate settling after en | | 24.5 (ff) | 65.7 | 157.7 (ss) | ns | extracted |
-| Settled cascode lift above VDD | | 123.4 (ff) | 305 | 499 (ss) | mV | extracted |
-| Output power, high range, against the model | 1.2 V | | | 0.11 (ss) | dB | model against extracted |
-| Output power, low range, against the model | 1.2 V | | | 0.41 (ss) | dB | model against extracted |
-| pa_ctrl setup slack, 5 % derate | slow / fast Liberty | 14.46 / 14.78 | | | ns | flow |
-| pa_ctrl hold slack, 5 % derate | slow / fast Liberty | 0.297 / 0.125 | | | ns | flow |
+| Input buffer bias settling after power-up |  | 13.7 (ff) | 21.7 | 34.5 (ss) | ns | schematic (buffer) |
+| Input buffer self-bias loop phase margin |  | 66.1 (ss) | 72.6 | 72.6 (tt) | deg | schematic (buffer) |
+| Cascode gate settling after en, from a low-range burst |  | 23.6 (ff) | 67.1 | 172.9 (ss) | ns | extracted |
+| Settled cascode lift above VDD |  | 123 (ff) | 305 | 521 (ss) | mV | extracted |
+| Output power, high range, against the model | 1.2 V | | | 0.13 | dB | model against extracted |
+| Output power, low range, against the model | 1.2 V | | | 0.42 | dB | model against extracted |
+| pa_ctrl setup slack, 5 % derate | slow / fast Liberty | 14.48 / 14.79 | | | ns | flow |
+| pa_ctrl hold slack, 5 % derate | slow / fast Liberty | 0.296 / 0.125 | | | ns | flow |
 | pa_ctrl routing violations | | | 0 | | | flow |
 | pa_ctrl bench failures, unknown outputs after reset | | | 0, 0 | | | Icarus |
 
-The rows of the input buffer come from its schematic, which is not drawn; every other analog row simulates the driver, the switch and the cascode bias from their extracted netlists. Output power at 1.32 V is 10.72 dBm at tt and 10.07 dBm at ss in the high range (tb_pa at 1.32 V, same run). The low range's power is printed by tb_pa and carries no row of its own, and the supply power's row (at most 30 mW) is set at tt alone.
+The rows of the input buffer come from its schematic, which is not drawn; every other analog row simulates the driver, the switch and the cascode bias from their extracted netlists. Output power at 1.32 V is 10.71 dBm at tt and 10.05 dBm at ss in the high range (tb_pa at 1.32 V, same run). The low range's power is printed by tb_pa and carries no row of its own, and the supply power's row (at most 30 mW) is set at tt alone.
 
 ## Curves
 
@@ -106,7 +108,7 @@ The drain, the high segment's gate and cascode gate, and the load, over the last
 
 ![Waveforms at the typical corner](images/waveforms_tt.png)
 
-The drain peaks at 2.86 V, and the trap gives it two humps in each period. Switching is not fully zero-voltage: as the switch gate crosses half its swing the drain is at 0.90 V and falling at 14 V/ns at tt, 0.41 V at ss and 2.05 V at ff (tb_pa, sign-off run). The efficiency rows are met with that loss included.
+The drain peaks at 2.86 V, and the trap gives it two humps in each period. Switching is not zero-voltage. Where the high segment's gate rises through the lv threshold (measured by a fixture in tb_pa at each corner), the drain is at 0.92 V and falling at 14 V/ns at tt, 0.42 V at ss and 2.16 V at ff (tb_pa, sign-off run), against the 0.3 V of the project's rows drain_on_hi and drain_on_hi_top, which stay open. The efficiency rows are met with that loss included.
 
 The drawn core (`make images`) and pa_ctrl after the flow (`make pa_ctrl-image`):
 
@@ -117,18 +119,18 @@ The drawn core (`make images`) and pa_ctrl after the flow (`make pa_ctrl-image`)
 
 ## Device voltages
 
-The specification limits the drain-source voltage of every sg13_lv device to 1.32 V, and the drain-source and drain-gate voltages of every sg13_hv device to 3.6 V. The kit's model cards carry their own marks (VDS_MAX and the like in the PSP parameter sets), which the simulator does not enforce. The worst figures are from tb_pa at 1.32 V at each corner, in both ranges, and from tb_carrier (carrier stops and restores, en toggled) at 1.32 V, on the extracted core.
+The specification limits the drain-source voltage of every sg13_lv device to 1.32 V, and the drain-source and drain-gate voltages of every sg13_hv device to 3.6 V. The kit's model cards carry their own marks (VDS_MAX and the like in the PSP parameter sets), which the simulator does not enforce. The worst figures are from tb_pa at 1.32 V at each corner, in both ranges, and from the four carrier benches (carrier stops at four phases and their restores after 144 ns, restores after 1.04 us and 28 ns, a carrier arriving 1.04 us after en, en toggled) at 1.32 V, on the extracted core.
 
-| Device, terminals | Specification | Kit's mark | Worst, tb_pa | Worst, tb_carrier |
+| Device, terminals | Specification | Kit's mark | Worst, tb_pa | Worst, carrier benches |
 |---|---|---|---|---|
-| sg13_lv, drain to source | 1.32 V | 1.6 V | 1.237 V (ss, pump clock to quiet rail) | 1.305 V (ss) |
+| sg13_lv, drain to source | 1.32 V | 1.6 V | 1.242 V (ss) | 1.294 V (ss) |
 | sg13_lv, gate to drain or source | none | 1.6 V | 1.655 V (ss, input buffer's first inverter) | not measured |
-| sg13_lv, any terminal to bulk | none | 1.6 V | 1.926 V (ss, doubler device in the cascode bias) | not measured |
-| sg13_hv, drain to source | 3.6 V | 3.0 V | 2.90 V (tt, drain to the high mid node) | 3.68 V (ss), over the limit |
-| sg13_hv, drain or source to gate | 3.6 V | 3.0 V | 2.69 V (tt) | 2.96 V (tt) |
+| sg13_lv, any terminal to bulk | none | 1.6 V | 1.927 V (ss, doubler device in the cascode bias) | not measured |
+| sg13_hv, drain to source | 3.6 V | 3.0 V | 2.90 V (ss, drain to the high mid node) | 3.29 V (ff, a carrier stop) |
+| sg13_hv, drain or source to gate | 3.6 V | 3.0 V | 2.61 V (ff) | 2.34 V (ff) |
 | sg13_hv, any terminal to bulk | none | 1.6 V (drain, source), 3.0 V (gate) | 3.61 V (tt, switch drain to vss) | not measured |
 
-Every limit of the specification is held in steady operation. Through a carrier restore after a 144 ns gap the hv drain-source voltage reaches 3.68 V at ss, over the specification's 3.6 V; this row stays open after three recorded attempts (doc/failures/carrier_stop_ring.md). The kit's marks are exceeded in four places: the input buffer's first inverter has 1.65 V from gate to source or drain, because its gate swings with the carrier around its trip point; the lv nmos of the cascode doubler carry up to 1.93 V to bulk, recorded with its reason in doc/failures/cbias_doubler_bulk.md; the hv devices of the switch see the drain's peak against their bulk at vss; and through carrier restores the hv drain-source voltage passes 3.0 V. The specification sets no limit on the first three of these terminal pairs, and no reliability run was made.
+Every limit of the specification is held in steady operation and through every carrier and enable event at 1.32 V. The highest hv drain-source voltage of those events, 3.29 V, comes after a carrier stop at 0 deg at ff; the restores are held under it by the restart hold-off (doc/failures/carrier_stop_ring.md). The kit's marks are exceeded in four places: the input buffer's first inverter has 1.65 V from gate to source or drain, because its gate swings with the carrier around its trip point; the lv nmos of the cascode doubler carry up to 1.93 V to bulk, recorded with its reason in doc/failures/cbias_doubler_bulk.md; the hv devices of the switch see the drain's peak against their bulk at vss; and at the carrier stops at ff the hv drain-source voltage passes 3.0 V. The specification sets no limit on the first three of these terminal pairs, and no reliability run was made.
 
 ## Model
 
@@ -150,14 +152,14 @@ tb_model fits the parameters at each corner from the extracted switch alone (thr
 
 | Corner | Range | Transistors | Model | Error | Drain efficiency, transistors / model |
 |---|---|---|---|---|---|
-| tt | high | 9.739 dBm | 9.682 dBm | -0.057 dB | 61.3 / 63.7 % |
-| tt | low | 1.763 dBm | 1.798 dBm | 0.035 dB | 26.5 / 25.7 % |
-| ss | high | 9.042 dBm | 8.929 dBm | -0.113 dB | 61.2 / 62.8 % |
-| ss | low | 1.998 dBm | 1.585 dBm | -0.414 dB | 28.4 / 27.0 % |
-| ff | high | 9.827 dBm | 9.787 dBm | -0.039 dB | 58.3 / 61.8 % |
-| ff | low | 1.719 dBm | 1.786 dBm | 0.067 dB | 25.9 / 24.6 % |
+| tt | high | 9.719 dBm | 9.660 dBm | -0.060 dB | 61.7 / 63.9 % |
+| tt | low | 1.771 dBm | 1.774 dBm | 0.004 dB | 26.7 / 25.8 % |
+| ss | high | 9.014 dBm | 8.883 dBm | -0.132 dB | 61.8 / 62.9 % |
+| ss | low | 1.951 dBm | 1.532 dBm | -0.419 dB | 28.3 / 27.0 % |
+| ff | high | 9.812 dBm | 9.773 dBm | -0.040 dB | 58.6 / 62.0 % |
+| ff | low | 1.715 dBm | 1.778 dBm | 0.063 dB | 26.0 / 24.7 % |
 
-The low range at the slow corner is the model's weak point (0.41 dB against the specification's 0.5 dB). Its power rises 1.9 dB from 1.08 to 1.2 V and 0.9 dB from 1.2 to 1.32 V, which a square law with one knee cannot follow.
+The low range at the slow corner is the model's weak point (0.42 dB against the specification's 0.5 dB). Its power rises 1.9 dB from 1.08 to 1.2 V and 0.9 dB from 1.2 to 1.32 V, which a square law with one knee cannot follow.
 
 ## Not characterised
 

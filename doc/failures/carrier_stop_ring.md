@@ -20,6 +20,7 @@ Each attempt was run through tb_carrier at ss, tt and ff with the supply at 1.32
 | 3 | attempt 1, and the clamp switched by a pump activity node that decays in about 20 ns | 3.52, 3.27, 3.12 V | 2.88 V | 1.348 V at ss | yes |
 | 3, extracted | attempt 3 with the drawn core extracted, the rail shunt in the buffer and the low rppd at 25 ohm | 3.72, 3.66, 3.54 V | 3.00 V | 1.304 V at ss | |
 | 4, extracted | attempts 1 and 3, and the high segment held off after a gap until the carrier has run on the low segment (restart hold-off) | 2.98, 2.87, 3.28 V | 2.35 V at ff | 1.294 V at ss | yes |
+| 5, extracted | attempt 4 with a release of a few carrier periods, and a 28 ns gap added to tb_carrier_gap | 3.03, 2.87, 3.29 V | 2.34 V at ff | 1.294 V at ss | yes |
 
 - Attempt 1 removed every stop peak: the worst stop now gives 3.24 V at ss and 2.85 V at ff. What remained were the restores at ss, up to 3.73 V. After 144 ns without a carrier the clamp had pulled the lift down to 1.33 V, so the first cycles ran with low cascode gates and low mid nodes. In a single restore with the lift held at 1.65 V the same restore gave 3.45 V.
 - Attempt 2 kept the lift up in the gaps but halved the clamp's duty while pumping. The lift rose at every corner, the high mid node followed it, and the lv switch saw 1.52 V at ff in tb_carrier and 1.42 V in tb_pa at ss and 1.32 V, where the range step also fell to 6.6 dB. It was dropped.
@@ -37,7 +38,7 @@ Attempt 4 holds the high segment off after a gap. In the driver, idle is emptied
 
 ## Result on the extracted core
 
-Attempts 1, 3 and 4 are in the circuit. The runs below are signoff sim of the four carrier benches on the extracted core at 1.32 V, high range (hv drain to source, worst device).
+Attempts 1, 3, 4 and 5 are in the circuit. The runs below are signoff sim of the four carrier benches with attempt 4, on the extracted core at 1.32 V, high range (hv drain to source, worst device). The sign-off run with attempt 5 is in the table of attempts.
 
 | Bench | Event | ss | tt | ff |
 |---|---|---|---|---|
@@ -54,4 +55,4 @@ Every restore now stays below the en rise at ss and tt, and every row of the fou
 
 A gap shorter than the release (25 to 40 ns) still restarted the high segment at full strength. tb_carrier_gap now adds a 28 ns gap ending at 0 deg after the long one, and at ss and 1.32 V it gave 3.678 V on the hv cascode with the first release.
 
-Attempt 5 shortens the release to a few carrier periods by taking idle's gate capacitor (xcidle) from 3u by 4u to 1u by 2.4u, a fifth of its gate area. At ss the buffer's first pulse after en can then come after the release, so the en rise is held off as well, which is as safe as a restore. With it, tb_carrier_gap at ss and 1.32 V gives 2.951 V at worst (the en rise), and tb_cbias_start at ss settles in 172.9 ns against 166 ns before (signoff sim, extracted core). The other corners and benches are in the sign-off run.
+Attempt 5 shortens the release to a few carrier periods by taking idle's gate capacitor (xcidle) from 3u by 4u to 1u by 2.4u, a fifth of its gate area. At ss the buffer's first pulse after en can then come after the release, so the en rise is held off as well, which is as safe as a restore. With it, tb_carrier_gap at ss and 1.32 V gives 2.951 V at worst (the en rise), and the 28 ns restore 2.85 V at ss, 2.79 V at tt and 2.67 V at ff. tb_cbias_start at ss settles in 172.9 ns against 166 ns before (sign-off run of c2cdc13, extracted core).
