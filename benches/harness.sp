@@ -19,6 +19,6 @@ xwires drain xdut.g_hi xdut.g_lo xdut.cg_hi xdut.cg_lo xdut.buffered xdut.pump x
 rload out 0 50
 
 * SOLVER
-* KLU solves the whole amplifier's matrix about a fifth faster than the default solver, with
+* KLU solves the whole amplifier's matrix about a third faster than the default solver, with
 * the same figures to the last printed digit in tb_pa at tt.
 .options klu

@@ -83,7 +83,7 @@ proc runs::write_deck {name source overrides front} {
 # RUNS
 # Two ngspice runs at a time, each on one thread, from the run folder. signoff gives the
 # command one slot, but its six whole-amplifier runs one after another made it the longest
-# job of the sign-off (about 15 minutes), so each corner's fit takes one core more while it
+# job of the sign-off (about 13 minutes), so each corner's fit takes one core more while it
 # runs. A run that exits non-zero, or a figure that a log lacks, ends the script with exit 1.
 proc runs::run_decks {names} {
     variable dir
