@@ -231,6 +231,6 @@ benches/harness.sp holds the supplies, control, macro and board lines that the w
 
 signoff/pending lists every row that is not met, with its figure and reason. Two project rows are missed on the extracted core: drain_on_hi and drain_on_hi_top. The stage still does not switch at zero voltage. Where the high segment's gate rises through the lv threshold, the drain is at 0.42 V at ss, 1.00 V at tt and 2.16 V at ff. The low segment turns on 110 to 300 ps ahead of the high one and pulls the drain down through its rppd to a floor of 0.12 to 0.45 V, and the stack's own capacitance with the trap is several times the class E shunt capacitance. The retunes tried, and why they were not kept, are in doc/failures/turn_on_floor.md. Every row of the specification is met, and every carrier and enable row, including the restores after 144 ns, 28 ns and 1.04 us and a carrier that arrives 1.04 us after en, is met at every corner at 1.32 V. The model's error in the low range at ss is 0.42 dB against 0.5 dB (doc/failures/model_supply_law.md).
 
-These were not run on the final circuit: `make crossings` (the crossings in doc/crossings.md are from an earlier circuit, and the low range through the carrier benches was run at three of its twelve points), `make model-records` and `make waveforms` (the model's records and the typical waveforms are from commit 10d3737, whose circuit differs only in the restart hold-off and the range gating), and `signoff run --release`.
+These were not run on the final circuit: `make crossings` (the crossings in doc/crossings.md are from an earlier circuit, and the low range through the carrier benches was run at three of its twelve points), `make model-records` and `make waveforms` (the model's records and the typical waveforms are from commit 10d3737, whose circuit differs only in the restart hold-off and the range gating), and `signoff run --release` on signoff/abitx.toml, which cannot pass while drain_on_hi is open. `signoff run --release` on signoff/pa_core.toml gave SIGNOFF PASS on the circuits of c2cdc13.
 
 Design failures met on the way are in doc/failures/, the reviews of the plan, the first circuit and the drawn core are in doc/design_review.rst, and the datasheet, with the device voltages against the kit's model-card marks and what is not characterised, is doc/datasheet.md.
