@@ -42,9 +42,12 @@ cpumpb pumpb 0 10f
 set num_threads=1
 save v(cg_hi) v(cg_lo) v(vdd)
 let period = 1/f0
-let t_stop = 400n
+
+* No peak is read here. At ff on the extracted core, 10 ps steps to 300 ns gave a lift within
+* 0.2 mV of 5 ps steps to 400 ns.
+let t_stop = 300n
 let t_from = t_stop - 20*period
-tran 5p $&t_stop 0 5p
+tran 10p $&t_stop 0 10p
 
 * SETTLED LIFT OVER THE LAST 20 PERIODS
 let gate_hi = -1

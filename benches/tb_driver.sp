@@ -45,7 +45,10 @@ save v(g_hi) v(vq)
 let period = 1/f0
 let t_stop = 80*period
 let t_from = 60*period
-tran 2p $&t_stop 0 2p
+
+* At ss on the extracted core, 5 ps steps gave the same edge (88.2 ps) and duty (35.4 %) as
+* 2 ps steps.
+tran 5p $&t_stop 0 5p
 
 * EDGES AND DUTY OVER THE LAST 20 PERIODS
 let top = -1

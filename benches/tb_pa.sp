@@ -15,8 +15,10 @@ vcarrier carrier 0 sin(0 0.632 {f0})
 
 * CONTROL
 * Range is set first and en follows one range setup time later, as pa_ctrl gives them. The
-* run ends 365 ns after en, so the window opens 273 ns after en, clear of the 200 ns that
-* cbias_startup allows and of the lift's last few mV of settling.
+* run ends 265 ns after en and the window of 20 periods opens 219 ns after en, past the
+* 200 ns that cbias_startup allows. At tt and ss on the extracted core, against a window of
+* 40 periods opening 273 ns after en, output power and step moved by at most 0.003 dB, h2 by
+* 0.03 dB, the turn-on by 3 mV and the frequency by 15 kHz.
 .param t_range=1n
 .param t_enable={t_range + t_setup}
 .csparam t_enable={t_enable}
@@ -54,8 +56,8 @@ if stress_run
   end
 end
 
-let periods = 40
-let t_stop = t_enable + 365n
+let periods = 20
+let t_stop = t_enable + 265n
 let t_start = t_stop - periods/f0
 set failed = 0
 
@@ -92,10 +94,10 @@ foreach range 1 0
   meas tran i_chip avg i(vchip) from=$&t_start to=$&t_stop > /dev/null
   meas tran v_supply avg v(supply) from=$&t_start to=$&t_stop > /dev/null
 
-  * FREQUENCY, 30 PERIODS OF ZERO CROSSINGS
+  * FREQUENCY, 18 PERIODS OF ZERO CROSSINGS
   let frequency_signal = v(out)
   let frequency_from = t_start
-  let frequency_periods = 30
+  let frequency_periods = 18
   .include benches/measure/frequency.ctl
 
   * TURN-ON
