@@ -13,6 +13,7 @@ abitx carrier stops at 180 and 90 deg and an enable toggle, high range
 * with the carrier running.
 .param range=1
 .param enable_on=9
+.param settled=80.5      ; full strength, ten periods before the first stop
 .param first_drop=90.5
 .param gap=62.5             ; carrier off, restores 180 deg from the drop
 .param run_on=70.25         ; restore to the next drop, moves the drop phase by 270 deg
@@ -21,6 +22,7 @@ abitx carrier stops at 180 and 90 deg and an enable toggle, high range
 .param cycles={enable_back + 38}
 .csparam f0={f0}
 .csparam enable_on={enable_on}
+.csparam settled={settled}
 .csparam first_drop={first_drop}
 .csparam gap={gap}
 .csparam run_on={run_on}
@@ -49,9 +51,14 @@ venable enable_step vss pwl(0 0
 vrange range_step vss pwl(0 0 {enable_on*period-t_setup-50p} 0 {enable_on*period-t_setup+50p} {vdd*range})
 
 * TIME STEP
-* Fine while the carrier runs and for 30 ns after each stop, over ten time constants of the
-* tank's ring, and coarse through the rest of a gap.
-vstep step_control 0 pwl(0 1
+* Fine from 11 periods before the first stop, while the carrier runs and for 30 ns after
+* each stop, over ten time constants of the tank's ring, and coarse through the rest of a
+* gap. The start-up is the same as tb_carrier's, which reads its peaks at the fine step, so
+* here it runs at 20 ps and is not saved. Saving starts half a period into the fine step.
+vwarm warm_control 0 pwl(0 1 {(settled-1)*period} 1 {(settled-1)*period+0.1n} 0)
+nwarm warm_control warm_model
+.model warm_model step_limit fine=20p coarse=100p
+vstep step_control 0 pwl(0 0 {(settled-1)*period} 0 {(settled-1)*period+0.1n} 1
 + {drop1+30n} 1 {drop1+30.1n} 0 {restore1-2n} 0 {restore1-1.9n} 1
 + {drop2+30n} 1 {drop2+30.1n} 0 {restore2-2n} 0 {restore2-1.9n} 1)
 nbound step_control bound_model
@@ -75,7 +82,8 @@ let period = 1/f0
 * on 20 ps past it.
 let t_stop = cycles*period
 let t_run = t_stop + 20e-12
-tran 100p $&t_run 0 100p
+let t_save = (settled - 0.5)*period
+tran 100p $&t_run $&t_save 100p
 
 let t_end = time[length(time) - 1]
 if t_end lt t_stop - 1e-12
@@ -85,7 +93,7 @@ end
 
 * EVENTS
 let event_cycles = vector(7)
-let event_cycles[0] = enable_on
+let event_cycles[0] = settled
 let gap_index = 0
 while gap_index lt 2
   let event_cycles[2*gap_index + 1] = first_drop + gap_index*(gap + run_on)
@@ -95,7 +103,7 @@ end
 let event_cycles[5] = enable_off
 let event_cycles[6] = enable_back
 let event_times = event_cycles*period
-set event_kinds = ( enable_rise carrier_drop carrier_restore carrier_drop carrier_restore enable_fall enable_rise )
+set event_kinds = ( full_strength carrier_drop carrier_restore carrier_drop carrier_restore enable_fall enable_rise )
 
 * DEVICE STRESS
 .include benches/measure/stress.ctl

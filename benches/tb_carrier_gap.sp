@@ -14,6 +14,7 @@ abitx carrier restored after a long gap and after a short one, high range
 * and tt before the high segment was held off after a gap. The short gap is shorter than the
 * hold-off's release and comes once the high segment has run again after the long one.
 .param enable_on=9
+.param settled=80        ; full strength, ten periods before the first stop
 .param drop=90
 .param gap=452             ; about 1.04 us
 .param short_drop={drop + gap + 100}
@@ -21,6 +22,7 @@ abitx carrier restored after a long gap and after a short one, high range
 .param cycles={short_drop + short_gap + 60}
 .csparam f0={f0}
 .csparam enable_on={enable_on}
+.csparam settled={settled}
 .csparam drop={drop}
 .csparam gap={gap}
 .csparam short_drop={short_drop}
@@ -39,8 +41,14 @@ venable enable_step vss pwl(0 0 {enable_on*period-50p} 0 {enable_on*period+50p} 
 vrange range_step vss pwl(0 0 {enable_on*period-t_setup-50p} 0 {enable_on*period-t_setup+50p} {vdd*range})
 
 * TIME STEP
-* Fine while the carrier runs and for 30 ns after it stops, coarse through the rest of the gap.
-vstep step_control 0 pwl(0 1
+* Fine from 11 periods before the first stop, while the carrier runs and for 30 ns after it
+* stops, and coarse through the rest of the gap. The start-up is the same as tb_carrier's,
+* which reads its peaks at the fine step, so here it runs at 20 ps and is not saved. Saving
+* starts half a period into the fine step.
+vwarm warm_control 0 pwl(0 1 {(settled-1)*period} 1 {(settled-1)*period+0.1n} 0)
+nwarm warm_control warm_model
+.model warm_model step_limit fine=20p coarse=100p
+vstep step_control 0 pwl(0 0 {(settled-1)*period} 0 {(settled-1)*period+0.1n} 1
 + {drop*period+30n} 1 {drop*period+30.1n} 0
 + {(drop+gap)*period-2n} 0 {(drop+gap)*period-1.9n} 1)
 nbound step_control bound_model
@@ -64,7 +72,8 @@ let period = 1/f0
 * on 20 ps past it.
 let t_stop = cycles*period
 let t_run = t_stop + 20e-12
-tran 100p $&t_run 0 100p
+let t_save = (settled - 0.5)*period
+tran 100p $&t_run $&t_save 100p
 
 let t_end = time[length(time) - 1]
 if t_end lt t_stop - 1e-12
@@ -74,13 +83,13 @@ end
 
 * EVENTS
 let event_cycles = vector(5)
-let event_cycles[0] = enable_on
+let event_cycles[0] = settled
 let event_cycles[1] = drop
 let event_cycles[2] = drop + gap
 let event_cycles[3] = short_drop
 let event_cycles[4] = short_drop + short_gap
 let event_times = event_cycles*period
-set event_kinds = ( enable_rise carrier_drop carrier_restore carrier_drop carrier_restore )
+set event_kinds = ( full_strength carrier_drop carrier_restore carrier_drop carrier_restore )
 
 let t_restore = event_times[2]
 meas tran lift_restore find v(xdut.cg_hi) at=$&t_restore > /dev/null
