@@ -40,9 +40,10 @@ xswitch 0 0 cg_hi cg_lo drain 0 switch
 set num_threads=1
 save v(cg_hi) v(cg_lo) v(vdd) v(en)
 
-* No peak is read, so the step is 10 ps.
+* No peak is read, so the step is 20 ps. At ss on the extracted core it gave the same
+* deficit as 10 ps to 0.01 mV.
 let t_stop = t_fall + t_off + 10n
-tran 10p $&t_stop 0 10p
+tran 20p $&t_stop 0 20p
 
 let t_end = time[length(time) - 1]
 if t_end lt t_stop - 1e-12

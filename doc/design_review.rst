@@ -37,7 +37,7 @@ and every row named here runs in CI through ``signoff run``.
        measurement window, and a settled run would make CI too slow.
      - serious
      - The gate banks are precharged to VDD while en is low, the doubler carries the last
-       few hundred mV, and the measurement window opens about 190 ns after en.
+       few hundred mV, and tb_pa's window opens 204 ns after en.
      - cbias_startup; the run time printed by .ci/run
    * - 4
      - 1.32 V at every corner. The drain peak puts 3.8 to 4.0 V on the hv device, and the
@@ -172,7 +172,7 @@ the sign-off run on the extracted core unless the row says otherwise.
    * - 18
      - tb_pa's window opened 188 ns after en, inside the 200 ns that cbias_startup allows.
      - minor
-     - en rises one range setup time after range and the window opens 219 ns after it.
+     - en rises one range setup time after range and the window opens 204 ns after it.
        cbias_startup is 172.9 ns at ss in the sign-off run of c2cdc13.
      - tb_pa, cbias_startup
    * - 19

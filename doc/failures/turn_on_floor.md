@@ -78,4 +78,6 @@ The trap does not act at the drain as a plain capacitor would. In every run the 
 
 ## What is left
 
-A turn-on within 0.15 V at every corner needs the drain to be down before the low segment turns on, at ff above all, where the low segment is off for 1.21 ns of each period against 1.47 ns at ss. In this attempt neither the trap, L_feed, L0 nor the match brought ff below 0.58 V while keeping the output power and the second harmonic at ss. The first attempt reached 0.35 to 0.45 V at ff only with L_feed at 18 to 21 nH, which rings harder at carrier stops. What is left lies outside the load network, in the stack's own drain capacitance and in the low segment's lead and floor. Any lower L_feed must be run through tb_carrier as well as tb_pa. A shorter on-time limit on top of the 21 nH retune (the last line of the first table, run with the restart hold-off in the driver) did not move ff and took pout_hi at ss to 0.25 dB of its limit, so it was not kept either. The rows drain_on_hi and drain_on_hi_top stay open in signoff/pending.
+A turn-on within 0.15 V at every corner needs the drain to be down before the low segment turns on, at ff above all, where the low segment is off for 1.21 ns of each period against 1.47 ns at ss. In this attempt neither the trap, L_feed, L0 nor the match brought ff below 0.58 V while keeping the output power and the second harmonic at ss. The first attempt reached 0.35 to 0.45 V at ff only with L_feed at 18 to 21 nH, which rings harder at carrier stops. What is left lies outside the load network, in the stack's own drain capacitance and in the low segment's lead and floor. Any lower L_feed must be run through tb_carrier as well as tb_pa. A shorter on-time limit on top of the 21 nH retune (the last line of the first table, run with the restart hold-off in the driver) did not move ff and took pout_hi at ss to 0.25 dB of its limit, so it was not kept either. The stack cannot simply be made smaller to take capacitance off the drain. In a sign-off run of 459a45b on the extracted core, tb_switch gave 3.37 to 3.88 ohm with both segments on, against the 4 ohm of switch_ron, and the hv width is set by the cascode's current at ss and -40 C (abitx architecture, section "Switch stack and cascode bias").
+
+After these four attempts the rows drain_on_hi and drain_on_hi_top stay open in signoff/pending, and signoff/abitx.toml lists the attempts under out_of_reach, so the rows are still run and printed and may stand at a release.
