@@ -67,14 +67,17 @@ extract: layout
 # The carrier benches run the high range in the sign-off and the low range here.
 CROSSINGS = ss_1p08V_m40C,ff_1p08V_85C,ss_bcs_1p08V_m40C,ff_wcs_1p32V_85C
 CARRIER_BENCHES = tb_carrier tb_carrier_enable tb_carrier_gap tb_carrier_late
+# signoff sim exits non-zero on a missed row, so every part runs and the target fails at the end.
 crossings: extract
 	mkdir -p build/crossings
+	status=0; \
 	signoff sim sweeps/crossings.toml tb_pa tb_cbias_start tb_inbuf_start tb_inbuf_loop \
-		--corner $(CROSSINGS) --samples 0 --out build/crossings/abitx | tee build/crossings/abitx.log
+		--corner $(CROSSINGS) --samples 0 --out build/crossings/abitx | tee build/crossings/abitx.log || status=1; \
 	signoff sim sweeps/crossings_core.toml tb_switch tb_driver tb_cbias \
-		--corner $(CROSSINGS) --out build/crossings/core | tee build/crossings/core.log
+		--corner $(CROSSINGS) --out build/crossings/core | tee build/crossings/core.log || status=1; \
 	signoff sim $(CONFIG) $(CARRIER_BENCHES) --corner tt,ss_1p08V_m40C,ff_1p32V_85C \
-		--at vdd=1.32 --at range=0 --samples 0 --out build/crossings/carrier_low | tee build/crossings/carrier_low.log
+		--at vdd=1.32 --at range=0 --samples 0 --out build/crossings/carrier_low | tee build/crossings/carrier_low.log || status=1; \
+	exit $$status
 
 # Pictures of the drawn blocks for the README, made from the built GDS
 LYP = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp

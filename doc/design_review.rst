@@ -246,10 +246,12 @@ names the sign-off run.
        shunt capacitance, and the low segment turns on 110 to 300 ps ahead of the high one
        and pulls the drain down through its rppd to a floor of 0.12 to 0.45 V. A retune to
        21 nH of L_feed and a later high segment reached 0.21 to 0.45 V but took the carrier
-       benches past two device rows, so it was reverted. The attempts are in the failure
-       note on the turn-on.
-     - drain_on_hi and drain_on_hi_top (pending); tb_pa prints the threshold, the drain
-       and its slope in both ranges
+       benches past two device rows, so it was reverted. A smaller trap capacitor did not
+       move the turn-on and took h2 at ss past -30 dBc. The stack cannot shrink, because
+       switch_ron is at 3.4 to 3.9 ohm against its 4 ohm. After four attempts, which are
+       in the failure note on the turn-on, the rows stand as out of reach.
+     - drain_on_hi and drain_on_hi_top (pending, out of reach); tb_pa prints the
+       threshold, the drain and its slope in both ranges
    * - 22
      - A carrier that returns after a gap, or first arrives after en, restarts the stage at
        full strength into a tank at rest with a decayed lift. The hv cascode saw 3.68 V at

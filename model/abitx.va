@@ -20,17 +20,17 @@ module abitx_model(en, range_hi, vdd, vss, out);
     parameter real kv_on_lo = -0.1905;
     parameter real tc_on_hi = 2.673e-3;               // per K
     parameter real tc_on_lo = 5.777e-4;
-    parameter real v_knee_hi = 0.1302;                // fitted knee of the supply law, V; negative where
-    parameter real v_knee_lo = -0.0299;               // the power rises faster than the square law
+    parameter real v_knee_hi = 0.1406;                // fitted knee of the supply law, V; negative where
+    parameter real v_knee_lo = -0.0158;               // the power rises faster than the square law
 
     // LOAD NETWORK
     parameter real r_ds = 41.08 from (0:inf);         // class E resistance seen by the drain, ohm
-    parameter real k_sw = 2.806 from (0:inf);         // loss weight of the on-resistance
-    parameter real eta_net = 0.8816 from (0:1];       // drain to 50 ohm load
+    parameter real k_sw = 2.797 from (0:inf);         // loss weight of the on-resistance
+    parameter real eta_net = 0.8935 from (0:1];       // drain to 50 ohm load
 
     // DRIVER AND BUFFER
-    parameter real c_drv_hi = 8.074e-12 from [0:inf); // switched capacitance, F
-    parameter real c_drv_lo = 7.505e-12 from [0:inf);
+    parameter real c_drv_hi = 8.083e-12 from [0:inf); // switched capacitance, F
+    parameter real c_drv_lo = 7.512e-12 from [0:inf);
     parameter real v_rail = 0.649 from [0:inf);       // supply at which the fitted driver current ends, V
 
     parameter real t_nom = 27;

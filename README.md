@@ -63,7 +63,7 @@ model/abitx.va (module abitx_model, pins en range_hi vdd vss out) is compiled by
 
 tb_model (benches/tb_model.tcl, a command bench) fits these at each corner. It runs the extracted switch alone (benches/tb_switch.sp) at 1.08, 1.2 and 1.32 V and at -40, 27 and 85 C for r_on, kv and tc of both ranges, and the whole amplifier (benches/model_point.sp, the extracted core, 20 periods after a 229 ns settling, 10 ps steps) at 1.08 and 1.32 V in both ranges at the corner's temperature for the rest. It then compiles the model, simulates it at 1.2 V (benches/model_check.sp), runs the whole amplifier there too, and prints the worse of the two ranges' errors as pout_error_db. The check holds out the whole amplifier at 1.2 V alone. The stack's own fit does see 1.2 V, because it runs the switch alone at all three supplies. The fit itself is benches/model_fit.tcl, tested by tests/cases/model_fit.tcl. The model file's defaults are the fit at tt. In the sign-off run of c2cdc13, tb_model gave errors of 0.060, 0.420 and 0.063 dB at tt, ss and ff.
 
-Fitted parameters and the check at 1.2 V, from `make model-records` on the circuits of commit 10d3737 (extracted core); tb_model in the clean-clone sign-off run of that commit gave the same errors:
+Fitted parameters and the check at 1.2 V, from `make model-records` on commit e1eff80 (extracted core, circuits as in c2cdc13):
 
 | Parameter | Meaning | tt | ss | ff |
 |---|---|---|---|---|
@@ -71,23 +71,23 @@ Fitted parameters and the check at 1.2 V, from `make model-records` on the circu
 | r_on_lo | low range stack with its rppd, ohm | 36.87 | 40.18 | 34.08 |
 | kv_on_hi, kv_on_lo | supply coefficients, 1/V | -0.532, -0.191 | -0.599, -0.220 | -0.449, -0.161 |
 | tc_on_hi, tc_on_lo | temperature coefficients, ppm/K | 2673, 578 | 2687, 615 | 2674, 567 |
-| eta_net | network efficiency | 0.882 | 0.909 | 0.857 |
-| r_ds | class E resistance at the drain, ohm | 41.08 | 46.09 | 38.89 |
-| k_sw | loss weight of r_on | 2.81 | 1.67 | 3.34 |
-| v_knee_hi, v_knee_lo | knees, V | 0.130, -0.030 | 0.277, 0.348 | 0.062, -0.184 |
-| c_drv_hi, c_drv_lo | driver switched capacitance, pF | 8.07, 7.51 | 7.76, 6.95 | 8.45, 8.07 |
+| eta_net | network efficiency | 0.894 | 0.936 | 0.865 |
+| r_ds | class E resistance at the drain, ohm | 41.08 | 45.44 | 38.88 |
+| k_sw | loss weight of r_on | 2.80 | 1.57 | 3.36 |
+| v_knee_hi, v_knee_lo | knees, V | 0.141, -0.016 | 0.306, 0.392 | 0.067, -0.185 |
+| c_drv_hi, c_drv_lo | driver switched capacitance, pF | 8.08, 7.51 | 7.74, 6.90 | 8.47, 8.07 |
 | v_rail | intercept of the driver current, V | 0.649 | 0.695 | 0.600 |
 
 | Corner | Range | Transistors, dBm | Model, dBm | Error, dB | Drain efficiency, transistors / model |
 |---|---|---|---|---|---|
-| tt | high | 9.739 | 9.682 | -0.057 | 61.3 / 63.7 % |
-| tt | low | 1.763 | 1.798 | 0.035 | 26.5 / 25.7 % |
-| ss | high | 9.042 | 8.929 | -0.113 | 61.2 / 62.8 % |
-| ss | low | 1.998 | 1.585 | -0.414 | 28.4 / 27.0 % |
-| ff | high | 9.827 | 9.787 | -0.039 | 58.3 / 61.8 % |
-| ff | low | 1.719 | 1.786 | 0.067 | 25.9 / 24.6 % |
+| tt | high | 9.719 | 9.660 | -0.060 | 61.7 / 63.9 % |
+| tt | low | 1.771 | 1.774 | 0.004 | 26.7 / 25.8 % |
+| ss | high | 9.015 | 8.883 | -0.132 | 61.8 / 62.9 % |
+| ss | low | 1.951 | 1.532 | -0.420 | 28.3 / 27.0 % |
+| ff | high | 9.812 | 9.773 | -0.040 | 58.6 / 62.0 % |
+| ff | low | 1.715 | 1.779 | 0.063 | 26.0 / 24.7 % |
 
-The knees are fitted numbers and go negative where the power rises with the supply faster than the square law. The low range at ss is the weak point: its power rises 1.9 dB from 1.08 to 1.2 V and 0.9 dB from 1.2 to 1.32 V, which the square law with one knee cannot follow, and the model reads 0.41 dB low at 1.2 V against the specification's 0.5 dB (doc/failures/model_supply_law.md). The model's drain efficiency is within 3.5 points of the transistors in the high range.
+The knees are fitted numbers and go negative where the power rises with the supply faster than the square law. The low range at ss is the weak point: its power rises 1.9 dB from 1.08 to 1.2 V and 0.9 dB from 1.2 to 1.32 V, which the square law with one knee cannot follow, and the model reads 0.42 dB low at 1.2 V against the specification's 0.5 dB (doc/failures/model_supply_law.md). The model's drain efficiency is within 3.4 points of the transistors in the high range.
 
 tb_model_step runs the switch alone and takes the stage from the model's defaults, and prints the model's range step. It takes seconds, so the planted fault tests/faults/switch_rppd_length.patch (the low segment's rppd at twice its length, in the schematic and the layout) is aimed at it: the project's row model_step (6.5 to 9.5 dB) read 10.36 to 11.35 dB at the three corners in the fault run of the clean-clone sign-off of commit 10d3737.
 
@@ -225,7 +225,7 @@ The benches added for the restarts and the sequence took most of that back: the 
 | logic_bench, logic_reset, logic_flow | pa_ctrl's self-checking bench around the model, its reset test and its flow |
 | test_* | known answers for each measurement of the benches (tests/cases/, doc/measurements.md) |
 
-benches/harness.sp holds the supplies, control, macro and board lines that the whole-amplifier benches share, and benches/sequence.sp the control timing of pa_ctrl. The carrier benches bound the time step with benches/step_limit.va (compiled by `make model`): 5 ps while the carrier runs and for 80 ns after it stops, 100 ps through idle stretches, where nothing peaks. benches/stress_devices.sp lists the terminals of every lv and hv device of the macro and is written by benches/stress_list.tcl from the circuits. The measurements that the benches compute themselves (harmonics, frequency, device stress, event peaks, settling, loop margin, turn-on) are each one file in benches/measure/, included by the bench and by its known-answer test deck in tests/cases/ (doc/measurements.md). The planted faults in tests/faults/ tie the precharge gate to vdd (caught by cbias_precharge in signoff/pa_core.toml), put the tank capacitor's plate on vss (caught by function_tt), draw the low segment's rppd at twice its length (caught by model_step), load range_hi on the clock that first sees en_req (caught by logic_bench) and leave out the vias of the low segment's lv drains (caught by LVS of the switch).
+benches/harness.sp holds the supplies, control, macro and board lines that the whole-amplifier benches share, and benches/sequence.sp the control timing of pa_ctrl. The carrier benches bound the time step with benches/step_limit.va (compiled by `make model`): 5 ps while the carrier runs and for 30 ns after it stops, 100 ps through idle stretches, where nothing peaks. tb_carrier_enable and tb_carrier_gap start up exactly as tb_carrier does, so they run that start-up at 20 ps without saving it, and read from ten periods before their first stop. tb_carrier reads the start-up at 5 ps. benches/stress_devices.sp lists the terminals of every lv and hv device of the macro and is written by benches/stress_list.tcl from the circuits. The measurements that the benches compute themselves (harmonics, frequency, device stress, event peaks, settling, loop margin, turn-on) are each one file in benches/measure/, included by the bench and by its known-answer test deck in tests/cases/ (doc/measurements.md). The planted faults in tests/faults/ tie the precharge gate to vdd (caught by cbias_precharge in signoff/pa_core.toml), put the tank capacitor's plate on vss (caught by function_tt), draw the low segment's rppd at twice its length (caught by model_step), load range_hi on the clock that first sees en_req (caught by logic_bench) and leave out the vias of the low segment's lv drains (caught by LVS of the switch).
 
 ## Open items
 
