@@ -43,8 +43,9 @@ set num_threads=1
 save v(cg_hi) v(cg_lo) v(vdd)
 let period = 1/f0
 
-* No peak is read here. At ff on the extracted core, 20 ps steps to 300 ns gave a lift within
-* 0.3 mV of 5 ps steps to 400 ns.
+* No peak is read here. On the extracted core, 20 ps steps to 300 ns gave a lift within
+* 0.3 mV of 5 ps steps to 400 ns at ff, where the lift is least, and 6 mV lower at ss
+* (472 mV against 478 mV).
 let t_stop = 300n
 let t_from = t_stop - 20*period
 tran 20p $&t_stop 0 20p

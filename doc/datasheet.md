@@ -98,17 +98,17 @@ The rows of the input buffer come from its schematic, which is not drawn; every 
 
 ## Curves
 
-Output power and drain efficiency of the model against supply at 27 C and against temperature at 1.2 V, in both ranges, with the parameters fitted at each process corner (doc/model_records.csv from `make model-records` on the circuits of commit 10d3737, drawn by `make datasheet-plots`). The supply dependence of each corner's fit is checked against the extracted circuit at 1.2 V (see Model). The temperature dependence comes from the switch's own on-resistance alone, and the whole amplifier was not run away from each corner's own temperature, so these curves are the model's and not a measurement of the transistors.
+Output power and drain efficiency of the model against supply at 27 C and against temperature at 1.2 V, in both ranges, with the parameters fitted at each process corner (doc/model_records.csv from `make model-records` on commit e1eff80, drawn by `make datasheet-plots`). The supply dependence of each corner's fit is checked against the extracted circuit at 1.2 V (see Model). The temperature dependence comes from the switch's own on-resistance alone, and the whole amplifier was not run away from each corner's own temperature, so these curves are the model's and not a measurement of the transistors.
 
 ![Output power and drain efficiency against supply](images/model_vs_supply.png)
 
 ![Output power and drain efficiency against temperature](images/model_vs_temperature.png)
 
-The drain, the high segment's gate and cascode gate, and the load, over the last four carrier periods of a high-range run at the typical corner (extracted, `make waveforms`):
+The drain, the high segment's gate and cascode gate, and the load, over the last four carrier periods of a high-range run at the typical corner (extracted, `make waveforms` on commit 491e1ca):
 
 ![Waveforms at the typical corner](images/waveforms_tt.png)
 
-The drain peaks at 2.86 V, and the trap gives it two humps in each period. Switching is not zero-voltage. Where the high segment's gate rises through the lv threshold (measured by a fixture in tb_pa at each corner), the drain is at 0.92 V and falling at 14 V/ns at tt, 0.42 V at ss and 2.16 V at ff (tb_pa, sign-off run), against the 0.3 V of the project's rows drain_on_hi and drain_on_hi_top, which stay open. The efficiency rows are met with that loss included.
+The drain peaks at 2.83 V, and the trap gives it two humps in each period. Switching is not zero-voltage. Where the high segment's gate rises through the lv threshold (measured by a fixture in tb_pa at each corner), the drain is at 0.92 V and falling at 14 V/ns at tt, 0.42 V at ss and 2.16 V at ff (tb_pa, sign-off run), against the 0.3 V of the project's rows drain_on_hi and drain_on_hi_top, which stay open. The efficiency rows are met with that loss included.
 
 The drawn core (`make images`) and pa_ctrl after the flow (`make pa_ctrl-image`):
 
