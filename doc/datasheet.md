@@ -104,7 +104,7 @@ Output power and drain efficiency of the model against supply at 27 C and agains
 
 ![Output power and drain efficiency against temperature](images/model_vs_temperature.png)
 
-The drain, the high segment's gate and cascode gate, and the load, over the last four carrier periods of a high-range run at the typical corner (extracted, `make waveforms` on commit 491e1ca):
+The drain, the high segment's gate and cascode gate, and the load, over the last four carrier periods of a high-range run at the typical corner (extracted, `make waveforms` on commit e1eff80):
 
 ![Waveforms at the typical corner](images/waveforms_tt.png)
 
