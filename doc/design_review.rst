@@ -248,7 +248,7 @@ names the sign-off run.
        21 nH of L_feed and a later high segment reached 0.21 to 0.45 V but took the carrier
        benches past two device rows, so it was reverted. A smaller trap capacitor did not
        move the turn-on and took h2 at ss past -30 dBc. The stack cannot shrink, because
-       switch_ron is at 3.4 to 3.9 ohm against its 4 ohm. After four attempts, which are
+       switch_ron is at 3.4 to 3.9 ohm against its 4 ohm. After three attempts, which are
        in the failure note on the turn-on, the rows stand as out of reach.
      - drain_on_hi and drain_on_hi_top (pending, out of reach); tb_pa prints the
        threshold, the drain and its slope in both ranges
