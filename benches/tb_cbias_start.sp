@@ -6,10 +6,10 @@ abitx cascode gate settling after enable, high range after a low-range burst
 .include benches/sequence.sp
 
 .param f0=433.92e6
-.param t_fall=100n
+.param t_fall=50n
 .param t_enable={t_fall + t_off}
 .param t_range={t_enable - t_setup}
-.param t_max_step=10p
+.param t_max_step=20p
 .csparam f0={f0}
 .csparam t_enable={t_enable}
 .csparam t_max_step={t_max_step}
@@ -33,8 +33,9 @@ set num_threads=1
 save v(en) v(vss) v(vdd) v(xdut.cg_hi)
 
 * The output step is exactly 1/64 of a carrier period, so that linearize puts 64 points
-* in every period. No peak is read here, and at ss on the extracted core 10 ps steps gave
-* the same settling time as 5 ps in two thirds of the run time.
+* in every period. No peak is read here. On the extracted core, 20 ps steps after a 50 ns
+* burst gave settling times within 0.7 ns at ss and 1.6 ns at ff of 10 ps steps after a
+* 100 ns burst.
 let period = 1/f0
 let t_step = period/64
 let t_stop = t_enable + 400n
