@@ -173,7 +173,7 @@ the sign-off run on the extracted core unless the row says otherwise.
      - tb_pa's window opened 188 ns after en, inside the 200 ns that cbias_startup allows.
      - minor
      - en rises one range setup time after range and the window opens 204 ns after it.
-       cbias_startup is 172.9 ns at ss in the sign-off run of c2cdc13.
+       cbias_startup is 172.2 ns at ss in the sign-off run of aad5a27.
      - tb_pa, cbias_startup
    * - 19
      - tb_pa and tb_cbias_start reached their operating point only through the transient

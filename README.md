@@ -61,7 +61,7 @@ model/abitx.va (module abitx_model, pins en range_hi vdd vss out) is compiled by
 - The stage runs from v_eff = VDD - v_knee. The power into the load is eta_net 8/(pi^2 + 4) v_eff^2 / r_ds x loss^2, with loss = r_ds / (r_ds + k_sw r_on), and the drain efficiency is eta_net (v_eff / VDD) loss.
 - The driver and buffer draw c_drv f0 (VDD - v_rail), c_drv for each range. v_rail is the fit's intercept (0.6 to 0.7 V), not the quiet rail's drop, which a run at ss read as 0.12 to 0.21 V.
 
-tb_model (benches/tb_model.tcl, a command bench) fits these at each corner. It runs the extracted switch alone (benches/tb_switch.sp) at 1.08, 1.2 and 1.32 V and at -40, 27 and 85 C for r_on, kv and tc of both ranges, and the whole amplifier (benches/model_point.sp, the extracted core, 20 periods after a 229 ns settling, 10 ps steps) at 1.08 and 1.32 V in both ranges at the corner's temperature for the rest. It then compiles the model, simulates it at 1.2 V (benches/model_check.sp), runs the whole amplifier there too, and prints the worse of the two ranges' errors as pout_error_db. The check holds out the whole amplifier at 1.2 V alone. The stack's own fit does see 1.2 V, because it runs the switch alone at all three supplies. The fit itself is benches/model_fit.tcl, tested by tests/cases/model_fit.tcl. The model file's defaults are the fit at tt. In the sign-off run of c2cdc13, tb_model gave errors of 0.060, 0.420 and 0.063 dB at tt, ss and ff.
+tb_model (benches/tb_model.tcl, a command bench) fits these at each corner. It runs the extracted switch alone (benches/tb_switch.sp) at 1.08, 1.2 and 1.32 V and at -40, 27 and 85 C for r_on, kv and tc of both ranges, and the whole amplifier (benches/model_point.sp, the extracted core, 20 periods after a 229 ns settling, 10 ps steps) at 1.08 and 1.32 V in both ranges at the corner's temperature for the rest. It then compiles the model, simulates it at 1.2 V (benches/model_check.sp), runs the whole amplifier there too, and prints the worse of the two ranges' errors as pout_error_db. The check holds out the whole amplifier at 1.2 V alone. The stack's own fit does see 1.2 V, because it runs the switch alone at all three supplies. The fit itself is benches/model_fit.tcl, tested by tests/cases/model_fit.tcl. The model file's defaults are the fit at tt. In the sign-off run of aad5a27, tb_model gave errors of 0.060, 0.420 and 0.063 dB at tt, ss and ff.
 
 Fitted parameters and the check at 1.2 V, from `make model-records` on commit e1eff80 (extracted core, circuits as in c2cdc13):
 
@@ -89,7 +89,7 @@ Fitted parameters and the check at 1.2 V, from `make model-records` on commit e1
 
 The knees are fitted numbers and go negative where the power rises with the supply faster than the square law. The low range at ss is the weak point: its power rises 1.9 dB from 1.08 to 1.2 V and 0.9 dB from 1.2 to 1.32 V, which the square law with one knee cannot follow, and the model reads 0.42 dB low at 1.2 V against the specification's 0.5 dB (doc/failures/model_supply_law.md). The model's drain efficiency is within 3.4 points of the transistors in the high range.
 
-tb_model_step runs the switch alone and takes the stage from the model's defaults, and prints the model's range step. It takes seconds, so the planted fault tests/faults/switch_rppd_length.patch (the low segment's rppd at twice its length, in the schematic and the layout) is aimed at it: the project's row model_step (6.5 to 9.5 dB) read 10.36 to 11.35 dB at the three corners in the fault run of the clean-clone sign-off of commit 10d3737.
+tb_model_step runs the switch alone and takes the stage from the model's defaults, and prints the model's range step. It takes seconds, so the planted fault tests/faults/switch_rppd_length.patch (the low segment's rppd at twice its length, in the schematic and the layout) is aimed at it: the project's row model_step (6.5 to 9.5 dB) read 10.36 to 11.35 dB at the three corners in the fault run of the clean-clone sign-off of commit aad5a27.
 
 `make model-records` runs tb_model at the three corners and sweeps each fitted model over 1.08 to 1.32 V (at 27 C and at the corner's temperature) and -40 to 85 C (at 1.2 V) in both ranges into doc/model_records.csv, and `make datasheet-plots` draws doc/images/model_vs_supply.png and model_vs_temperature.png from it. The temperature curves rest on the switch's own temperature coefficients; the whole amplifier was run only at each corner's own temperature.
 
@@ -105,7 +105,7 @@ The benches take this sequence from benches/sequence.sp, which benches/sequence.
 | logic_reset | pa_ctrl in Icarus with unknown and random requests before and during reset, counting x and z outputs after it (benches/logic_reset.tcl) |
 | logic_flow | the kit's stock OpenROAD flow (flow/pa_ctrl.tcl, flow/config.mk) to a routed and filled 100 x 100 um block with a 20 ns clock, then OpenSTA on the routed design with the slow and the fast Liberty, one at a time, with a 5 % derate on cells and nets |
 
-The flow gives no routing violation, and with the 5 % derate a setup slack of 14.46 ns and a hold slack of 0.297 ns with the slow Liberty, and 14.78 ns and 0.125 ns with the fast one (clean-clone sign-off run of commit 10d3737). The picture is drawn from the flow's GDS by `make pa_ctrl-image`.
+The flow gives no routing violation, and with the 5 % derate a setup slack of 14.48 ns and a hold slack of 0.296 ns with the slow Liberty, and 14.79 ns and 0.125 ns with the fast one (clean-clone sign-off run of commit aad5a27). The picture is drawn from the flow's GDS by `make pa_ctrl-image`.
 
 ![pa_ctrl](doc/images/pa_ctrl.png)
 
@@ -113,28 +113,28 @@ The planted fault tests/faults/pa_ctrl_early_range.patch loads range_hi on the c
 
 ## Results
 
-The tables are the spec/table.md of the sign-off run (`make test`, called by `.ci/run` on a clean clone of commit c2cdc13 with an empty HOME) made on 2026-12-24. The driver, the switch and the cascode bias are simulated from their extracted netlists (capacitance only, fingers merged into the drawn units), and the input buffer, the output capacitors, the macro's decoupling and the wires between blocks from their schematics and estimated loads. signoff's own table marks every row of signoff/abitx.toml "on the schematic", its wording for a configuration of kind models, although the netlists of that run were the extracted ones. Worst, least and greatest are taken over tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C), each stress row also at 1.32 V, and eight mismatch samples at tt. The 106 known-answer rows of the measurement, fit and step-bound tests were all met and are left out here.
+The tables are the spec/table.md of the sign-off run (`make test`, called by `.ci/run` on a clean clone of commit aad5a27 with an empty HOME) made on 2026-12-24. The driver, the switch and the cascode bias are simulated from their extracted netlists (capacitance only, fingers merged into the drawn units), and the input buffer, the output capacitors, the macro's decoupling and the wires between blocks from their schematics and estimated loads. signoff's own table marks every row of signoff/abitx.toml "on the schematic", its wording for a configuration of kind models, although the netlists of that run were the extracted ones. Worst, least and greatest are taken over tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C), each stress row also at 1.32 V, and eight mismatch samples at tt. The 106 known-answer rows of the measurement, fit and step-bound tests were all met and are left out here.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| High range output power into 50 ohm | at least 7 | 7.5665 | dBm | ss_1p08V_m40C | 7.5665 | 10.769 | met on the schematic |
-| High range drain efficiency | at least 40 | 59.521 | % | ff_1p32V_85C | 59.521 | 61.654 | met on the schematic |
-| High range PAE, driver and buffer counted, 1 mW input subtracted | at least 28 | 43.287 | % | ss_1p08V_m40C | 43.287 | 47.833 | met on the schematic |
+| High range output power into 50 ohm | at least 7 | 7.5698 | dBm | ss_1p08V_m40C | 7.5698 | 10.769 | met on the schematic |
+| High range drain efficiency | at least 40 | 59.521 | % | ff_1p32V_85C | 59.521 | 61.655 | met on the schematic |
+| High range PAE, driver and buffer counted, 1 mW input subtracted | at least 28 | 43.346 | % | ss_1p08V_m40C | 43.346 | 47.833 | met on the schematic |
 | High range supply power | at most 30 | 17.508 | mW | tt | 17.508 | 17.508 | met on the schematic |
 | High range PAE, stretch goal | at least 40 | 47.833 | % | tt | 47.833 | 47.833 | met on the schematic (stretch) |
-| Range step, high range over low range | at least 6.5, at most 9.5 | 7.5694 | dB | ss_1p08V_m40C | 7.5694 | 8.1479 | met on the schematic |
-| Second harmonic at the 50 ohm load, high range | at most -30 | -35.531 | dBc | ss_1p08V_m40C | -52.076 | -35.531 | met on the schematic |
-| Second harmonic at the 50 ohm load, low range | at most -30 | -34.66 | dBc | ss_1p08V_m40C | -50.762 | -34.66 | met on the schematic |
+| Range step, high range over low range | at least 6.5, at most 9.5 | 7.5699 | dB | ss_1p08V_m40C | 7.5699 | 8.1479 | met on the schematic |
+| Second harmonic at the 50 ohm load, high range | at most -30 | -35.532 | dBc | ss_1p08V_m40C | -52.08 | -35.532 | met on the schematic |
+| Second harmonic at the 50 ohm load, low range | at most -30 | -34.654 | dBc | ss_1p08V_m40C | -50.704 | -34.654 | met on the schematic |
 | Peak drain-source voltage of every sg13_lv device, both ranges | at most 1.32 | 1.2423 | V | ss_1p08V_m40C vdd=1.32 | 1.1865 | 1.2423 | met on the schematic |
 | Peak drain-source voltage of every sg13_hv device, both ranges | at most 3.6 | 2.9025 | V | ss_1p08V_m40C vdd=1.32 | 2.4662 | 2.9025 | met on the schematic |
 | Peak drain-gate voltage of every sg13_hv device, both ranges | at most 3.6 | 2.6078 | V | ff_1p32V_85C vdd=1.32 | 2.3189 | 2.6078 | met on the schematic |
 | Whole circuit delivers the carrier, typical corner | at least 433.8, at most 434.04 | 433.92 | MHz | tt | 433.92 | 433.92 | met on the schematic |
-| Whole circuit delivers the carrier | at least 433.8, at most 434.04 | 433.92 | MHz | ss_1p08V_m40C | 433.92 | 433.92 | met on the schematic |
-| Range step over mismatch | at least 6.5, at most 9.5 | 7.8077 | dB | tt sample 5 | 7.8077 | 8.0857 | met on the schematic |
-| High range output power over mismatch | at least 7 | 9.6949 | dBm | tt sample 8 | 9.6949 | 9.7554 | met on the schematic |
+| Whole circuit delivers the carrier | at least 433.8, at most 434.04 | 433.89 | MHz | ss_1p08V_m40C | 433.89 | 433.92 | met on the schematic |
+| Range step over mismatch | at least 6.5, at most 9.5 | 7.8078 | dB | tt sample 5 | 7.8078 | 8.0858 | met on the schematic |
+| High range output power over mismatch | at least 7 | 9.6948 | dBm | tt sample 8 | 9.6948 | 9.7553 | met on the schematic |
 | Phase margin of the input buffer's self-bias loop | at least 60 | 66.115 | deg | ss_1p08V_m40C | 66.115 | 72.605 | met on the schematic |
 | Input buffer bias settled after power-up | at most 500 | 34.5 | ns | ss_1p08V_m40C | 13.7 | 34.5 | met on the schematic |
-| Cascode gate bias settled after enable | at most 200 | 172.91 | ns | ss_1p08V_m40C | 23.586 | 172.91 | met on the schematic |
+| Cascode gate bias settled after enable | at most 200 | 172.19 | ns | ss_1p08V_m40C | 25.21 | 172.19 | met on the schematic |
 | Verilog-A model against the transistors, output power, worst of both ranges | at most 0.5 | 0.4195 | dB | ss_1p08V_m40C | 0.0597 | 0.4195 | met on the schematic |
 | Failures in the control logic's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -148,19 +148,19 @@ The tables are the spec/table.md of the sign-off run (`make test`, called by `.c
 | Peak hv drain-source voltage through carrier stops at 0 and 270 deg | at most 3.6 | 3.2863 | V | ff_1p32V_85C vdd=1.32 | 2.7811 | 3.2863 | met on the schematic |
 | Peak hv drain-gate voltage through carrier stops at 0 and 270 deg | at most 3.6 | 2.3405 | V | ff_1p32V_85C vdd=1.32 | 2.1787 | 2.3405 | met on the schematic |
 | Supply current, enabled with no carrier | at most 2 | 1.2698 | mA | ff_1p32V_85C vdd=1.32 | 0.70465 | 1.2698 | met on the schematic |
-| Peak lv drain-source voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 1.32 | 1.288 | V | ss_1p08V_m40C vdd=1.32 | 1.2566 | 1.288 | met on the schematic |
-| Peak hv drain-source voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 3.6 | 3.0256 | V | ss_1p08V_m40C vdd=1.32 | 2.8284 | 3.0256 | met on the schematic |
-| Peak hv drain-gate voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 3.6 | 2.3395 | V | ss_1p08V_m40C vdd=1.32 | 2.2303 | 2.3395 | met on the schematic |
+| Peak lv drain-source voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 1.32 | 1.288 | V | ss_1p08V_m40C vdd=1.32 | 1.2563 | 1.288 | met on the schematic |
+| Peak hv drain-source voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 3.6 | 3.0256 | V | ss_1p08V_m40C vdd=1.32 | 2.8283 | 3.0256 | met on the schematic |
+| Peak hv drain-gate voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 3.6 | 2.3395 | V | ss_1p08V_m40C vdd=1.32 | 2.2289 | 2.3395 | met on the schematic |
 | Peak lv drain-source voltage, a carrier restored after gaps of about 1 us and 28 ns | at most 1.32 | 1.2808 | V | ss_1p08V_m40C vdd=1.32 | 1.2126 | 1.2808 | met on the schematic |
 | Peak hv drain-source voltage, a carrier restored after gaps of about 1 us and 28 ns | at most 3.6 | 3.2863 | V | ff_1p32V_85C vdd=1.32 | 2.793 | 3.2863 | met on the schematic |
-| Peak hv drain-gate voltage, a carrier restored after gaps of about 1 us and 28 ns | at most 3.6 | 2.3405 | V | ff_1p32V_85C vdd=1.32 | 2.1787 | 2.3405 | met on the schematic |
+| Peak hv drain-gate voltage, a carrier restored after gaps of about 1 us and 28 ns | at most 3.6 | 2.3405 | V | ff_1p32V_85C vdd=1.32 | 2.0938 | 2.3405 | met on the schematic |
 | Peak lv drain-source voltage, a carrier that first arrives about 1 us after en | at most 1.32 | 1.2808 | V | ss_1p08V_m40C vdd=1.32 | 1.2126 | 1.2808 | met on the schematic |
 | Peak hv drain-source voltage, a carrier that first arrives about 1 us after en | at most 3.6 | 2.9037 | V | ss_1p08V_m40C vdd=1.32 | 2.7909 | 2.9037 | met on the schematic |
 | Peak hv drain-gate voltage, a carrier that first arrives about 1 us after en | at most 3.6 | 2.2124 | V | ff_1p32V_85C vdd=1.32 | 2.0917 | 2.2124 | met on the schematic |
-| Settled cascode gate mean above VDD after enable | at least 100 | 123.03 | mV | ff_1p32V_85C | 123.03 | 520.83 | met on the schematic |
-| High range drain voltage where the switch starts to conduct | at least -0.3, at most 0.3 | 2.1572 | V | ff_1p32V_85C | 0.42472 | 2.1572 | missed on the schematic |
-| High range drain voltage where the switch starts to conduct, top supply | at least -0.3, at most 0.3 | 2.1572 | V | ff_1p32V_85C vdd=1.32 | 0.81451 | 2.1572 | missed on the schematic |
-| Model's range step, switch fitted at the corner, stage at the model's defaults | at least 6.5, at most 9.5 | 7.5751 | dB | ff_1p32V_85C | 7.5751 | 8.2242 | met |
+| Settled cascode gate mean above VDD after enable | at least 100 | 123.12 | mV | ff_1p32V_85C | 123.12 | 519.05 | met on the schematic |
+| High range drain voltage where the switch starts to conduct | at least -0.3, at most 0.3 | 2.1632 | V | ff_1p32V_85C | 0.42047 | 2.1632 | missed on the schematic |
+| High range drain voltage where the switch starts to conduct, top supply | at least -0.3, at most 0.3 | 2.1632 | V | ff_1p32V_85C vdd=1.32 | 0.80488 | 2.1632 | missed on the schematic |
+| Model's range step, switch fitted at the corner, stage at the model's defaults | at least 6.5, at most 9.5 | 7.5758 | dB | ff_1p32V_85C | 7.5758 | 8.2244 | met |
 
 The drawn blocks alone, from the same run of signoff/pa_core.toml, each loaded by its next stage:
 
@@ -168,9 +168,9 @@ The drawn blocks alone, from the same run of signoff/pa_core.toml, each loaded b
 |---|---|---|---|---|---|---|---|
 | Switch on-resistance, both segments on at 20 mA, cascode gates at 1.45 V | at most 4 | 3.5234 | ohm | ff_1p32V_85C | 3.367 | 3.5234 | met |
 | Switch on-resistance as above, fast devices at 85 C and 1.08 V | at most 4 | 3.8762 | ohm | ff_1p32V_85C vdd=1.08 | 3.8762 | 3.8762 | met |
-| Slower 20 to 80 percent edge at the high segment's gate, driving the switch, fed by the input buffer | at most 120 | 88.2 | ps | ss_1p08V_m40C | 42.7 | 88.2 | met |
-| Cascode gate lift above VDD, clocked by the driver's pump stage | at least 100 | 124.38 | mV | ff_1p32V_85C | 124.38 | 477.91 | met |
-| Worse cascode gate away from VDD after the shortest time with en low, from a low-range burst | at most 30 | 7.3 | mV | ss_1p08V_m40C | 0.045 | 7.3 | met |
+| Slower 20 to 80 percent edge at the high segment's gate, driving the switch, fed by the input buffer | at most 120 | 88.2 | ps | ss_1p08V_m40C | 43 | 88.2 | met |
+| Cascode gate lift above VDD, clocked by the driver's pump stage | at least 100 | 124.16 | mV | ff_1p32V_85C | 124.16 | 472.13 | met |
+| Worse cascode gate away from VDD after the shortest time with en low, from a low-range burst | at most 30 | 7.298 | mV | ss_1p08V_m40C | 0.045 | 7.298 | met |
 
 ## Running
 
@@ -196,13 +196,15 @@ make pa_ctrl-image    # the picture of the routed pa_ctrl
 
 `.ci/run` checks the tools, the stress lists and the generated sequence, runs `make test`, prints signoff/pending, the wall time and the user time of the layout, extraction and sign-off, and fails unless both configurations end in SIGNOFF PASS or SIGNOFF OPEN (every failure listed as pending).
 
-CI is over its aims of 30 minutes on 8 cores and 180 core-minutes of user time. The clean-clone run of commit c2cdc13 on an otherwise idle machine took 34 min 47 s of wall time and 235.4 core-minutes of user time. These changes saved time:
+CI meets its aim of 30 minutes on 8 cores and is still over its aim of 180 core-minutes of user time. The clean-clone run of commit aad5a27 on an otherwise idle machine took 28 min 56 s of wall time and 194.5 core-minutes of user time, against 34 min 47 s and 235.4 core-minutes for c2cdc13. An earlier run of commit 9c86461, whose abitx sign-off stopped on an error in its own configuration (out_of_reach named text, not records), took 28 min 20 s and 190.9 core-minutes. These changes saved time:
 - KLU solves the whole-amplifier benches (benches/harness.sp) about a third faster, with tb_pa's figures at tt the same to the last printed digit.
-- tb_pa reads its stress at the top supply alone with 5 ps steps, and its power, harmonics and turn-on at lower supplies and in the mismatch samples with 10 ps steps, which took a third less time and moved the output power by 0.005 dB at tt.
-- The carrier benches hold 5 ps steps while the carrier runs and for 30 ns after each stop, and 100 ps through idle stretches (benches/step_limit.va), so a 1 us gap costs little.
+- tb_pa reads its stress at the top supply alone with 5 ps steps, and its power, harmonics and turn-on at lower supplies and in the mismatch samples with 10 ps steps.
+- tb_pa's window of 20 periods opens 204 ns after en and the run ends 250 ns after en (a window of 40 periods ending 365 ns after en before). Output power and step moved by at most 0.003 dB at tt and ss, and the stress figures at 1.32 V were the same to the last printed digit.
+- The carrier benches hold 5 ps steps while the carrier runs and for 30 ns after each stop, and 100 ps through idle stretches (benches/step_limit.va), so a 1 us gap costs little. tb_carrier_enable and tb_carrier_gap run the start-up they share with tb_carrier at 20 ps and read from ten periods before their first stop, which moved their peaks by at most 3 mV at ss.
+- tb_driver runs at 5 ps (2 ps before), tb_cbias at 20 ps to 300 ns (5 ps to 400 ns), tb_cbias_precharge at 20 ps and tb_cbias_start at 20 ps after a 50 ns low-range burst. Each deck gives the comparison with its finer run beside its step.
 - The precharge fault is caught by a one-minute bench of the cascode bias alone, and the drawn blocks' sign-off runs on two cores beside the whole amplifier's.
 
-The benches added for the restarts and the sequence took most of that back: the carrier events now run as twelve whole-amplifier runs (four benches at three corners), tb_cbias_start starts from a low-range burst, and tb_driver and tb_cbias run the input buffer and the driver's pump stage. The largest parts are tb_pa (fourteen runs of 4 to 7 minutes alone), the carrier benches (5 to 9 minutes each), tb_model (six whole-amplifier runs per corner, two at a time, so one core more than the slot signoff gives it) and the block benches of signoff/pa_core.toml. signoff starts the carrier benches after tb_pa, tb_cbias_start and tb_model, so the last minutes of the run are on fewer cores. No row, corner or mismatch sample was dropped, and no step was coarsened where a peak is read.
+The largest parts are tb_pa (fourteen whole-amplifier runs, with the fast corner's own supply and its 1.32 V run the same deck run twice, because signoff runs each row's supply separately), the twelve carrier runs (four benches at three corners, each 0.8 to 1.7 us long, at 5 ps wherever the carrier runs), and tb_model (six whole-amplifier runs per corner, two at a time, so one core more than the slot signoff gives it, which keeps its wall time under the carrier benches'). No row, corner or mismatch sample was dropped, and no step was coarsened where a peak is read.
 
 ## Benches
 
@@ -229,8 +231,8 @@ benches/harness.sp holds the supplies, control, macro and board lines that the w
 
 ## Open items
 
-signoff/pending lists every row that is not met, with its figure and reason. Two project rows are missed on the extracted core: drain_on_hi and drain_on_hi_top. The stage still does not switch at zero voltage. Where the high segment's gate rises through the lv threshold, the drain is at 0.42 V at ss, 1.00 V at tt and 2.16 V at ff. The low segment turns on 110 to 300 ps ahead of the high one and pulls the drain down through its rppd to a floor of 0.12 to 0.45 V, and the stack's own capacitance with the trap is several times the class E shunt capacitance. The retunes tried, and why they were not kept, are in doc/failures/turn_on_floor.md. Every row of the specification is met, and every carrier and enable row, including the restores after 144 ns, 28 ns and 1.04 us and a carrier that arrives 1.04 us after en, is met at every corner at 1.32 V. The model's error in the low range at ss is 0.42 dB against 0.5 dB (doc/failures/model_supply_law.md).
+signoff/pending lists every row that is not met, with its figure and reason. Two project rows are missed on the extracted core: drain_on_hi and drain_on_hi_top. The stage still does not switch at zero voltage. Where the high segment's gate rises through the lv threshold, the drain is at 0.42 V at ss, 0.92 V at tt and 2.16 V at ff. The low segment turns on 110 to 300 ps ahead of the high one and pulls the drain down through its rppd to a floor of 0.12 to 0.45 V, and the stack's own capacitance with the trap is several times the class E shunt capacitance. The stack cannot shrink, because switch_ron is already at 3.4 to 3.9 ohm against its 4 ohm. Three attempts on the load network and the high chain are kept as records in doc/failures/turn_on/ and listed under out_of_reach in signoff/abitx.toml, so both rows are still run and printed. doc/failures/turn_on_floor.md gives the cause and what is left. Every row of the specification is met, and every carrier and enable row, including the restores after 144 ns, 28 ns and 1.04 us and a carrier that arrives 1.04 us after en, is met at every corner at 1.32 V. The model's error in the low range at ss is 0.42 dB against 0.5 dB (doc/failures/model_supply_law.md). CI's user time, 194.5 core-minutes, is over its aim of 180.
 
-These were not run on the final circuit: `make crossings` (the crossings in doc/crossings.md are from an earlier circuit, and the low range through the carrier benches was run at three of its twelve points), `make model-records` and `make waveforms` (the model's records and the typical waveforms are from commit 10d3737, whose circuit differs only in the restart hold-off and the range gating), and `signoff run --release` on signoff/abitx.toml, which cannot pass while drain_on_hi is open. `signoff run --release` on signoff/pa_core.toml gave SIGNOFF PASS on the circuits of c2cdc13.
+`signoff run --release` on a clean clone of commit aad5a27 gave SIGNOFF PASS on signoff/pa_core.toml and SIGNOFF OPEN on signoff/abitx.toml, where the two turn-on rows are unmet and recorded as out of reach. `make crossings` (doc/crossings.md), `make model-records` and `make waveforms` were run on commit e1eff80, whose circuits are those of aad5a27.
 
 Design failures met on the way are in doc/failures/, the reviews of the plan, the first circuit and the drawn core are in doc/design_review.rst, and the datasheet, with the device voltages against the kit's model-card marks and what is not characterised, is doc/datasheet.md.

@@ -7,7 +7,7 @@ Every figure below names its source:
 - **model**: the Verilog-A model (model/abitx.va) with the parameters that tb_model fitted at that corner;
 - **flow** and **Icarus**: pa_ctrl after the kit's OpenROAD flow, and in simulation.
 
-Unless a figure says otherwise, the extracted, flow and Icarus figures come from the sign-off run (`.ci/run`, which calls `make test`) on a clean clone of commit c2cdc13 with an empty HOME, made on 2026-12-24, and the model figures from `make model-records` on the circuits of the same commit. Typical is tt (1.2 V, 27 C); the minimum and maximum are taken over tt, ss (1.08 V, -40 C, wcs passives) and ff (1.32 V, 85 C, bcs passives), and rows marked 1.32 V are run at 1.32 V at each of them.
+Unless a figure says otherwise, the extracted, flow and Icarus figures come from the sign-off run (`.ci/run`, which calls `make test`) on a clean clone of commit aad5a27 with an empty HOME, made on 2026-12-24, and the model figures from `make model-records` on commit e1eff80, whose circuits and model benches are those of aad5a27. Typical is tt (1.2 V, 27 C); the minimum and maximum are taken over tt, ss (1.08 V, -40 C, wcs passives) and ff (1.32 V, 85 C, bcs passives), and rows marked 1.32 V are run at 1.32 V at each of them.
 
 ## Pins
 
@@ -79,14 +79,14 @@ The board network that every bench uses, with Q = 30 on each inductor and on the
 | Supply power, high range |  | 10.88 (ss) | 17.51 | 23.42 (ff) | mW | extracted |
 | Second harmonic at the load, high range |  | | -52.1 | -35.5 (ss) | dBc | extracted |
 | Second harmonic at the load, low range |  | | -50.8 | -34.7 (ss) | dBc | extracted |
-| Output frequency |  | 433.92 (ss) | 433.92 | 433.92 (tt) | MHz | extracted |
+| Output frequency |  | 433.90 (ss) | 433.92 | 433.92 (tt) | MHz | extracted |
 | Drain at the high segment's turn-on (gate at the lv threshold) |  | 0.42 (ss) | 0.92 | 2.16 (ff) | V | extracted |
-| Drain slope at that instant |  | -15.6 (ff) | -14.1 | -1.0 (ss) | V/ns | extracted |
+| Drain slope at that instant |  | -15.6 (ff) | -14.0 | -1.0 (ss) | V/ns | extracted |
 | Supply current enabled, no carrier | 1.32 V | 0.70 (ss) | 0.96 | 1.27 (ff) | mA | extracted |
 | Input buffer bias settling after power-up |  | 13.7 (ff) | 21.7 | 34.5 (ss) | ns | schematic (buffer) |
 | Input buffer self-bias loop phase margin |  | 66.1 (ss) | 72.6 | 72.6 (tt) | deg | schematic (buffer) |
-| Cascode gate settling after en, from a low-range burst |  | 23.6 (ff) | 67.1 | 172.9 (ss) | ns | extracted |
-| Settled cascode lift above VDD |  | 123 (ff) | 305 | 521 (ss) | mV | extracted |
+| Cascode gate settling after en, from a low-range burst |  | 25.2 (ff) | 66.4 | 172.2 (ss) | ns | extracted |
+| Settled cascode lift above VDD |  | 123 (ff) | 305 | 519 (ss) | mV | extracted |
 | Output power, high range, against the model | 1.2 V | | | 0.13 | dB | model against extracted |
 | Output power, low range, against the model | 1.2 V | | | 0.42 | dB | model against extracted |
 | pa_ctrl setup slack, 5 % derate | slow / fast Liberty | 14.48 / 14.79 | | | ns | flow |
@@ -108,7 +108,7 @@ The drain, the high segment's gate and cascode gate, and the load, over the last
 
 ![Waveforms at the typical corner](images/waveforms_tt.png)
 
-The drain peaks at 2.83 V, and the trap gives it two humps in each period. Switching is not zero-voltage. Where the high segment's gate rises through the lv threshold (measured by a fixture in tb_pa at each corner), the drain is at 0.92 V and falling at 14 V/ns at tt, 0.42 V at ss and 2.16 V at ff (tb_pa, sign-off run), against the 0.3 V of the project's rows drain_on_hi and drain_on_hi_top, which stay open. The efficiency rows are met with that loss included.
+The drain peaks at 2.83 V, and the trap gives it two humps in each period. Switching is not zero-voltage. Where the high segment's gate rises through the lv threshold (measured by a fixture in tb_pa at each corner), the drain is at 0.92 V and falling at 14 V/ns at tt, 0.42 V at ss and 2.16 V at ff (tb_pa, sign-off run), against the 0.3 V of the project's rows drain_on_hi and drain_on_hi_top. These stay open and are recorded as out of reach after three attempts on the load network and the high chain, because the stack, already at the on-resistance its own row allows, brings more capacitance to the drain than class E can absorb at this load. The efficiency rows are met with that loss included.
 
 The drawn core (`make images`) and pa_ctrl after the flow (`make pa_ctrl-image`):
 
