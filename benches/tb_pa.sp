@@ -16,9 +16,10 @@ vcarrier carrier 0 sin(0 0.632 {f0})
 * CONTROL
 * Range is set first and en follows one range setup time later, as pa_ctrl gives them. The
 * run ends 250 ns after en and the window of 20 periods opens 204 ns after en, past the
-* 200 ns that cbias_startup allows. At tt and ss on the extracted core, a window opening
-* 219 ns after en moved output power and step by at most 0.003 dB, h2 by 0.03 dB, the turn-on
-* by 3 mV and the frequency by 15 kHz against one of 40 periods opening 273 ns after en.
+* 200 ns that cbias_startup allows. At tt and ss on the extracted core, against a window of
+* 40 periods opening 273 ns after en, output power and step moved by at most 0.004 dB, h2 by
+* 0.06 dB, the turn-on by 8 mV and the frequency by 20 kHz, and the stress at 1.32 V was the
+* same to the last printed digit.
 .param t_range=1n
 .param t_enable={t_range + t_setup}
 .csparam t_enable={t_enable}

@@ -166,8 +166,8 @@ the sign-off run on the extracted core unless the row says otherwise.
        read as settled at once.
      - minor
      - The bench times the gate's mean over each period, prints the settled lift above
-       VDD, and times settling only from a start outside the band. The lift is 124 mV at
-       ff and 503 mV at ss.
+       VDD, and times settling only from a start outside the band. The lift is 123 mV at
+       ff and 519 mV at ss in the sign-off run of aad5a27.
      - cbias_lift (at least 100 mV), cbias_startup; the fault cbias_precharge_gate
    * - 18
      - tb_pa's window opened 188 ns after en, inside the 200 ns that cbias_startup allows.

@@ -199,12 +199,12 @@ make pa_ctrl-image    # the picture of the routed pa_ctrl
 CI meets its aim of 30 minutes on 8 cores and is still over its aim of 180 core-minutes of user time. The clean-clone run of commit aad5a27 on an otherwise idle machine took 28 min 56 s of wall time and 194.5 core-minutes of user time, against 34 min 47 s and 235.4 core-minutes for c2cdc13. An earlier run of commit 9c86461, whose abitx sign-off stopped on an error in its own configuration (out_of_reach named text, not records), took 28 min 20 s and 190.9 core-minutes. These changes saved time:
 - KLU solves the whole-amplifier benches (benches/harness.sp) about a third faster, with tb_pa's figures at tt the same to the last printed digit.
 - tb_pa reads its stress at the top supply alone with 5 ps steps, and its power, harmonics and turn-on at lower supplies and in the mismatch samples with 10 ps steps.
-- tb_pa's window of 20 periods opens 204 ns after en and the run ends 250 ns after en (a window of 40 periods ending 365 ns after en before). Output power and step moved by at most 0.003 dB at tt and ss, and the stress figures at 1.32 V were the same to the last printed digit.
-- The carrier benches hold 5 ps steps while the carrier runs and for 30 ns after each stop, and 100 ps through idle stretches (benches/step_limit.va), so a 1 us gap costs little. tb_carrier_enable and tb_carrier_gap run the start-up they share with tb_carrier at 20 ps and read from ten periods before their first stop, which moved their peaks by at most 3 mV at ss.
+- tb_pa's window of 20 periods opens 204 ns after en and the run ends 250 ns after en (a window of 40 periods ending 365 ns after en before). Output power and step moved by at most 0.004 dB at tt and ss, and the stress figures at 1.32 V were the same to the last printed digit.
+- The carrier benches hold 5 ps steps while the carrier runs and for 30 ns after each stop, and 100 ps through idle stretches (benches/step_limit.va), so a 1 us gap costs little. tb_carrier_enable and tb_carrier_gap run the start-up they share with tb_carrier at 20 ps and read from ten periods before their first stop, which moved their peaks by at most 4 mV at ss.
 - tb_driver runs at 5 ps (2 ps before), tb_cbias at 20 ps to 300 ns (5 ps to 400 ns), tb_cbias_precharge at 20 ps and tb_cbias_start at 20 ps after a 50 ns low-range burst. Each deck gives the comparison with its finer run beside its step.
 - The precharge fault is caught by a one-minute bench of the cascode bias alone, and the drawn blocks' sign-off runs on two cores beside the whole amplifier's.
 
-The largest parts are tb_pa (fourteen whole-amplifier runs, with the fast corner's own supply and its 1.32 V run the same deck run twice, because signoff runs each row's supply separately), the twelve carrier runs (four benches at three corners, each 0.8 to 1.7 us long, at 5 ps wherever the carrier runs), and tb_model (six whole-amplifier runs per corner, two at a time, so one core more than the slot signoff gives it, which keeps its wall time under the carrier benches'). No row, corner or mismatch sample was dropped, and no step was coarsened where a peak is read.
+The largest parts are tb_pa (fourteen whole-amplifier runs, with the fast corner's own supply and its 1.32 V run the same deck run twice, because signoff runs each row's supply separately), the twelve carrier runs (four benches at three corners, each 0.8 to 1.7 us long, at 5 ps wherever the carrier runs), and tb_model (six whole-amplifier runs per corner, two at a time, so one core more than the slot signoff gives it). No row, corner or mismatch sample was dropped, and no step was coarsened where a peak is read.
 
 ## Benches
 
