@@ -54,11 +54,11 @@ aoutput [en_d range_hi_d] [en range_hi] output_bridge
 * The two reference copies are held on in one range each and give the power that every
 * burst must reach.
 .model abitx_va abitx_model
-ndut en range_hi vdd 0 out abitx_va
+ndut en range_hi vdd vdd 0 out abitx_va
 rload out 0 50
-nref_high vdd vdd vdd 0 out_high abitx_va
+nref_high vdd vdd vdd vdd 0 out_high abitx_va
 rload_high out_high 0 50
-nref_low vdd 0 vdd 0 out_low abitx_va
+nref_low vdd 0 vdd vdd 0 out_low abitx_va
 rload_low out_low 0 50
 
 .control

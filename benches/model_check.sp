@@ -8,7 +8,7 @@ abitx Verilog-A model at one supply, temperature and range
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}
 vrange range_hi 0 {vdd*range}
-nmodel en range_hi vdd 0 out abitx
+nmodel en range_hi vdd vdd 0 out abitx
 rload out 0 50
 
 .control

@@ -1,10 +1,10 @@
-// Behavioural model of the abitx amplifier: carrier power into the load and supply current against supply, temperature and range.
+// Behavioural model of the abitx amplifier: carrier power into the load and supply current against supply, stage feed, temperature and range.
 `include "constants.vams"
 `include "disciplines.vams"
 
-module abitx_model(en, range_hi, vdd, vss, out);
-    inout en, range_hi, vdd, vss, out;
-    electrical en, range_hi, vdd, vss, out;
+module abitx_model(en, range_hi, vdd, feed, vss, out);
+    inout en, range_hi, vdd, feed, vss, out;
+    electrical en, range_hi, vdd, feed, vss, out;
 
     // CARRIER AND LOGIC LEVELS
     parameter real f0 = 433.92e6 from (0:inf);
@@ -36,17 +36,18 @@ module abitx_model(en, range_hi, vdd, vss, out);
     parameter real t_nom = 27;
     parameter real v_nom = 1.2;
 
-    real v_supply, t_celsius, on, high;
+    real v_supply, v_feed, t_celsius, on, high;
     real r_stack_hi, r_stack_lo, r_stack, v_knee, v_eff, loss, v_peak;
 
     // OPERATING POINT
     (*desc="carrier power into the load", units="W"*) real p_load;
-    (*desc="output stage supply current", units="A"*) real i_feed;
+    (*desc="output stage feed current", units="A"*) real i_feed;
     (*desc="driver and buffer supply current", units="A"*) real i_chip;
     (*desc="drain efficiency"*) real drain_eff;
 
     analog begin
         v_supply = V(vdd, vss);
+        v_feed = V(feed, vss);
         t_celsius = $temperature - `P_CELSIUS0;
 
         // CONTROL PINS
@@ -58,10 +59,11 @@ module abitx_model(en, range_hi, vdd, vss, out);
         r_stack_lo = r_on_lo*(1 + kv_on_lo*(v_supply - v_nom))*(1 + tc_on_lo*(t_celsius - t_nom));
         r_stack = high*r_stack_hi + (1 - high)*r_stack_lo;
         v_knee = high*v_knee_hi + (1 - high)*v_knee_lo;
-        v_eff = max(v_supply - v_knee, 0);
+        v_eff = max(v_feed - v_knee, 0);
 
         // CLASS E STAGE
-        // An ideal stage from v_eff delivers 8/(pi^2 + 4) v_eff^2/r_ds; the on-resistance
+        // The stage runs from its feed, which the ramp block takes from zero to the supply,
+        // while the switches' gate drive and the driver stay on vdd. An ideal stage from v_eff delivers 8/(pi^2 + 4) v_eff^2/r_ds; the on-resistance
         // divides the fundamental current, and the network passes eta_net of it to the load.
         loss = r_ds/(r_ds + k_sw*r_stack);
         v_peak = on*sqrt(2*r_source*eta_net*8/(`M_PI*`M_PI + 4)/r_ds)*v_eff*loss;
@@ -69,10 +71,11 @@ module abitx_model(en, range_hi, vdd, vss, out);
         i_feed = on*8/(`M_PI*`M_PI + 4)*v_eff/r_ds*loss;
         i_chip = on*(high*c_drv_hi + (1 - high)*c_drv_lo)*f0*max(v_supply - v_rail, 0);
 
-        drain_eff = p_load/max(v_supply*i_feed, 1e-15);
+        drain_eff = p_load/max(v_feed*i_feed, 1e-15);
 
         // SUPPLY AND OUTPUT
-        I(vdd, vss) <+ i_feed + i_chip;
+        I(feed, vss) <+ i_feed;
+        I(vdd, vss) <+ i_chip;
         I(out, vss) <+ (V(out, vss) - 2*v_peak*sin(`M_TWO_PI*f0*$abstime))/r_source;
     end
 

@@ -55,7 +55,7 @@ Magic's extraction gives one device per finger, which made a whole-amplifier run
 
 ## Verilog-A model
 
-model/abitx.va (module abitx_model, pins en range_hi vdd vss out) is compiled by OpenVAF and uses only continuous-time operators. It draws from vdd the supply current that its efficiency implies and drives out with the 433.92 MHz carrier behind 50 ohm, so that the power into an external 50 ohm load is its modelled output power. en and range_hi switch at half the supply.
+model/abitx.va (module abitx_model, pins en range_hi vdd feed vss out) is compiled by OpenVAF and uses only continuous-time operators. The stage runs from feed and the driver from vdd, and each pin draws the current that the model gives it and drives out with the 433.92 MHz carrier behind 50 ohm, so that the power into an external 50 ohm load is its modelled output power. en and range_hi switch at half the supply.
 
 - The stack's on-resistance in each range is r_on (1 + kv (VDD - 1.2 V)) (1 + tc (T - 27 C)).
 - The stage runs from v_eff = VDD - v_knee. The power into the load is eta_net 8/(pi^2 + 4) v_eff^2 / r_ds x loss^2, with loss = r_ds / (r_ds + k_sw r_on), and the drain efficiency is eta_net (v_eff / VDD) loss.
