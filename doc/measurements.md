@@ -18,12 +18,18 @@ The benches compute their figures in their own .control blocks. Each measurement
 | settling_periods.ctl | tb_cbias_start | settling_signal, settling_reference, settling_points, settling_step, settling_period, settling_start, settling_band, settling_final_count | settling_status, settling_time, settling_final, settling_reference_final, settling_index, settling_after |
 | settling_samples.ctl | tb_inbuf_start | settling_signal, settling_start, settling_final_from, settling_band, settling_wander_limit, settling_latest | settling_status, settling_time, settling_final, settling_wander |
 | loop_margin.ctl | tb_inbuf_loop | loop_v1, loop_i1 (voltage run), loop_v2, loop_i2 (current run) | loop_margin (deg), loop_unity (Hz), loop_crossings, loop_dc_gain (dB), loop_valid |
+| splatter.ctl | the ramp's splatter rows | splatter_envelope, splatter_f0, splatter_low, splatter_high | splatter_db (out-of-band share of the burst's energy), splatter_valid |
+| envelope_edges.ctl | the ramp's rise and fall rows | envelope_signal, envelope_from, envelope_to | envelope_top, envelope_rise, envelope_fall (s), envelope_valid |
 
 The device lists are the ones that benches/stress_list.tcl writes into benches/stress_devices.sp. The stress files keep the worst so far in variables, which carry over from one run of a deck to the next, so tb_pa gets the worst of both ranges from two includes. A deck that starts a new set of devices unsets stress_vds_lv, stress_vds_hv, stress_vdg_hv, stress_bulk_lv, stress_gate_lv or stress_bulk_hv first.
 
 The cascode gate minimum, the coupling share and the supply means of tb_pa are still computed in the bench itself, with no test of their own.
 
 tb_pa takes turn_level from a diode-connected sg13_lv_nmos (1 um by 0.13 um, fed 769.2 nA, which is 100 nA times W/L) in the same run, so the turn-on follows the threshold of the corner and temperature. turn_on.ctl picks the last rise of the gate through that level and reads the drain there and turn_step either side.
+
+splatter.ctl takes the envelope of a burst (the carrier's amplitude at the load) on the run's own time points. The carrier is a real sinusoid under it, so the spectrum around the carrier is the envelope's own, shifted. The file resamples the envelope by linear interpolation on a grid of 2^n steps of at most 5 ns across the whole run, and ngspice's fft (with specwindow set to none, which stays set for the caller) pads it with as many zeros, so the window is twice the run. The energy of the bins above splatter_high - splatter_f0 on one side and above splatter_f0 - splatter_low on the other is summed directly and divided by the energy of all bins. The sum over all bins must equal the energy of the grid within 1e-6, which checks fft's scaling. One pass over a 100 us burst on a run of 160 us (65537 grid points) took about 15 ms here. fft prints its two lines of sizes into the log.
+
+envelope_edges.ctl takes the top of the burst as the envelope's mean over envelope_from to envelope_to, which the bench places where the carrier has settled. The rise runs from the first rise through 10 percent of the top to the first rise through 90 percent after it, and the fall from the last fall through 90 percent to the last fall through 10 percent. Each crossing is interpolated linearly between the time points either side of it.
 
 ## Refusals
 
@@ -45,6 +51,8 @@ A measurement checks its input before it asks meas for anything. A meas that fai
 | settling_samples.ctl | status 2, the end of the run still wanders by settling_wander_limit or more |
 | settling_samples.ctl | status 3, the signal enters the band for good only after settling_latest |
 | settling_samples.ctl | status 4, the start lies after the run |
+| splatter.ctl | a missing input, an envelope not on the plot's time points, a NaN or infinity in it, an envelope that is zero everywhere or not within 1e-3 of its peak at both ends of the run (the burst is cut off), a band that does not hold the carrier, a run that needs more than 2^21 grid steps, an fft whose bins do not add up to the grid's energy |
+| envelope_edges.ctl | a missing input, a window outside the run or with fewer than two time points, a top of zero or less, a rise that reaches 90 percent only after envelope_from, a fall that leaves 90 percent before envelope_to or never reaches 10 percent |
 
 A node that never leaves its band therefore reads as a failure, not as a settling time of zero. A dead pump, which leaves the cascode gate on its floor resistor at VDD, gives no settling time in tb_cbias_start.
 
@@ -77,8 +85,10 @@ Each measurement has a test deck in tests/cases/, a [[bench]] of signoff/abitx.t
 | settling_periods.sp | 1.2 to 1.5 V with a 20 ns time constant settles in 45.93 ns (2 percent band, period means) | | grid as tran leaves it, start inside the band, step inside the final periods |
 | settling_samples.sp | 0 to 0.46 V with a 5 ns time constant settles in 19.2 ns (10 mV band, 0.1 ns samples) | | start inside the band, drift at the end, entry after 700 ns, start after the run |
 | loop_margin.sp | two-pole loop, 52.56 deg at 78.61 MHz; three-pole loop, -72.78 deg at 9.950 MHz | margins of 80 and 60 deg in both orders of frequency | no crossing |
+| splatter.sp | 100 us bursts against 433.05 to 434.79 MHz around 433.92 MHz: hard keying -29.34 dB, raised-cosine edges of 1 and 2 us -44.18 and -59.04 dB, RC edges of 2 and 5 us (10 to 90 percent) -48.11 and -55.92 dB; raised-cosine edges of 1 us against 433.64 to 434.79 MHz, -30.76 dB | an RC rise and a raised-cosine fall of 2 us (-50.71 dB), and the same burst reversed in time | missing envelope, zero envelope, burst still on at the end, NaN, band edges swapped |
+| envelope_edges.sp | linear edges of 2.5 and 5 us, 2 and 4 us from 10 to 90 percent, top 1 V | RC edges of 1 us up and 3 us down, and 3 us up and 1 us down | missing envelope, rise still under way in the window, burst that stays on, window past the run |
 
-The settling answers are the end of the first period (or sample) past the time at which the exponential enters the band: 2.30 time constants for the 2 percent band and 3.83 for 10 mV out of 0.46 V. The loop answers follow from the loops' transfer functions. The two-crossing loops are given to the measurement through the voltage-run probe voltage alone (loop_v1 = T/(1 + T), the other three zero), which makes the double-injection formula return T itself.
+The settling answers are the end of the first period (or sample) past the time at which the exponential enters the band: 2.30 time constants for the 2 percent band and 3.83 for 10 mV out of 0.46 V. The splatter answers are those of a discrete Fourier transform of each envelope alone, sampled at 200 MHz over 21 ms, which we ran in numpy outside the project. The test deck reproduces them within 0.03 dB. The loop answers follow from the loops' transfer functions. The two-crossing loops are given to the measurement through the voltage-run probe voltage alone (loop_v1 = T/(1 + T), the other three zero), which makes the double-injection formula return T itself.
 
 ## Checked against the earlier benches
 
