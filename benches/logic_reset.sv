@@ -13,6 +13,7 @@ module logic_reset;
     logic range_req = 1'bx;
     logic en;
     logic range_hi;
+    logic ramp;
 
     integer seed = 11;
     integer unknown_outputs = 0;
@@ -24,7 +25,8 @@ module logic_reset;
         .en_req   (en_req),
         .range_req(range_req),
         .en       (en),
-        .range_hi (range_hi)
+        .range_hi (range_hi),
+        .ramp     (ramp)
     );
 
     always #10 if (clock_on) clk = ~clk;
@@ -33,7 +35,8 @@ module logic_reset;
     task automatic count_unknown();
         if (en !== 1'b0 && en !== 1'b1) unknown_outputs = unknown_outputs + 1;
         if (range_hi !== 1'b0 && range_hi !== 1'b1) unknown_outputs = unknown_outputs + 1;
-        checked = checked + 2;
+        if (ramp !== 1'b0 && ramp !== 1'b1) unknown_outputs = unknown_outputs + 1;
+        checked = checked + 3;
     endtask
 
     // REQUEST LEVELS
