@@ -7,22 +7,20 @@ abitx at one supply, temperature and range, for the model's fit
 
 .param range=1
 .param f0=433.92e6
-.param t_stop=290n
 .param t_max_step=10p
 .csparam f0={f0}
-.csparam t_stop={t_stop}
 .csparam t_max_step={t_max_step}
 
 * CARRIER, 0 DBM AVAILABLE
 vcarrier carrier 0 sin(0 0.632 {f0})
 
 * CONTROL
-* Range first and en one range setup time later, as in tb_pa. The window opens 223 ns
-* after en, past the 200 ns that cbias_startup allows. At tt in the high range, steps of
-* 10 ps moved the output power by 0.004 dB against the 5 ps of tb_pa, at a quarter less
-* run time.
+* Range first and en one range setup time later, and the window of 20 periods from 204 ns
+* after en, as in tb_pa, with its 10 ps step and reltol=1e-3.
 .param t_range=1n
 .param t_enable={t_range + t_setup}
+.param t_stop={t_enable + 250n}
+.csparam t_stop={t_stop}
 venable enable_step vss pwl(0 0 {t_enable-50p} 0 {t_enable+50p} {vdd})
 vrange range_step vss pwl(0 0 {t_range-50p} 0 {t_range+50p} {vdd*range})
 
@@ -35,6 +33,7 @@ set num_threads=1
 save v(out) v(supply) i(vfeed) i(vchip)
 let periods = 20
 let t_start = t_stop - periods/f0
+option reltol=1e-3
 tran $&t_max_step $&t_stop 0 $&t_max_step
 
 let t_end = time[length(time) - 1]

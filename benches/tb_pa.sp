@@ -39,15 +39,20 @@ ivth 0 vth_lv 769.2n
 .control
 set num_threads=1
 
-* TIME STEP
+* TIME STEP AND TOLERANCE
 * The stress rows are judged at the top supply, so the stress is read there alone, with a
 * 5 ps step. At a lower supply (the corners' own and the mismatch samples) the bench reads
 * power, harmonics and the turn-on with a 10 ps step, which at tt moved the output power by
-* 0.005 dB and the step by 0.006 dB and took a third less time.
+* 0.005 dB and the step by 0.006 dB and took a third less time. These runs also take
+* reltol=1e-3. Against 1e-4 it moved the output power by 0.002 dB, the step by 0.004 dB,
+* h2 by 0.12 dB, the drain efficiency by 0.02 points and the turn-on by 5 mV at tt and ss,
+* and took 21 to 29 percent less time. Peaks are read at 1e-4 alone.
 let stress_run = supply_level gt 1.3
 let max_step = 10e-12
+set tolerance = 1e-3
 if stress_run
   let max_step = 5e-12
+  set tolerance = 1e-4
 end
 
 save v(out) v(drain) v(vss) v(supply) i(vfeed) i(vchip) v(vth_lv) v(xdut.g_hi) v(xdut.g_lo) v(xdut.cg_hi) v(xdut.cg_lo)
@@ -75,6 +80,7 @@ foreach range 1 0
   end
   alterparam range = $range
   reset
+  option reltol=$tolerance
   tran $&max_step $&t_stop 0 $&max_step
 
   * FUNDAMENTAL AND SECOND HARMONIC AT THE LOAD
