@@ -9,9 +9,18 @@ xbottom feed gate_bottom mid mid sg13_lv_pmos w=6800u l=0.13u ng=680        ; 10
 * MILLER CAPACITOR
 * While the header is in saturation nearly all the gate current flows into this capacitor and
 * the header's own gate-drain capacitance, so the feed slews at a rate that the current sets.
-xcm1 gate_top feed cap_cmim w=58u l=58u       ; 3 x 5 pF, 2.7 us for 10 to 90 percent of the carrier at tt
-xcm2 gate_top feed cap_cmim w=58u l=58u
-xcm3 gate_top feed cap_cmim w=58u l=58u
+xcm1 gate_top feed cap_cmim w=29u l=29u       ; 12 x 1.28 pF, 2.7 us for 10 to 90 percent of the carrier at tt
+xcm2 gate_top feed cap_cmim w=29u l=29u
+xcm3 gate_top feed cap_cmim w=29u l=29u
+xcm4 gate_top feed cap_cmim w=29u l=29u
+xcm5 gate_top feed cap_cmim w=29u l=29u
+xcm6 gate_top feed cap_cmim w=29u l=29u
+xcm7 gate_top feed cap_cmim w=29u l=29u
+xcm8 gate_top feed cap_cmim w=29u l=29u
+xcm9 gate_top feed cap_cmim w=29u l=29u
+xcm10 gate_top feed cap_cmim w=29u l=29u
+xcm11 gate_top feed cap_cmim w=29u l=29u
+xcm12 gate_top feed cap_cmim w=29u l=29u
 
 * REFERENCE
 xrref vdd nbias vss rppd w=0.5u l=1000u                ; about 510 kohm, 1.7 uA at tt; rppd spreads less than rhigh over corners and temperature
