@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-BLOCKS = driver switch casc_bias
+BLOCKS = driver switch casc_bias ramp
 
 .PHONY: sim test layout extract model logic stress-list crossings images flow check-flow pa_ctrl-image datasheet-plots waveforms model-records clean
 
@@ -53,14 +53,15 @@ build/layout/%.gds: layout/%.tcl layout/resistor_markers.py
 
 # Extracted core: Magic writes one device per finger, which makes a whole-amplifier run
 # about ten times slower, so parallel fingers are merged back into the drawn units. The
-# switch's devices are drawn as units of 10 hv and 8 lv fingers, the other blocks' as
-# one unit each.
+# switch's devices are drawn as units of 10 hv and 8 lv fingers, the ramp block's header
+# as units of 20 lv fingers, and the other blocks' as one unit each.
 extract: layout
 	signoff extract signoff/pa_core.toml $(BLOCKS) -D extracted= --out build/signoff/extract
 	tclsh layout/merge_fingers.tcl build/extracted/driver.spice build/extracted/driver.merged.spice
 	tclsh layout/merge_fingers.tcl build/extracted/switch.spice build/extracted/switch.merged.spice \
 		sg13_hv_nmos=10 sg13_lv_nmos=8
 	tclsh layout/merge_fingers.tcl build/extracted/casc_bias.spice build/extracted/casc_bias.merged.spice
+	tclsh layout/merge_fingers.tcl build/extracted/ramp.spice build/extracted/ramp.merged.spice sg13_lv_pmos=20
 
 # Crossings of the supply, temperature and passive ranges, outside CI. The slow and cold
 # corner is repeated beside them. Results are recorded in doc/crossings.md.
