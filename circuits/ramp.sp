@@ -3,7 +3,7 @@
 * HEADER
 * Two lv devices in series, so that with the header off each holds about half the supply.
 * The lower one has its own well on mid, so no junction of it sees more than its own share.
-xtop mid gate_top feed_in feed_in sg13_lv_pmos w=6800u l=0.13u ng=680       ; with xbottom 0.75 ohm at ss, -40 C, 1.08 V
+xtop mid gate_top feed_in feed_in sg13_lv_pmos w=6800u l=0.13u ng=680       ; with xbottom 0.75 ohm at ss, -40 C, 1.08 V, 1.2 percent of the feed at 17 mA
 xbottom feed gate_bottom mid mid sg13_lv_pmos w=6800u l=0.13u ng=680        ; 10 um fingers, wider ones raise the model's threshold
 
 * MILLER CAPACITOR
