@@ -7,14 +7,18 @@ vchip supply vdd_board 0
 rsource carrier rf_board 50
 
 * CONTROL
-* en and range_hi come from standard cells on their own supply, as from the control logic.
+* en, range_hi and ramp come from standard cells on their own supply, as from the control
+* logic. ramp is high from the start, so the header is fully on and every event runs at full
+* power, the state that the ramp reaches a few us after en. tb_ramp runs the ramp itself.
 vlogic logic vss {vdd}
+vramp ramp_step vss {vdd}
 xenable en enable_step logic vss sg13g2_buf_1
 xrange range_hi range_step logic vss sg13g2_buf_1
+xramp ramp ramp_step logic vss sg13g2_buf_1
 
 * MACRO, BOARD AND LOAD
-xdut rf_in en range_hi drain tank trap vdd vss abitx
-xnetwork drain tank trap vdd vss rf_in out feed_board vdd_board rf_board 0 network
+xdut rf_in en range_hi ramp drain tank trap feed_in feed vdd vss abitx
+xnetwork drain tank trap feed_in feed vdd vss rf_in out feed_board vdd_board rf_board 0 network
 xwires drain xdut.g_hi xdut.g_lo xdut.cg_hi xdut.cg_lo xdut.buffered xdut.pump xdut.pumpb vss abitx_wires
 rload out 0 50
 

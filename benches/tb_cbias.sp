@@ -45,9 +45,11 @@ let period = 1/f0
 
 * No peak is read here. On the extracted core, 20 ps steps to 300 ns gave a lift within
 * 0.3 mV of 5 ps steps to 400 ns at ff, where the lift is least, and 6 mV lower at ss
-* (472 mV against 478 mV).
+* (472 mV against 478 mV). reltol=1e-3 moved the lift at ff by 0.3 mV against 1e-4, in
+* half the time.
 let t_stop = 300n
 let t_from = t_stop - 20*period
+option reltol=1e-3
 tran 20p $&t_stop 0 20p
 
 * SETTLED LIFT OVER THE LAST 20 PERIODS

@@ -3,15 +3,18 @@ ramp block on the stage's feed, one 100 us burst into the Verilog-A model
 .include circuits/ramp.sp
 
 * BURST
-* t_ramp_down is the time that pa_ctrl keeps en high after it lowers ramp. It will come from
-* benches/sequence.sp once pa_ctrl carries it.
-.param t_ramp_down=10u
+* pa_ctrl raises en and ramp on one clock edge, lowers ramp 100 us later, and lowers en
+* t_ramp_down after that (benches/sequence.sp). The run goes on 2 us past en, so that the
+* envelope is at rest at both ends.
+.include benches/sequence.sp
 .param t_rise=5u
 .param t_burst=100u
 .param t_fall={t_rise + t_burst}
-.param t_stop={t_fall + t_ramp_down}
+.param t_en_off={t_fall + t_ramp_down}
+.param t_stop={t_en_off + 2u}
 .csparam t_rise={t_rise}
 .csparam t_fall={t_fall}
+.csparam t_en_off={t_en_off}
 .csparam t_stop={t_stop}
 
 * SUPPLY AND FEED_IN
@@ -33,6 +36,8 @@ vground vss 0 0
 vlogic logic vss {vdd}
 vramp ramp_step vss pwl(0 0 {t_rise-50p} 0 {t_rise+50p} {vdd} {t_fall-50p} {vdd} {t_fall+50p} 0)
 xramp ramp ramp_step logic vss sg13g2_buf_1
+venable enable_step vss pwl(0 0 {t_rise-50p} 0 {t_rise+50p} {vdd} {t_en_off-50p} {vdd} {t_en_off+50p} 0)
+xenable en enable_step logic vss sg13g2_buf_1
 
 * RAMP BLOCK AND FEED BOND
 xdut ramp feed_in feed vdd vss ramp
@@ -50,9 +55,10 @@ rboard board_esr 0 0.1
 
 * STAGE
 * The model's feed pin draws the stage's feed current for the present feed voltage, and its
-* carrier power into 50 ohm is the opvar p_load. en and range_hi are held high.
+* carrier power into 50 ohm is the opvar p_load. en follows pa_ctrl's and range_hi is high.
+* The model takes its defaults, the fit at tt, at every corner.
 .model abitx_va abitx_model
-nstage supply supply supply feed_board 0 out abitx_va
+nstage en supply supply feed_board 0 out abitx_va
 rload out 0 50
 
 * DEVICES OF THE BLOCK, FOR THE STRESS MEASUREMENTS
@@ -132,48 +138,52 @@ let feed_idle_mv = 1e3*feed_idle
 echo idle_ua = $&idle_ua
 echo feed_idle_mv = $&feed_idle_mv
 
-* EDGES
-* Times of the 10 and 90 percent points from the ramp edge that starts them, and the 10 to
-* 90 percent rise and fall. A point that is never reached is reported and not printed.
-let feed_signal = v(feed)
-let amplitude_signal = amplitude
-foreach edge_name feed amplitude
-  let edge_signal = {$edge_name}_signal
-  let low = 0.1*{$edge_name}_top
-  let high = 0.9*{$edge_name}_top
-  let rise_low = -1
-  let rise_high = -1
-  let fall_high = -1
-  let fall_low = -1
-  meas tran rise_low when edge_signal=$&low rise=1 td=$&t_rise > /dev/null
-  meas tran rise_high when edge_signal=$&high rise=1 td=$&t_rise > /dev/null
-  meas tran fall_high when edge_signal=$&high fall=1 td=$&t_fall > /dev/null
-  meas tran fall_low when edge_signal=$&low fall=1 td=$&t_fall > /dev/null
-  if rise_low gt t_rise and rise_high gt rise_low and rise_high lt t_fall
-    let rise_low_us = 1e6*(rise_low - t_rise)
-    let rise_high_us = 1e6*(rise_high - t_rise)
-    let rise_us = 1e6*(rise_high - rise_low)
-    echo {$edge_name}_rise_10_us = $&rise_low_us
-    echo {$edge_name}_rise_90_us = $&rise_high_us
-    echo {$edge_name}_rise_us = $&rise_us
-  else
-    echo $edge_name does not rise through 10 and 90 percent
-  end
-  if fall_high gt t_fall and fall_low gt fall_high
-    let fall_high_us = 1e6*(fall_high - t_fall)
-    let fall_low_us = 1e6*(fall_low - t_fall)
-    let fall_us = 1e6*(fall_low - fall_high)
-    echo {$edge_name}_fall_90_us = $&fall_high_us
-    echo {$edge_name}_fall_10_us = $&fall_low_us
-    echo {$edge_name}_fall_us = $&fall_us
-  else
-    echo $edge_name does not fall through 90 and 10 percent within t_ramp_down
-  end
+* EDGES OF THE CARRIER
+* 10 to 90 percent of the amplitude's mean over the last 10 us before ramp falls.
+let envelope_signal = amplitude
+let envelope_from = t_top
+let envelope_to = t_fall
+.include benches/measure/envelope_edges.ctl
+if envelope_valid = 1
+  let rise_us = 1e6*envelope_rise
+  let fall_us = 1e6*envelope_fall
+  echo amplitude_rise_us = $&rise_us
+  echo amplitude_fall_us = $&fall_us
+else
+  echo no rise or fall of the carrier through 10 and 90 percent
 end
 
-* AMPLITUDE LEFT AT THE END OF T_RAMP_DOWN
-let amplitude_end_pct = 100*amplitude[length(amplitude) - 1]/amplitude_top
-echo amplitude_end_pct = $&amplitude_end_pct
+* CARRIER LEFT WHEN EN FALLS
+* The carrier is down when it last falls through 0.1 percent of the top. The margin is the
+* share of t_ramp_down still left then.
+let amplitude_at_en = -1
+meas tran amplitude_at_en find amplitude at=$&t_en_off > /dev/null
+let rest_level = 1e-3*amplitude_top
+let t_down = -1
+meas tran t_down when amplitude=$&rest_level fall=last > /dev/null
+if amplitude_at_en ge 0 and t_down gt t_fall and t_down lt t_en_off
+  let residual_pct = 100*amplitude_at_en/amplitude_top
+  let down_us = 1e6*(t_down - t_fall)
+  let down_margin_pct = 100*(t_en_off - t_down)/(t_en_off - t_fall)
+  echo residual_pct = $&residual_pct
+  echo down_us = $&down_us
+  echo down_margin_pct = $&down_margin_pct
+else
+  echo the carrier is not down before en falls
+end
+
+* SPLATTER
+* The whole burst, from ramp's rise to en's fall, against the band.
+let splatter_envelope = amplitude
+let splatter_f0 = 433.92e6
+let splatter_low = 433.05e6
+let splatter_high = 434.79e6
+.include benches/measure/splatter.ctl
+if splatter_valid = 1
+  echo splatter_db = $&splatter_db
+else
+  echo no splatter figure for the burst
+end
 
 * DEVICE STRESS
 * Drain-source of lv and hv devices, hv drain and source to gate, lv terminals to bulk over

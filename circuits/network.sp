@@ -1,4 +1,4 @@
-.subckt network drain tank trap vdd vss rf_in out feed_board vdd_board rf_board gnd
+.subckt network drain tank trap feed_in feed vdd vss rf_in out feed_board vdd_board rf_board gnd
 
 * Inductors and the match capacitor carry the series loss of Q = 30 at 433.92 MHz.
 .param w0 = {2*3.14159265*433.92e6}
@@ -24,9 +24,21 @@ rb_vss3 gnd_3 gnd 0.1
 lb_vss4 vss gnd_4 1n
 rb_vss4 gnd_4 gnd 0.1
 
+* FEED THROUGH THE RAMP BLOCK
+* The board supply reaches the header at feed_in, and feed comes back out to a 1 nF 0402
+* capacitor with its ESR and mounted ESL at the foot of L_feed. A larger capacitor would
+* slow the ramp with the stage's DC load.
+lb_feed_in feed_in_b feed_in 1n
+rb_feed_in feed_board feed_in_b 0.1
+lb_feed feed feed_b 1n
+rb_feed feed_b feed_foot 0.1
+cboard feed_foot board_esl 1n
+lboard board_esl board_esr 0.5n
+rboard board_esr gnd 0.1
+
 * DC FEED
 .param lfeed = 30n
-lfeed feed_board feed_r {lfeed}
+lfeed feed_foot feed_r {lfeed}
 rfeed feed_r drain_p {w0*lfeed/qu}
 
 * SECOND HARMONIC TRAP

@@ -3,7 +3,7 @@
 
 module pa_ctrl #(
     parameter int RANGE_SETUP = 1,  // clocks from loading range_hi to raising en
-    parameter int RAMP_DOWN = 500   // clocks from lowering ramp to lowering en
+    parameter int RAMP_DOWN = 600   // clocks from lowering ramp to lowering en
 ) (
     input  logic clk,
     input  logic rst_n,
