@@ -425,23 +425,26 @@ rect m6 -13.5 [expr {$y_h + 1.1}] -10.5 $feed_bottom
 # the rows. The guard ring is the body, on vss.
 set res_cx -29.9
 set res_cy -8.06
-unit xrref rppd $res_cx $res_cy w 0.5 l 50 nx 20 bar 0
-set res_x0 [expr {$res_cx - 10.12 + 0.81}]
-set res_bottom [expr {$res_cy - 25.99 + 0.75}]
-set res_top [expr {$res_cy - 25.99 + 51.23}]
-for {set i 0} {$i < 19} {incr i} {
+set res_l 50
+set res_segments 20
+set res_half [expr {($res_l + 1.98) / 2.0}]
+unit xrref rppd $res_cx $res_cy w 0.5 l $res_l nx $res_segments bar 0
+set res_x0 [expr {$res_cx - ($res_segments * 0.98 + 0.64) / 2.0 + 0.81}]
+set res_bottom [expr {$res_cy - $res_half + 0.75}]
+set res_top [expr {$res_cy - $res_half + $res_l + 1.23}]
+for {set i 0} {$i < $res_segments - 1} {incr i} {
     set xa [expr {$res_x0 + $i * 0.98}]
     set y [expr {$i % 2 ? $res_bottom : $res_top}]
     rect m2 [expr {$xa - 0.18}] [expr {$y - 0.185}] [expr {$xa + 0.98 + 0.18}] [expr {$y + 0.185}]
 }
 set res_vdd $res_x0
-set res_nbias [expr {$res_x0 + 19 * 0.98}]
+set res_nbias [expr {$res_x0 + ($res_segments - 1) * 0.98}]
 riser $res_vdd $res_bottom 2 5
 riser $res_nbias $res_bottom 2 5
 vwire m5 $res_vdd $res_bottom $vdd_y
 hwire m5 $res_nbias 7.34 $nbias_y
 vwire m5 $res_nbias $res_bottom $nbias_y
-set ring_y [expr {$res_cy - 25.99 - 0.46 + 0.38}]
+set ring_y [expr {$res_cy - $res_half - 0.46 + 0.38}]
 rect m1 [expr {$res_cx - 2.0}] [expr {$ring_y - 0.3}] [expr {$res_cx + 2.0}] [expr {$ring_y + 0.3}]
 riser $res_cx $ring_y 1 4
 vwire m4 $res_cx $ring_y $y_vss_bus
