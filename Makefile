@@ -5,9 +5,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-BLOCKS = driver switch casc_bias ramp
+BLOCKS = driver switch casc_bias feed_ramp
 
-.PHONY: sim test layout extract model logic stress-list crossings images flow check-flow pa_ctrl-image datasheet-plots waveforms model-records clean
+.PHONY: sim test layout extract model logic stress-list crossings images flow check-flow pa_ctrl-image datasheet-plots waveforms ramp-plots whole-ramp model-records clean
 
 # Main simulation: both ranges of the whole amplifier at the typical corner
 sim:
@@ -61,7 +61,7 @@ extract: layout
 	tclsh layout/merge_fingers.tcl build/extracted/switch.spice build/extracted/switch.merged.spice \
 		sg13_hv_nmos=10 sg13_lv_nmos=8
 	tclsh layout/merge_fingers.tcl build/extracted/casc_bias.spice build/extracted/casc_bias.merged.spice
-	tclsh layout/merge_fingers.tcl build/extracted/ramp.spice build/extracted/ramp.merged.spice sg13_lv_pmos=20
+	tclsh layout/merge_fingers.tcl build/extracted/feed_ramp.spice build/extracted/feed_ramp.merged.spice sg13_lv_pmos=20
 
 # Crossings of the supply, temperature and passive ranges, outside CI. The slow and cold
 # corner is repeated beside them. Results are recorded in doc/crossings.md.
@@ -125,6 +125,17 @@ $(PLOT_PYTHON):
 
 # Curves of the Verilog-A model against supply and temperature, from its records
 RECORDS = doc/model_records.csv
+# The burst's envelope and spectrum at tt, from tb_ramp, outside CI
+ramp-plots: extract model $(PLOT_PYTHON)
+	signoff sim signoff/abitx.toml tb_ramp --corner tt --at vdd=1.2 --samples 0 --out build/ramp_plots
+	$(PLOT_PYTHON) doc/plots/ramp.py build/ramp_plots/spec/tb_ramp/tt_vdd_1.2/envelope.txt \
+		doc/images/ramp_envelope_tt.png doc/images/ramp_spectrum_tt.png
+
+# One whole ramp of the amplifier on transistors at tt and 1.32 V, outside CI (about two
+# hours). The result is recorded in doc/ramp.md.
+whole-ramp: extract model
+	signoff sim sweeps/whole_ramp.toml tb_ramp_whole --corner tt --at vdd=1.32 --samples 0 --out build/whole_ramp
+
 datasheet-plots: $(PLOT_PYTHON)
 	$(PLOT_PYTHON) doc/plots/curves.py $(RECORDS) doc/images
 

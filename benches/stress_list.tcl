@@ -45,7 +45,7 @@ proc read_subckts {path} {
 }
 
 set subckts {}
-foreach block {abitx inbuf driver switch casc_bias outcaps ramp} {
+foreach block {abitx inbuf driver switch casc_bias outcaps feed_ramp} {
     set path [file join $root circuits $block.sp]
     if {![file exists $path]} { puts stderr "missing netlist: $path"; exit 1 }
     set subckts [dict merge $subckts [read_subckts $path]]

@@ -1,6 +1,6 @@
 ramp block on the stage's feed, one 100 us burst into the Verilog-A model
 
-.include circuits/ramp.sp
+.include circuits/feed_ramp.sp
 
 * BURST
 * pa_ctrl raises en and ramp on one clock edge, lowers ramp 100 us later, and lowers en
@@ -40,7 +40,7 @@ venable enable_step vss pwl(0 0 {t_rise-50p} 0 {t_rise+50p} {vdd} {t_en_off-50p}
 xenable en enable_step logic vss sg13g2_buf_1
 
 * RAMP BLOCK AND FEED BOND
-xdut ramp feed_in feed vdd vss ramp
+xdut ramp feed_in feed vdd vss feed_ramp
 vfeed_sense feed feed_bond 0
 lb_feed feed_bond feed_b 1n
 rb_feed feed_b feed_board 0.1
@@ -171,6 +171,12 @@ if amplitude_at_en ge 0 and t_down gt t_fall and t_down lt t_en_off
 else
   echo the carrier is not down before en falls
 end
+
+* ENVELOPE FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+let amplitude_v = amplitude
+wrdata envelope.txt amplitude_v
 
 * SPLATTER
 * The whole burst, from ramp's rise to en's fall, against the band.

@@ -1,6 +1,6 @@
 ramp block alone: header on-resistance with the gates at full ramp
 
-.include circuits/ramp.sp
+.include circuits/feed_ramp.sp
 
 * SUPPLY, RAMP AND LOAD
 * 17 mA out of feed, the high range's feed current, with ramp held high so that both gates
@@ -9,7 +9,7 @@ vsupply vdd 0 {vdd}
 vfeed_in vdd feed_in 0
 vramp ramp 0 {vdd}
 iload feed 0 17m
-xdut ramp feed_in feed vdd 0 ramp
+xdut ramp feed_in feed vdd 0 feed_ramp
 
 .control
 set num_threads=1

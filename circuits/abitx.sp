@@ -5,7 +5,7 @@ xdriver buffered en range_hi g_hi g_lo pump pumpb vq vdd vss driver
 xswitch g_hi g_lo cg_hi cg_lo drain vss switch
 xcbias cg_hi cg_lo drain pump pumpb en range_hi vdd vss casc_bias
 xoutcaps drain tank trap vss outcaps
-xramp ramp feed_in feed vdd vss ramp
+xramp ramp feed_in feed vdd vss feed_ramp
 
 * SUPPLY DECOUPLING
 * The 1 nH supply bond cannot follow the switch edges, so 20 pF of cmim holds vdd through them.

@@ -282,3 +282,85 @@ names the sign-off run.
        input buffer. The turn-on is taken at the lv threshold that a fixture in tb_pa
        measures at the corner.
      - README; tb_driver, tb_cbias; tb_pa and the turn-on test
+
+
+Review of the ramp plan
+-----------------------
+
+The ramped power-up and power-down changed the architecture: a header of two lv PMOS in
+series now sits between a new feed_in pin and the stage's feed, its gates slewed by a
+mirrored current, and pa_ctrl holds en high until the ramp is down. The plan was reviewed
+before the block was built, by a reviewer who got only the specification and the plan. The
+reviewer ran the header alone from the kit's models, with an ideal gate current and a
+70 ohm load. Each finding below was then run on the block as built (tb_ramp on the
+extracted ramp block, with the model's feed pin as its load, and tb_pa on the whole
+amplifier).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 25
+     - A fixed ramp-down of about 10 us ends before the carrier is down. With a linear
+       gate ramp the feed needed 9.4 to 15.1 us to fall to 1 percent, and en falling at
+       10 us cut it at 58 to 95 percent, about -38 dB of splatter.
+     - serious
+     - The built ramp slews the feed through a Miller capacitor, so the fall takes 2.5 to
+       3.4 us (10 to 90 percent) and the carrier is below 0.1 percent 7.1 us after ramp
+       falls at ss. pa_ctrl holds en for 600 clocks (12 us), which leaves 29 percent of
+       the time over at ss. tb_ramp drives the model's en with pa_ctrl's timing from the
+       generated sequence, so any carrier left when en falls enters the splatter.
+     - ramp_down_margin (at least 30 percent); splatter
+   * - 26
+     - A weak bleed cannot hold the feed near zero against the header's leakage (6 to
+       13 uA at ff and 85 C): a 100 kohm bleed leaves the idle feed at 0.54 V, and the
+       next en then empties the board capacitor through the stage as a carrier pulse.
+     - serious
+     - The bleed is an hv nmos switched on by the header's top gate, on whenever the
+       header is off. tb_ramp reads the idle feed before the burst at 0.06 mV at tt.
+     - tb_ramp (feed_idle_mv printed)
+   * - 27
+     - The splatter row takes the amplitude from the model, which is zero below the knee,
+       while en keys the driver hard at zero feed. A feed-through of -24 dBc (hand
+       estimate) would add about -54 dB of splatter.
+     - serious
+     - Run on transistors: the whole amplifier with the feed held at zero and en high gave
+       -40.5 dBm at the load at tt in the high range, -50 dBc of the full carrier, which
+       adds less than -79 dB. The ramp levels of tb_model print the feed-through at every
+       corner.
+     - tb_model (feedthrough_dbc)
+   * - 28
+     - A planted fault of the gate capacitor at a tenth escapes both rows, because the
+       header's own gate charge sets much of the slew.
+     - serious
+     - The fault is the reference resistor at a tenth of its length (2 of its 20
+       segments), which scales every gate current. In a run of the fault at tt the rise
+       read 0.37 us, the fall 0.55 us and the splatter -39 dB.
+     - tests/faults/ramp_reference_length.patch, caught by ramp_rise
+   * - 29
+     - The stress rows never see the header's devices, because the static levels run it
+       fully on.
+     - minor
+     - tb_ramp reads every device of the ramp block through a whole burst at 1.32 V at
+       every corner, and the macro's stress lists now include them.
+     - ramp_vds_lv, ramp_vds_hv, ramp_vdg_hv; the stress rows of tb_pa
+   * - 30
+     - The loss budget leaves out the two new bond wires, and the plan quotes no
+       efficiency or PAE margins.
+     - minor
+     - The header and the bond wires cost 0.10 dB of output power and 1.7 points of drain
+       efficiency at tt, and 0.08 dB and 0.9 points at ss, in tb_pa runs of the extracted
+       core. The worst rows stay above 7.4 dBm, 59 percent and 42 percent.
+     - pout_hi, de_hi, pae_hi
+   * - 31
+     - The static-level runs could add 24 whole-amplifier transients, more than CI's
+       180 core-minutes allow.
+     - minor
+     - One transient per corner steps the feed through its levels, after a warm-up at a
+       coarse step that is not read.
+     - CI time printed by .ci/run

@@ -1,4 +1,4 @@
-load ramp -silent
+load feed_ramp -silent
 
 # HELPERS
 
@@ -466,5 +466,5 @@ tag down metal4 45.8 [expr {$y_n + 4}] 46.2 [expr {$y_n + 5}]
 tag sink metal4 111.8 [expr {$y_n + 4}] 112.2 [expr {$y_n + 5}]
 
 select top cell
-gds write ramp.gds
+gds write feed_ramp.gds
 quit -noprompt

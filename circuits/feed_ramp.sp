@@ -1,4 +1,4 @@
-.subckt ramp ramp feed_in feed vdd vss
+.subckt feed_ramp ramp feed_in feed vdd vss
 
 * HEADER
 * Two lv devices in series, so that with the header off each holds about half the supply.
@@ -49,4 +49,4 @@ xnkeep gate_bottom nbias vss vss sg13_lv_nmos w=0.5u l=6u                 ; abou
 * between bursts and draws nothing at full power.
 xbleed feed gate_top vss vss sg13_hv_nmos w=10u l=0.45u ng=2   ; 5 mV on feed with the 12 uA of leakage at ff, 85 C
 
-.ends ramp
+.ends feed_ramp
