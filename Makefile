@@ -53,15 +53,17 @@ build/layout/%.gds: layout/%.tcl layout/resistor_markers.py
 
 # Extracted core: Magic writes one device per finger, which makes a whole-amplifier run
 # about ten times slower, so parallel fingers are merged back into the drawn units. The
-# switch's devices are drawn as units of 10 hv and 8 lv fingers, the ramp block's header
-# as units of 20 lv fingers, and the other blocks' as one unit each.
+# switch's devices are drawn as units of 10 hv and 8 lv fingers, and the other blocks' as one
+# unit each. The ramp block's header is drawn as units of 20 fingers but merged into one device
+# for each of its two halves, as in the schematic. It sits in the DC feed, and its 68 units
+# made a whole-amplifier run about half as long again.
 extract: layout
 	signoff extract signoff/pa_core.toml $(BLOCKS) -D extracted= --out build/signoff/extract
 	tclsh layout/merge_fingers.tcl build/extracted/driver.spice build/extracted/driver.merged.spice
 	tclsh layout/merge_fingers.tcl build/extracted/switch.spice build/extracted/switch.merged.spice \
 		sg13_hv_nmos=10 sg13_lv_nmos=8
 	tclsh layout/merge_fingers.tcl build/extracted/casc_bias.spice build/extracted/casc_bias.merged.spice
-	tclsh layout/merge_fingers.tcl build/extracted/feed_ramp.spice build/extracted/feed_ramp.merged.spice sg13_lv_pmos=20
+	tclsh layout/merge_fingers.tcl build/extracted/feed_ramp.spice build/extracted/feed_ramp.merged.spice
 
 # Crossings of the supply, temperature and passive ranges, outside CI. The slow and cold
 # corner is repeated beside them. Results are recorded in doc/crossings.md.
