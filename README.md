@@ -7,10 +7,12 @@ abitx is a 433.92 MHz class E power amplifier macro on IHP SG13G2 for the transm
 ```
             +------------------------- abitx (macro) ---------------------------+
  rf_in -->--| inbuf --> driver --+--> g_hi --> lv switch / hv cascode --+       |
-            |   |                +--> g_lo --> lv switch, rppd / hv ----+--> drain --> L_feed --> VDD
+            |   |                +--> g_lo --> lv switch, rppd / hv ----+--> drain --> L_feed --+
  en    -->--|   |                +--> pump clocks --> casc_bias (lift, |   \--> C0 --> tank --> L0 --> L-match --> 50 ohm
  range -->--|   |                                     clamp, gating) ---+   \--> C2 --> trap --> L2 --> vss
-            |   +-- quiet rail (switched rppd and cmim) for inbuf and driver         |
+            |   +-- quiet rail (switched rppd and cmim) for inbuf and driver         |          |
+ ramp  -->--| feed_ramp: gate current --> two lv pmos in series, feed_in --> feed ----|--> C_feed (board)
+ feed_in ->-|                                                                         |
             +---------------------------------------------------------------------+
 ```
 
@@ -21,9 +23,10 @@ abitx is a 433.92 MHz class E power amplifier macro on IHP SG13G2 for the transm
 | switch | g_hi g_lo cg_hi cg_lo drain vss | high segment 400u lv under 1600u hv with 2.5 pF on the mid node, low segment 120u lv and about 25 ohm of rppd under 1000u hv | yes |
 | casc_bias | cg_hi cg_lo drain pump pumpb en range_hi vdd vss | rhigh floor from VDD, cross-coupled doubler with 1 pF flying caps, precharge of the lift and both gate banks while disabled, hv and lv diode clamp that runs only while the pump does, gate banks of 15.4 pF and 5.1 pF, 54 fF coupling from the drain, range gating that pulls cg_hi to vss only while en is high in the low range | yes |
 | outcaps | drain tank trap vss | series tank capacitor C0, trap capacitor C2, shunt trim | no |
-| abitx | rf_in en range_hi drain tank trap vdd vss | the macro, with 20 pF of supply decoupling | no |
-| network | drain tank trap vdd vss rf_in out feed_board vdd_board rf_board gnd | board models: L_feed, L0, L2, L-match with Q = 30, 1 nH bond wires | board |
-| pa_ctrl | clk rst_n en_req range_req en range_hi | rtl/pa_ctrl.sv: two-flop synchronisers, range loaded one clock after the synchronised en_req is first seen, en RANGE_SETUP clocks later (one), range held while en is high | flow |
+| feed_ramp | ramp feed_in feed vdd vss | header of two 6800u lv pmos in series on the stage's feed, its top gate slewed by about 6.5 uA into a 15.4 pF Miller capacitor to feed, the bottom gate one hv threshold below through a follower, a resistor-biased mirror reference, an hv bleed that holds feed at zero while the header is off | yes |
+| abitx | rf_in en range_hi ramp drain tank trap feed_in feed vdd vss | the macro, with 20 pF of decoupling on vdd and on feed_in | no |
+| network | drain tank trap feed_in feed vdd vss rf_in out feed_board vdd_board rf_board gnd | board models: L_feed, L0, L2, L-match with Q = 30, C_feed (1 nF 0402 at the foot of L_feed), 1 nH bond wires | board |
+| pa_ctrl | clk rst_n en_req range_req en range_hi ramp | rtl/pa_ctrl.sv: two-flop synchronisers, range loaded one clock after the synchronised en_req is first seen, en and ramp RANGE_SETUP clocks later (one), ramp lowered first and en RAMP_DOWN clocks (600) later, range held while en is high | flow |
 
 In the high range both segments switch, and in the low range only the low one, with the high segment's lv gate and cascode gate at vss. While en is low both cascode gates rest on the precharged lift at VDD, whatever the range. The wires between the blocks are not drawn, so their estimated loads stay in circuits/wires.sp, which the benches instantiate beside the macro.
 
@@ -34,24 +37,53 @@ The cascode gates are lifted above VDD by the doubler, and the drain coupling is
 - The carrier may arrive before or after en rises, and it may stop and return while en is high. Once the carrier has been away for a few periods the driver holds the high segment off, and when the carrier returns the low segment and the pump run alone until the cascode lift is back. At ss the buffer's first pulse after en can come after that release, and the en rise is then held off the same way.
 - A burst may end by en falling or by the carrier stopping, at any phase. The high segment's on-time limit keeps the last pulse from winding up the feed inductor.
 - range_hi must be steady while en is high. pa_ctrl keeps it so.
+- ramp rises with en and must fall at least 12 us before en (pa_ctrl's RAMP_DOWN), so that the carrier is down when the stage stops. The board needs its capacitor at the foot of L_feed (1 nF). A much larger one slows the ramp with the stage's DC load.
 
 ## Drawn core
 
-Each block is one Magic Tcl script in layout/, run by `make layout`. The scripts place the kit's generator cells and wire them by coordinates. The switch draws both segments' hv fingers in one row of 26 units of 10 fingers (16 high, 10 low, interleaved, dummies at both ends), and its lv fingers in one row of 13 units of 8 fingers. The doubler's pairs, flying capacitors and pump resistors in the cascode bias are mirrored about one axis. Every port and every net that a bench probes carries a label in the block's top cell.
+Each block is one Magic Tcl script in layout/, run by `make layout`. The scripts place the kit's generator cells and wire them by coordinates. The switch draws both segments' hv fingers in one row of 26 units of 10 fingers (16 high, 10 low, interleaved, dummies at both ends), and its lv fingers in one row of 13 units of 8 fingers. The doubler's pairs, flying capacitors and pump resistors in the cascode bias are mirrored about one axis. The ramp block draws each half of its header as 34 units of 20 fingers in rows A B B A, with dummies at the row ends, under its twelve Miller capacitor units. Every port and every net that a bench probes carries a label in the block's top cell.
 
 | Block | Size | Wiring capacitance | Block row | Worst, extracted |
 |---|---|---|---|---|
 | driver | 180 x 187 um | 731 fF | 20 to 80 percent edge at g_hi into the switch, fed through the input buffer, at most 120 ps | 88.2 ps at ss |
 | switch | 261 x 54 um | 1516 fF | on-resistance at 20 mA, at most 4 ohm | 3.52 ohm at ff, 3.88 ohm at ff and 1.08 V |
 | casc_bias | 260 x 112 um | 477 fF | cascode lift above VDD, clocked by the driver's pump stage, at least 100 mV; both gates within 30 mV of VDD after the shortest time with en low | 124 mV at ff; 7.3 mV at ss |
+| feed_ramp | 258 x 160 um | 6951 fF | header on-resistance at 17 mA with both gates at full ramp, at most 0.8 ohm | RESULT_RAMP_RON |
 
 ![driver](doc/images/driver.png)
 ![switch](doc/images/switch.png)
 ![cascode bias](doc/images/casc_bias.png)
+![ramp block](doc/images/feed_ramp.png)
 
 The pictures are made from the built GDS by layout/render.py (`make images`).
 
-Magic's extraction gives one device per finger, which made a whole-amplifier run about ten times slower. `make extract` therefore merges parallel fingers back into the drawn units (layout/merge_fingers.tcl), and signoff checks that the merged netlist matches the schematic and holds at least half of Magic's capacitance. The finger count matters to the kit's models. In tb_pa at ss and 1.32 V, on an earlier version of the circuit with only the switch drawn, the finger-by-finger netlist gave 10.08 dBm, 61.4 percent drain efficiency and a step of 8.46 dB, the switch merged into its drawn units 10.10 dBm, 60.6 percent and 8.32 dB, and the switch merged into single devices 10.01 dBm, 56.4 percent and 8.03 dB. The drawn units are used.
+Magic's extraction gives one device per finger, which made a whole-amplifier run about ten times slower. `make extract` therefore merges parallel fingers back into the drawn units (layout/merge_fingers.tcl), and signoff checks that the merged netlist matches the schematic and holds at least half of Magic's capacitance. The finger count matters to the kit's models. In tb_pa at ss and 1.32 V, on an earlier version of the circuit with only the switch drawn, the finger-by-finger netlist gave 10.08 dBm, 61.4 percent drain efficiency and a step of 8.46 dB, the switch merged into its drawn units 10.10 dBm, 60.6 percent and 8.32 dB, and the switch merged into single devices 10.01 dBm, 56.4 percent and 8.03 dB. The drawn units are used. The ramp block's header is the exception: it sits in the DC feed, and it is merged into one device for each half, as in its schematic, because its 68 units made every whole-amplifier run about half as long again.
+
+## Ramp
+
+A burst ramps its carrier up and down instead of keying it, so that its spectrum stays inside the 433.05 to 434.79 MHz band. The ramp block (circuits/feed_ramp.sp) is a header on the stage's DC feed, between the feed_in pin and the feed pin that a bond wire takes to C_feed at the foot of L_feed. The class E carrier follows the feed, so the header sets the envelope, and the driver and the cascode bias run at full strength from en onwards.
+
+- The header is two lv pmos in series, because one lv device would hold the whole supply with the header off and the feed at zero. The bottom gate follows the top gate one hv threshold lower, so the off-state voltage splits between them. An hv pmos would need 6 to 14 times the width for the same on-resistance.
+- The top gate is slewed by a mirrored current of about 6.5 uA at tt into a 15.4 pF Miller capacitor to feed, so the feed rises and falls at a rate set by current over capacitance, soft at the threshold and in triode. The current comes from a 510 kohm rppd reference.
+- An hv nmos bleed holds the feed at zero whenever the top gate is high, against the header's leakage (12 uA at ff and 85 C).
+- The header and the two new bond wires cost RESULT_LOSS.
+
+The other benches hold ramp high from the start, so the header is fully on and every event runs at full power, the state that the ramp reaches a few us after en. tb_ramp runs the ramp itself: the extracted ramp block with the Verilog-A model's feed pin as its DC load (the model draws the stage's feed current for the present feed voltage), C_feed and the bond wires, through one burst with pa_ctrl's timing from benches/sequence.sp (ramp high for 100 us, en low 12 us after ramp falls). The carrier amplitude at the load is the model's, from its p_load, with the model's defaults (the fit at tt) at every corner. tb_ramp measures the envelope's 10 to 90 percent rise and fall (benches/measure/envelope_edges.ctl), the share of the burst's energy outside the band (benches/measure/splatter.ctl, an FFT of the envelope), the time left when the carrier is down to 0.1 percent, and the block's own device voltages at 1.32 V. Both measurements are tested on known answers (tests/cases/splatter.sp, tests/cases/envelope_edges.sp).
+
+RESULT_RAMP_TABLE
+
+The stage's own stress and output power through a ramp rest on one argument: the ramp's edges last microseconds against a carrier period of 2.3 ns and a network that settles in tens of ns, so every carrier cycle in a ramp is the steady state at that feed level. RESULT_LEVELS
+
+With the feed held at zero and en high, the carrier at the load is -40.5 dBm at tt in the high range (a scratch run of tb_pa with the board feed at 0 V), 50 dB below full power, so the en edges at the ends of a burst add less than -79 dB of splatter.
+
+`make whole-ramp` runs the whole amplifier on transistors at tt and 1.32 V through one ramp-up and ramp-down (benches/tb_ramp_whole.sp, outside CI). RESULT_WHOLE
+
+`make ramp-plots` draws the burst's envelope and spectrum at tt from tb_ramp:
+
+![Burst envelope](doc/images/ramp_envelope_tt.png)
+![Burst spectrum](doc/images/ramp_spectrum_tt.png)
+
+The planted fault tests/faults/ramp_reference_length.patch draws the reference resistor with 2 of its 20 segments, a tenth of its value. In a run at tt the rise read 0.37 us and the splatter -39 dB, and the row ramp_rise catches it.
 
 ## Verilog-A model
 
@@ -95,13 +127,13 @@ tb_model_step runs the switch alone and takes the stage from the model's default
 
 ## Control logic
 
-rtl/pa_ctrl.sv samples en_req and range_req through two flops each. One clock after it first sees the synchronised en_req high it loads range_hi, and RANGE_SETUP clocks later (one, 20 ns at 50 MHz) it raises en. range_hi is held while en is high, and reset (rst_n low, asynchronous) gives en = 0 and range_hi = 0. A range request and an enable request made in the same cycle may reach the logic a cycle apart, and the extra clock before the load covers that. The shortest time with en low between two bursts is 2 + RANGE_SETUP clocks (60 ns).
+rtl/pa_ctrl.sv samples en_req and range_req through two flops each. One clock after it first sees the synchronised en_req high it loads range_hi, and RANGE_SETUP clocks later (one, 20 ns at 50 MHz) it raises en and ramp together. When the synchronised en_req falls, ramp falls on the next clock and en RAMP_DOWN clocks later (600, 12 us), whatever en_req does in the meantime, so the amplifier runs until the carrier is down. A request that returns in a ramp-down starts the next burst through the usual sequence once en has fallen. range_hi is held while en is high, and reset (rst_n low, asynchronous) gives en = 0, ramp = 0 and range_hi = 0. A range request and an enable request made in the same cycle may reach the logic a cycle apart, and the extra clock before the load covers that. The shortest time with en low between two bursts is 2 + RANGE_SETUP clocks (60 ns).
 
-The benches take this sequence from benches/sequence.sp, which benches/sequence.tcl writes from RANGE_SETUP in the RTL and the clock period in flow/pa_ctrl.sdc. `.ci/run` fails when the file is stale. The cascode bias precharges both gates while en is low, so one clock of setup is enough: tb_cbias_start starts from a low-range burst, holds en low for the shortest time, loads the range one setup time before en, and times the settling from there.
+The benches take this sequence from benches/sequence.sp, which benches/sequence.tcl writes from RANGE_SETUP and RAMP_DOWN in the RTL and the clock period in flow/pa_ctrl.sdc. `.ci/run` fails when the file is stale. The cascode bias precharges both gates while en is low, so one clock of setup is enough: tb_cbias_start starts from a low-range burst, holds en low for the shortest time, loads the range one setup time before en, and times the settling from there.
 
 | Bench | What it does |
 |---|---|
-| logic_bench | pa_ctrl in Icarus through ngspice's d_cosim, driving the Verilog-A model: eight bursts with both requests in one cycle in each range, the range request a cycle before and after the enable request, a range request while enabled, a reset in a burst, and an enable request that drops for one clock; 62 checks of the sequence (the setup clocks before each en and the shortest time with en low among them) and of each burst's power against the model in the requested range (benches/logic_bench.sp) |
+| logic_bench | pa_ctrl in Icarus through ngspice's d_cosim, driving the Verilog-A model: twelve bursts with both requests in one cycle in each range, the range request a cycle before and after the enable request, a range request while enabled, a reset in a burst, an enable request that drops for one clock, en_req falling in a ramp-up, en_req and range_req changing in a ramp-down, and a reset in a ramp-down; 157 checks of the sequence (the setup clocks before each en, ramp rising with en, ramp falling on the third edge after en_req drops and en exactly RAMP_DOWN clocks later, ramp never high with en low, the shortest time with en low) and of each burst's power against the model in the requested range (benches/logic_bench.sp) |
 | logic_reset | pa_ctrl in Icarus with unknown and random requests before and during reset, counting x and z outputs after it (benches/logic_reset.tcl) |
 | logic_flow | the kit's stock OpenROAD flow (flow/pa_ctrl.tcl, flow/config.mk) to a routed and filled 100 x 100 um block with a 20 ns clock, then OpenSTA on the routed design with the slow and the fast Liberty, one at a time, with a 5 % derate on cells and nets |
 
@@ -191,6 +223,8 @@ make check-flow   # tests of how the flow script reads its figures
 make model-records    # tb_model at three corners and the model's records, outside CI
 make datasheet-plots  # the model's curves in doc/images, in a virtual environment with matplotlib
 make waveforms        # the waveforms at tt of doc/images/waveforms_tt.png, outside CI
+make ramp-plots       # the burst's envelope and spectrum at tt in doc/images, outside CI
+make whole-ramp       # one whole ramp of the amplifier on transistors at tt and 1.32 V, outside CI
 make pa_ctrl-image    # the picture of the routed pa_ctrl
 ```
 
@@ -218,16 +252,18 @@ The largest parts are tb_pa (fourteen whole-amplifier runs, with the fast corner
 | tb_carrier_enable | device stress through stops at 180 and 90 deg with their restores, and an en toggle with the shortest time with en low |
 | tb_carrier_gap | device stress through a restore after a 1.04 us gap and one after a 28 ns gap |
 | tb_carrier_late | device stress with the carrier first arriving 1.04 us after en |
+| tb_ramp | the ramp block with the model's feed pin as its load through one 100 us burst: rise and fall of the carrier amplitude, splatter outside the band, time left when the carrier is down, header loss, idle current and the block's device stress |
 | tb_switch | the switch alone: on-resistance in both ranges and off-state drain capacitance |
 | tb_driver | the driver fed through the input buffer, into the switch, with the cascode bias on its pump stage: edges and duty at g_hi |
 | tb_cbias | the cascode bias with the switch's gates as load, clocked by the driver's pump stage on the quiet rail: lift above VDD |
 | tb_cbias_precharge | the cascode bias alone after a low-range burst: both gates' distance from VDD after the shortest time with en low |
+| tb_ramp_core | the ramp block alone: the header's on-resistance at 17 mA with both gates at full ramp |
 | tb_model | the model fitted to the switch and the whole amplifier at the corner, and its error against the transistors at 1.2 V |
 | tb_model_step | the model's range step with the switch fitted at the corner and the stage at the model's defaults |
 | logic_bench, logic_reset, logic_flow | pa_ctrl's self-checking bench around the model, its reset test and its flow |
 | test_* | known answers for each measurement of the benches (tests/cases/, doc/measurements.md) |
 
-benches/harness.sp holds the supplies, control, macro and board lines that the whole-amplifier benches share, and benches/sequence.sp the control timing of pa_ctrl. The carrier benches bound the time step with benches/step_limit.va (compiled by `make model`): 5 ps while the carrier runs and for 30 ns after it stops, 100 ps through idle stretches, where nothing peaks. tb_carrier_enable and tb_carrier_gap start up exactly as tb_carrier does, so they run that start-up at 20 ps without saving it, and read from ten periods before their first stop. tb_carrier reads the start-up at 5 ps. benches/stress_devices.sp lists the terminals of every lv and hv device of the macro and is written by benches/stress_list.tcl from the circuits. The measurements that the benches compute themselves (harmonics, frequency, device stress, event peaks, settling, loop margin, turn-on) are each one file in benches/measure/, included by the bench and by its known-answer test deck in tests/cases/ (doc/measurements.md). The planted faults in tests/faults/ tie the precharge gate to vdd (caught by cbias_precharge in signoff/pa_core.toml), put the tank capacitor's plate on vss (caught by function_tt), draw the low segment's rppd at twice its length (caught by model_step), load range_hi on the clock that first sees en_req (caught by logic_bench) and leave out the vias of the low segment's lv drains (caught by LVS of the switch).
+benches/harness.sp holds the supplies, control, macro and board lines that the whole-amplifier benches share, and benches/sequence.sp the control timing of pa_ctrl. The carrier benches bound the time step with benches/step_limit.va (compiled by `make model`): 5 ps while the carrier runs and for 30 ns after it stops, 100 ps through idle stretches, where nothing peaks. tb_carrier_enable and tb_carrier_gap start up exactly as tb_carrier does, so they run that start-up at 20 ps without saving it, and read from ten periods before their first stop. tb_carrier reads the start-up at 5 ps. benches/stress_devices.sp lists the terminals of every lv and hv device of the macro and is written by benches/stress_list.tcl from the circuits. The measurements that the benches compute themselves (harmonics, frequency, device stress, event peaks, settling, loop margin, turn-on, envelope edges, splatter) are each one file in benches/measure/, included by the bench and by its known-answer test deck in tests/cases/ (doc/measurements.md). The planted faults in tests/faults/ tie the precharge gate to vdd (caught by cbias_precharge in signoff/pa_core.toml), put the tank capacitor's plate on vss (caught by function_tt), draw the low segment's rppd at twice its length (caught by model_step), load range_hi on the clock that first sees en_req (caught by logic_bench), draw the ramp block's reference resistor at a tenth of its length (caught by ramp_rise) and leave out the vias of the low segment's lv drains (caught by LVS of the switch).
 
 ## Open items
 

@@ -1,9 +1,9 @@
 # abitx datasheet
 
-abitx is a 433.92 MHz class E power amplifier macro on IHP SG13G2 for the transmit path of a sensor-node microcontroller. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C and delivers at least 7 dBm into 50 ohm in its high range, and about 8 dB less in its low range. The switch is an sg13_lv device under an sg13_hv cascode whose gate is lifted above VDD by a clocked doubler, so that the two devices share the drain's peak. A self-biased input buffer takes a 0 dBm carrier from 50 ohm, a tapered driver switches the stack, and a small state machine, pa_ctrl, sequences the enable and the range from the microcontroller's requests. The inductors and the L-match are off chip.
+abitx is a 433.92 MHz class E power amplifier macro on IHP SG13G2 for the transmit path of a sensor-node microcontroller. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C and delivers at least 7 dBm into 50 ohm in its high range, and about 8 dB less in its low range. The switch is an sg13_lv device under an sg13_hv cascode whose gate is lifted above VDD by a clocked doubler, so that the two devices share the drain's peak. A self-biased input buffer takes a 0 dBm carrier from 50 ohm, a tapered driver switches the stack, and a header on the stage's DC feed ramps the carrier up and down over a few microseconds, so that a burst's spectrum stays inside the 433.05 to 434.79 MHz band. A small state machine, pa_ctrl, sequences the enable, the range and the ramp from the microcontroller's requests. The inductors and the L-match are off chip.
 
 Every figure below names its source:
-- **extracted**: the transistor circuit with the driver, the switch and the cascode bias from their extracted layout (capacitance only), and the input buffer, output capacitors and wires from their schematic and estimated loads;
+- **extracted**: the transistor circuit with the driver, the switch, the cascode bias and the ramp block from their extracted layout (capacitance only), and the input buffer, output capacitors and wires from their schematic and estimated loads;
 - **model**: the Verilog-A model (model/abitx.va) with the parameters that tb_model fitted at that corner;
 - **flow** and **Icarus**: pa_ctrl after the kit's OpenROAD flow, and in simulation.
 
@@ -18,10 +18,13 @@ Unless a figure says otherwise, the extracted, flow and Icarus figures come from
 | rf_in | input | carrier, 433.92 MHz, 0 dBm available from 50 ohm, AC coupled on chip |
 | en | input | enable, CMOS level on the VDD domain, active high |
 | range_hi | input | range select, high for the high range; must be steady while en is high |
+| ramp | input | ramp request, CMOS level on the VDD domain; high ramps the carrier up, low ramps it down |
 | drain | output | switch drain, to the DC feed inductor and the pad |
 | tank | output | series tank capacitor, to L0 |
 | trap | output | second harmonic trap capacitor, to L2 |
-| vdd | supply | 1.08 to 1.32 V |
+| feed_in | supply | the output stage's supply, 1.08 to 1.32 V, into the ramp block's header |
+| feed | output | the header's output, to the board capacitor at the foot of L_feed |
+| vdd | supply | 1.08 to 1.32 V, input buffer, driver, cascode bias and the ramp's bias |
 | vss | ground | four bond wires |
 
 ### pa_ctrl
@@ -34,8 +37,9 @@ Unless a figure says otherwise, the extracted, flow and Icarus figures come from
 | range_req | input | range request; synchronised by two flops |
 | en | output | to abitx en |
 | range_hi | output | to abitx range_hi |
+| ramp | output | to abitx ramp |
 
-pa_ctrl loads range_hi one clock after it first sees the synchronised en_req high and raises en RANGE_SETUP clocks later (one clock, 20 ns). Between two bursts en stays low for at least 2 + RANGE_SETUP clocks (60 ns). While en is high range_hi is held, and a new range request waits for the next burst. When en_req falls, en falls one clock after the synchroniser.
+pa_ctrl loads range_hi one clock after it first sees the synchronised en_req high and raises en and ramp together RANGE_SETUP clocks later (one clock, 20 ns). When en_req falls, ramp falls one clock after the synchroniser, and en follows RAMP_DOWN clocks later (600 clocks, 12 us), so the stage runs until the carrier is down. An en_req that returns during the ramp-down does not cut it short. Between two bursts en stays low for at least 2 + RANGE_SETUP clocks (60 ns). While en is high range_hi is held, and a new range request waits for the next burst.
 
 ## Operating conditions
 
@@ -56,14 +60,15 @@ The board network that every bench uses, with Q = 30 on each inductor and on the
 
 | Element | Between | Value |
 |---|---|---|
-| L_feed | supply to drain | 30 nH |
+| L_feed | feed to drain | 30 nH |
+| C_feed | foot of L_feed to ground | 1 nF, 0402 (0.1 ohm ESR, 0.5 nH mounted ESL) |
 | L0 | tank to the match | 82.4 nH |
 | L2 | trap to ground | 22.1 nH |
 | C_m | match to ground | 3.31 pF |
 | L_m | match to the 50 ohm load | 11.6 nH |
 | C0 (on chip) | drain to tank | 1.73 pF cap_cmim |
 | C2 (on chip) | drain to trap | 1.44 pF cap_cmim |
-| Supply decoupling (on chip) | vdd to vss | 4 x 5 pF cap_cmim |
+| Supply decoupling (on chip) | vdd to vss, and feed_in to vss | 4 x 5 pF cap_cmim each |
 
 ## Electrical characteristics
 
@@ -134,7 +139,7 @@ Every limit of the specification is held in steady operation and through every c
 
 ## Model
 
-model/abitx.va is compiled by OpenVAF and uses only continuous-time operators. Its pins are en, range_hi, vdd, vss and out. It draws from vdd the current that its efficiency implies (output stage and driver) and drives out with the carrier behind 50 ohm, so that an external 50 ohm load receives its modelled output power.
+model/abitx.va is compiled by OpenVAF and uses only continuous-time operators. Its pins are en, range_hi, vdd, feed, vss and out. The stage runs from feed, the voltage that the ramp block sets, and the driver and the stack's gate drive from vdd. Each pin draws the current that the model gives it, and the model drives out with the carrier behind 50 ohm, so that an external 50 ohm load receives its modelled output power.
 
 | Parameter | Meaning | Default (tt fit) |
 |---|---|---|
@@ -168,5 +173,4 @@ The low range at the slow corner is the model's weak point (0.42 dB against the 
 - The transistors away from each corner's own temperature. The model's temperature curves rest on the switch's own temperature coefficients.
 - Mismatch other than eight fixed-seed samples at tt (range step and high-range power).
 - Wiring between the blocks, which is not drawn (estimated loads), inductance of the drawn core (capacitance is extracted, no resistance or inductance), and the inductors and match, which are lumped models with Q = 30.
-- Power-up splatter; a ramped power-up is later work.
 - pa_ctrl's routed GDS was not run through the kit's KLayout DRC, its timing uses one RC extraction for both corners, and no clock uncertainty is set.
