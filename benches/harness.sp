@@ -10,8 +10,10 @@ rsource carrier rf_board 50
 * en, range_hi and ramp come from standard cells on their own supply, as from the control
 * logic. ramp is high from the start, so the header is fully on and every event runs at full
 * power, the state that the ramp reaches a few us after en. tb_ramp runs the ramp itself.
+* ramp_on=0 (set by alterparam) turns the header off, for a bench that holds the feed itself.
+.param ramp_on=1
 vlogic logic vss {vdd}
-vramp ramp_step vss {vdd}
+vramp ramp_step vss {vdd*ramp_on}
 xenable en enable_step logic vss sg13g2_buf_1
 xrange range_hi range_step logic vss sg13g2_buf_1
 xramp ramp ramp_step logic vss sg13g2_buf_1
