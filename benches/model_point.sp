@@ -30,7 +30,7 @@ vrange range_step vss pwl(0 0 {t_range-50p} 0 {t_range+50p} {vdd*range})
 .control
 set num_threads=1
 
-save v(out) v(supply) i(vfeed) i(vchip)
+save v(out) v(xnetwork.feed_foot) i(l.xnetwork.lfeed) i(vchip)
 let periods = 20
 let t_start = t_stop - periods/f0
 option reltol=1e-3
@@ -51,21 +51,24 @@ let harmonic_to = t_stop
 let amp1 = harmonic_first
 let pout = amp1^2/(2*50)
 
-* SUPPLY
+* STAGE AND CHIP SUPPLY
+* The stage's feed is taken at the foot of L_feed and its current through L_feed, past the
+* header's drop.
+let feed_v = -1
 let i_feed = -1
 let i_chip = -1
-let v_supply = -1
-meas tran i_feed avg i(vfeed) from=$&t_start to=$&t_stop > /dev/null
+meas tran feed_v avg v(xnetwork.feed_foot) from=$&t_start to=$&t_stop > /dev/null
+meas tran i_feed avg i(l.xnetwork.lfeed) from=$&t_start to=$&t_stop > /dev/null
 meas tran i_chip avg i(vchip) from=$&t_start to=$&t_stop > /dev/null
-meas tran v_supply avg v(supply) from=$&t_start to=$&t_stop > /dev/null
 
-if amp1 > 0 and i_feed > 0 and i_chip > 0 and v_supply > 0
+if amp1 > 0 and feed_v > 0 and i_feed > 0 and i_chip > 0
   let pout_dbm = 10*log10(pout/1e-3)
-  let de_pct = 100*pout/(v_supply*i_feed)
+  let de_pct = 100*pout/(feed_v*i_feed)
   let i_feed_ma = i_feed*1e3
   let i_chip_ma = i_chip*1e3
   echo pout_dbm = $&pout_dbm
   echo de_pct = $&de_pct
+  echo feed_v = $&feed_v
   echo i_feed_ma = $&i_feed_ma
   echo i_chip_ma = $&i_chip_ma
 else

@@ -79,6 +79,7 @@ set params [dict create \
 # FIT OF THE STAGE AND THE DRIVER
 # With --step, the stage keeps the model file's defaults and only the stack is fitted.
 if {!$step_only} {
+    # The stage runs from the feed at the foot of L_feed, and its stack from the chip supply.
     set stage_points {}
     set chip_points {}
     foreach run $amplifier {
@@ -88,7 +89,8 @@ if {!$step_only} {
         }
         set r_stack [model_fit::stack_ohm [expr {$range ? $stack_hi : $stack_lo}] $vdd $corner_temp]
         set pout [expr {1e-3*10**([runs::figure $name pout_dbm]/10.0)}]
-        lappend stage_points [list $range $vdd $r_stack $pout [expr {[runs::figure $name de_pct]/100.0}]]
+        lappend stage_points [list $range [runs::figure $name feed_v] $r_stack $pout \
+            [expr {[runs::figure $name de_pct]/100.0}]]
         lappend chip_points [list $range $vdd [expr {1e-3*[runs::figure $name i_chip_ma]}]]
     }
     if {[catch {model_fit::stage_fit $stage_points $k_sw} stage]} {
@@ -108,10 +110,18 @@ set card ".model abitx abitx_model"
 dict for {name value} $params {
     append card " $name=[format %.6g $value]"
 }
-set model_supply [expr {$step_only ? $corner_vdd : $check_supply}]
+# The model's stage takes the feed that the transistors had at the foot of L_feed.
 set names {}
 foreach range {1 0} {
-    lappend names [runs::write_deck model_$range model_check.sp [list ".param range=$range" $card] \
+    set settings [list ".param range=$range" $card]
+    if {$step_only} {
+        set model_supply $corner_vdd
+    } else {
+        set model_supply $check_supply
+        set feed [runs::figure amplifier_[string map {. p} $check_supply]V_$range feed_v]
+        lappend settings ".param v_feed=$feed"
+    }
+    lappend names [runs::write_deck model_$range model_check.sp $settings \
         [list ".temp $corner_temp" ".param vdd=$model_supply"]]
 }
 runs::run_decks $names
