@@ -33,8 +33,8 @@ proc runs::setup {run_dir pdk} {
 }
 
 # DECKS
-# A deck of benches/ without its title line, its includes made absolute, the settings in
-# overrides appended after its own .param lines, and the model or the kit's netlists in front.
+# A deck of benches/ without its title line, its includes and $ROOT made absolute, the settings
+# in overrides appended after its own .param lines, and the model or the kit's netlists in front.
 # Blocks that signoff's netlist holds (the drawn core as extracted) are not included again.
 proc runs::skip_cells {netlist} {
     variable netlist_cells
@@ -55,16 +55,16 @@ proc runs::write_deck {name source overrides front} {
     close $channel
     set body {}
     foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include (circuits|benches)/(\S+)} $line -> folder file]} {
+        if {[regexp {^(\s*)\.include (circuits|benches)/(\S+)} $line -> indent folder file]} {
             if {$folder eq "circuits" && [file rootname $file] in $netlist_cells} {
                 continue
             }
-            set line ".include [file join $root $folder $file]"
+            set line "$indent.include [file join $root $folder $file]"
         }
         if {[string trim $line] eq ".end"} {
             continue
         }
-        lappend body $line
+        lappend body [string map [list {$ROOT} $root] $line]
     }
     set channel [open [file join $dir $name.sp] w]
     puts $channel $name

@@ -17,9 +17,13 @@ set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 
 # The fit takes the two ends of the supply range at the corner's temperature, and the
 # comparison is made at 1.2 V, where the fit runs the switch alone but never the whole
-# amplifier.
+# amplifier. The stage's feed levels run at the top supply. Three quarters and a quarter of
+# it join the fit, and the half is held out for the check at mid-ramp.
 set fit_supplies {1.08 1.32}
 set check_supply 1.2
+set level_supply 1.32
+set fit_levels {feed75 feed25}
+set check_level feed50
 set block_supplies {1.08 1.2 1.32}
 set block_temps {-40 27 85}
 set k_sw 1.365
@@ -40,6 +44,7 @@ proc kit_front {temp vdd} {
 set names {}
 set amplifier {}
 if {!$step_only} {
+    lappend names [runs::write_deck levels model_levels.sp {} [kit_front $corner_temp $level_supply]]
     foreach vdd [concat $fit_supplies $check_supply] {
         foreach range {1 0} {
             set name amplifier_[string map {. p} $vdd]V_$range
@@ -93,6 +98,12 @@ if {!$step_only} {
             [expr {[runs::figure $name de_pct]/100.0}]]
         lappend chip_points [list $range $vdd [expr {1e-3*[runs::figure $name i_chip_ma]}]]
     }
+    set r_stack [model_fit::stack_ohm $stack_hi $level_supply $corner_temp]
+    foreach level $fit_levels {
+        set pout [expr {1e-3*10**([runs::figure levels ${level}_pout_dbm]/10.0)}]
+        lappend stage_points [list 1 [runs::figure levels ${level}_feed_v] $r_stack $pout \
+            [expr {[runs::figure levels ${level}_de_pct]/100.0}]]
+    }
     if {[catch {model_fit::stage_fit $stage_points $k_sw} stage]} {
         runs::fail $stage
     }
@@ -124,6 +135,11 @@ foreach range {1 0} {
     lappend names [runs::write_deck model_$range model_check.sp $settings \
         [list ".temp $corner_temp" ".param vdd=$model_supply"]]
 }
+if {!$step_only} {
+    set feed [runs::figure levels ${check_level}_feed_v]
+    lappend names [runs::write_deck model_ramp model_check.sp [list ".param range=1" $card \
+        ".param v_feed=$feed"] [list ".temp $corner_temp" ".param vdd=$level_supply"]]
+}
 runs::run_decks $names
 
 # FIGURES
@@ -152,6 +168,26 @@ if {!$step_only} {
         lappend errors $error
     }
     puts "pout_error_db = [format %.4f [model_fit::worst_error $errors]]"
+
+    # MID-RAMP AND THE LEVELS' STRESS
+    set transistor [runs::figure levels ${check_level}_pout_dbm]
+    set model [runs::figure model_ramp pout_dbm]
+    set error [expr {$model - $transistor}]
+    puts "ramp_feed_v = [format %.4f [runs::figure levels ${check_level}_feed_v]]"
+    puts "ramp_pout_transistor_dbm = [format %.4f $transistor]"
+    puts "ramp_pout_model_dbm = [format %.4f $model]"
+    puts "ramp_pout_error_db = [format %.4f $error]"
+    puts "ramp_pout_abs_error_db = [format %.4f [model_fit::worst_error [list $error]]]"
+    foreach level {feed75 feed50 feed25 feed0} {
+        foreach figure {pout_dbm feed_v i_feed_ma} {
+            puts "levels_${level}_$figure = [runs::figure levels ${level}_$figure]"
+        }
+    }
+    set full [runs::figure amplifier_[string map {. p} $level_supply]V_1 pout_dbm]
+    puts "feedthrough_dbc = [format %.3f [expr {[runs::figure levels feed0_pout_dbm] - $full}]]"
+    foreach figure {vds_lv_max_v vds_hv_max_v vdg_hv_max_v} {
+        puts "ramp_$figure = [runs::figure levels $figure]"
+    }
 
     # fitted card for the records
     set channel [open [file join $dir model_card.sp] w]
