@@ -37,6 +37,8 @@ vrange range_step vss pwl(0 0 {t_range-50p} 0 {t_range+50p} {vdd*range})
 * pulls the header's gates down through the Miller capacitor far faster than the gate current
 * restores them. Run from three quarters down at tt, the header then carried 17 mA into the
 * held foot at a quarter and 127 mA at zero. A rising foot pushes the gates further off.
+* Note that the cascode lift settles more slowly than a level. At tt the rising levels read
+* 0.14 dB more power at a quarter of the supply, and a lift 47 mV higher, than falling ones.
 .param window_periods=10
 .param t_window={window_periods*period}
 .param t_move=10n
