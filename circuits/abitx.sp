@@ -14,11 +14,8 @@ xcdec2 vdd vss cap_cmim w=58u l=58u
 xcdec3 vdd vss cap_cmim w=58u l=58u
 xcdec4 vdd vss cap_cmim w=58u l=58u
 
-* FEED DECOUPLING
-* feed_in carries the stage's supply current into the header, so it gets the same 20 pF.
-xcfeed1 feed_in vss cap_cmim w=58u l=58u
-xcfeed2 feed_in vss cap_cmim w=58u l=58u
-xcfeed3 feed_in vss cap_cmim w=58u l=58u
-xcfeed4 feed_in vss cap_cmim w=58u l=58u
+* FEED_IN
+* No decoupling here. 20 pF on feed_in rang with its bond wire near 1 GHz and, through the
+* ground bounce, kept the stage switching on its own after a carrier stop at ff.
 
 .ends abitx

@@ -24,7 +24,7 @@ abitx is a 433.92 MHz class E power amplifier macro on IHP SG13G2 for the transm
 | casc_bias | cg_hi cg_lo drain pump pumpb en range_hi vdd vss | rhigh floor from VDD, cross-coupled doubler with 1 pF flying caps, precharge of the lift and both gate banks while disabled, hv and lv diode clamp that runs only while the pump does, gate banks of 15.4 pF and 5.1 pF, 54 fF coupling from the drain, range gating that pulls cg_hi to vss only while en is high in the low range | yes |
 | outcaps | drain tank trap vss | series tank capacitor C0, trap capacitor C2, shunt trim | no |
 | feed_ramp | ramp feed_in feed vdd vss | header of two 6800u lv pmos in series on the stage's feed, its top gate slewed by about 6.5 uA into a 15.4 pF Miller capacitor to feed, the bottom gate one hv threshold below through a follower, a resistor-biased mirror reference, an hv bleed that holds feed at zero while the header is off | yes |
-| abitx | rf_in en range_hi ramp drain tank trap feed_in feed vdd vss | the macro, with 20 pF of decoupling on vdd and on feed_in | no |
+| abitx | rf_in en range_hi ramp drain tank trap feed_in feed vdd vss | the macro, with 20 pF of decoupling on vdd | no |
 | network | drain tank trap feed_in feed vdd vss rf_in out feed_board vdd_board rf_board gnd | board models: L_feed, L0, L2, L-match with Q = 30, C_feed (1 nF 0402 at the foot of L_feed), 1 nH bond wires | board |
 | pa_ctrl | clk rst_n en_req range_req en range_hi ramp | rtl/pa_ctrl.sv: two-flop synchronisers, range loaded one clock after the synchronised en_req is first seen, en and ramp RANGE_SETUP clocks later (one), ramp lowered first and en RAMP_DOWN clocks (600) later, range held while en is high | flow |
 

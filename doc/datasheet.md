@@ -68,7 +68,7 @@ The board network that every bench uses, with Q = 30 on each inductor and on the
 | L_m | match to the 50 ohm load | 11.6 nH |
 | C0 (on chip) | drain to tank | 1.73 pF cap_cmim |
 | C2 (on chip) | drain to trap | 1.44 pF cap_cmim |
-| Supply decoupling (on chip) | vdd to vss, and feed_in to vss | 4 x 5 pF cap_cmim each |
+| Supply decoupling (on chip) | vdd to vss | 4 x 5 pF cap_cmim |
 
 ## Electrical characteristics
 
