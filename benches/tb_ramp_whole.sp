@@ -9,13 +9,14 @@ abitx through one whole ramp at 1.32 V, high range
 .csparam f0={f0}
 
 * TIMELINE
-* pa_ctrl raises en and ramp on one clock edge. ramp falls once the carrier has been at its
-* top for about half a us, and the run ends 7 us later, when the carrier is down. en would stay
+* pa_ctrl raises en and ramp on one clock edge. ramp falls once the carrier has reached its
+* top (90 percent 4.2 us after ramp at tt in tb_ramp), and the run ends 6.5 us later, when
+* the carrier is down. en would stay
 * high until t_ramp_down after the fall, with nothing left to see.
 .param t_range=1n
 .param t_enable={t_range + t_setup}
-.param t_ramp_fall={t_enable + 5u}
-.param t_stop={t_ramp_fall + 7u}
+.param t_ramp_fall={t_enable + 4.5u}
+.param t_stop={t_ramp_fall + 6.5u}
 .csparam t_enable={t_enable}
 .csparam t_ramp_fall={t_ramp_fall}
 .csparam t_stop={t_stop}
@@ -56,6 +57,10 @@ save v(out) v(feed)
 foreach node $lv_drain $lv_gate $lv_source $lv_bulk $hv_drain $hv_gate $hv_source $hv_bulk
   save v($node)
 end
+
+* A whole ramp is about 5000 carrier periods. At reltol 1e-4 it would take about five hours,
+* so it runs at 1e-3, which moved tb_pa's figures by a few mV at tt and ss.
+option reltol=1e-3
 tran 5p $&t_stop 0 5p
 
 let t_end = time[length(time) - 1]
