@@ -35,12 +35,14 @@ save v(en) v(vss) v(vdd) v(xdut.cg_hi)
 * The output step is exactly 1/64 of a carrier period, so that linearize puts 64 points
 * in every period. No peak is read here. On the extracted core, 20 ps steps after a 50 ns
 * burst gave settling times within 0.7 ns at ss and 1.6 ns at ff of 10 ps steps after a
-* 100 ns burst.
+* 100 ns burst. reltol=1e-3 gave 169.88 ns at ss against 169.89 ns at 1e-4, and the lift
+* within 0.4 mV, in half the time.
 let period = 1/f0
 let t_step = period/64
 let t_stop = t_enable + 400n
 let band = 0.02
 let final_count = 10
+option reltol=1e-3
 tran $&t_step $&t_stop 0 $&t_max_step
 
 let t_end = time[length(time) - 1]
