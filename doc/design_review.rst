@@ -355,7 +355,8 @@ amplifier).
      - minor
      - The header and the bond wires cost 0.10 dB of output power and 1.7 points of drain
        efficiency at tt, and 0.08 dB and 0.9 points at ss, in tb_pa runs of the extracted
-       core. The worst rows stay above 7.4 dBm, 59 percent and 42 percent.
+       core. The worst figures of those runs are 7.49 dBm (ss), 58.7 percent drain
+       efficiency (ff) and 42.5 percent PAE (ss).
      - pout_hi, de_hi, pae_hi
    * - 31
      - The static-level runs could add 24 whole-amplifier transients, more than CI's
