@@ -48,7 +48,7 @@ Each block is one Magic Tcl script in layout/, run by `make layout`. The scripts
 | driver | 180 x 187 um | 731 fF | 20 to 80 percent edge at g_hi into the switch, fed through the input buffer, at most 120 ps | 88.2 ps at ss |
 | switch | 261 x 54 um | 1516 fF | on-resistance at 20 mA, at most 4 ohm | 3.52 ohm at ff, 3.88 ohm at ff and 1.08 V |
 | casc_bias | 260 x 112 um | 477 fF | cascode lift above VDD, clocked by the driver's pump stage, at least 100 mV; both gates within 30 mV of VDD after the shortest time with en low | 124 mV at ff; 7.3 mV at ss |
-| feed_ramp | 258 x 160 um | 6951 fF | header on-resistance at 17 mA with both gates at full ramp, at most 0.8 ohm | RESULT_RAMP_RON |
+| feed_ramp | 258 x 160 um | 6951 fF | header on-resistance at 17 mA with both gates at full ramp, at most 0.8 ohm | 0.755 ohm at ss |
 
 ![driver](doc/images/driver.png)
 ![switch](doc/images/switch.png)
@@ -66,17 +66,17 @@ A burst ramps its carrier up and down instead of keying it, so that its spectrum
 - The header is two lv pmos in series, because one lv device would hold the whole supply with the header off and the feed at zero. The bottom gate follows the top gate one hv threshold lower, so the off-state voltage splits between them. An hv pmos would need 6 to 14 times the width for the same on-resistance.
 - The top gate is slewed by a mirrored current of about 6.5 uA at tt into a 15.4 pF Miller capacitor to feed, so the feed rises and falls at a rate set by current over capacitance, soft at the threshold and in triode. The current comes from a 510 kohm rppd reference.
 - An hv nmos bleed holds the feed at zero whenever the top gate is high, against the header's leakage (12 uA at ff and 85 C).
-- The header and the two new bond wires cost RESULT_LOSS.
+- The header and the two new bond wires cost 0.10 dB of output power and 1.7 points of drain efficiency at tt, and 0.08 dB and 0.9 points at ss (tb_pa runs of the extracted core).
 
 The other benches hold ramp high from the start, so the header is fully on and every event runs at full power, the state that the ramp reaches a few us after en. tb_ramp runs the ramp itself: the extracted ramp block with the Verilog-A model's feed pin as its DC load (the model draws the stage's feed current for the present feed voltage), C_feed and the bond wires, through one burst with pa_ctrl's timing from benches/sequence.sp (ramp high for 100 us, en low 12 us after ramp falls). The carrier amplitude at the load is the model's, from its p_load, with the model's defaults (the fit at tt) at every corner. tb_ramp measures the envelope's 10 to 90 percent rise and fall (benches/measure/envelope_edges.ctl), the share of the burst's energy outside the band (benches/measure/splatter.ctl, an FFT of the envelope), the time left when the carrier is down to 0.1 percent, and the block's own device voltages at 1.32 V. Both measurements are tested on known answers (tests/cases/splatter.sp, tests/cases/envelope_edges.sp).
 
-RESULT_RAMP_TABLE
+In the clean-clone sign-off run of commit 306eb90 (extracted core) the carrier's rise and fall were at least 1.93 and 1.92 us (limits 1 to 5 us), the splatter at most -59.8 dB (limit -50 dB), and at least 41 percent of pa_ctrl's ramp-down time was left when the carrier was down (row at least 30 percent). The ramp block's devices saw at most 0.86 V lv drain-source and 1.33 V hv at 1.32 V.
 
-The stage's own stress and output power through a ramp rest on one argument: the ramp's edges last microseconds against a carrier period of 2.3 ns and a network that settles in tens of ns, so every carrier cycle in a ramp is the steady state at that feed level. RESULT_LEVELS
+The stage's own stress and output power through a ramp rest on one argument: the ramp's edges last microseconds against a carrier period of 2.3 ns and a network that settles in tens of ns, so every carrier cycle in a ramp is the steady state at that feed level. tb_model holds the feed at static levels at 1.32 V at every corner (see Verilog-A model). In the same sign-off run the stage's devices saw at most 1.20 V lv drain-source, 1.84 V hv drain-source and 1.82 V hv drain-gate over those levels, and the model was within 0.22 dB of the transistors at half the supply.
 
 With the feed held at zero and en high, the carrier at the load is -40.5 dBm at tt in the high range (a scratch run of tb_pa with the board feed at 0 V), 50 dB below full power, so the en edges at the ends of a burst add less than -79 dB of splatter.
 
-`make whole-ramp` runs the whole amplifier on transistors at tt and 1.32 V through one ramp-up and ramp-down (benches/tb_ramp_whole.sp, outside CI). RESULT_WHOLE
+`make whole-ramp` runs the whole amplifier on transistors at tt and 1.32 V through one ramp-up and ramp-down (benches/tb_ramp_whole.sp, outside CI). It was started but not finished: at reltol 1e-3 it reached about 1.3 us of its 11 us in 26 minutes of CPU, and it stands in signoff/pending.
 
 `make ramp-plots` draws the burst's envelope and spectrum at tt from tb_ramp:
 
@@ -90,10 +90,10 @@ The planted fault tests/faults/ramp_reference_length.patch draws the reference r
 model/abitx.va (module abitx_model, pins en range_hi vdd feed vss out) is compiled by OpenVAF and uses only continuous-time operators. The stage runs from feed and the driver from vdd, and each pin draws the current that the model gives it and drives out with the 433.92 MHz carrier behind 50 ohm, so that the power into an external 50 ohm load is its modelled output power. en and range_hi switch at half the supply.
 
 - The stack's on-resistance in each range is r_on (1 + kv (VDD - 1.2 V)) (1 + tc (T - 27 C)).
-- The stage runs from v_eff = VDD - v_knee. The power into the load is eta_net 8/(pi^2 + 4) v_eff^2 / r_ds x loss^2, with loss = r_ds / (r_ds + k_sw r_on), and the drain efficiency is eta_net (v_eff / VDD) loss.
+- The stage runs from v_eff = feed - v_knee, where feed is the voltage that the ramp block gives the stage (the supply less the header's drop at full power). The power into the load is eta_net 8/(pi^2 + 4) v_eff^2 / r_ds x loss^2, with loss = r_ds / (r_ds + k_sw r_on), and the drain efficiency is eta_net (v_eff / VDD) loss.
 - The driver and buffer draw c_drv f0 (VDD - v_rail), c_drv for each range. v_rail is the fit's intercept (0.6 to 0.7 V), not the quiet rail's drop, which a run at ss read as 0.12 to 0.21 V.
 
-tb_model (benches/tb_model.tcl, a command bench) fits these at each corner. It runs the extracted switch alone (benches/tb_switch.sp) at 1.08, 1.2 and 1.32 V and at -40, 27 and 85 C for r_on, kv and tc of both ranges, and the whole amplifier (benches/model_point.sp, the extracted core, 20 periods after a 229 ns settling, 10 ps steps) at 1.08 and 1.32 V in both ranges at the corner's temperature for the rest. It then compiles the model, simulates it at 1.2 V (benches/model_check.sp), runs the whole amplifier there too, and prints the worse of the two ranges' errors as pout_error_db. The check holds out the whole amplifier at 1.2 V alone. The stack's own fit does see 1.2 V, because it runs the switch alone at all three supplies. The fit itself is benches/model_fit.tcl, tested by tests/cases/model_fit.tcl. The model file's defaults are the fit at tt. In the sign-off run of aad5a27, tb_model gave errors of 0.060, 0.420 and 0.063 dB at tt, ss and ff.
+tb_model (benches/tb_model.tcl, a command bench) fits these at each corner. It runs the extracted switch alone (benches/tb_switch.sp) at 1.08, 1.2 and 1.32 V and at -40, 27 and 85 C for r_on, kv and tc of both ranges, and the whole amplifier (benches/model_point.sp, the extracted core, 20 periods after a 229 ns settling, 10 ps steps) at 1.08 and 1.32 V in both ranges at the corner's temperature for the rest. It then compiles the model, simulates it at 1.2 V (benches/model_check.sp), runs the whole amplifier there too, and prints the worse of the two ranges' errors as pout_error_db. The check holds out the whole amplifier at 1.2 V alone. The stage's points take the feed at the foot of L_feed and the current through L_feed, and the model is checked at the feed that the transistors had there. tb_model also runs benches/model_levels.sp, the whole amplifier in the high range at 1.32 V with the foot of L_feed held at a quarter, a half and three quarters of the supply and at zero (the header off), each level settled for 30 ns and read over 10 periods at a 5 ps step. The quarter and three-quarter levels join the fit, the half is held out as the mid-ramp check (row ramp_model_agreement), the zero level gives the feed-through, and the device stress over the level windows gives the rows ramp_stage_vds_lv, ramp_stage_vds_hv and ramp_stage_vdg_hv. The stack's own fit does see 1.2 V, because it runs the switch alone at all three supplies. The fit itself is benches/model_fit.tcl, tested by tests/cases/model_fit.tcl. The model file's defaults are the fit at tt. In the sign-off run of aad5a27, tb_model gave errors of 0.060, 0.420 and 0.063 dB at tt, ss and ff.
 
 Fitted parameters and the check at 1.2 V, from `make model-records` on commit e1eff80 (extracted core, circuits as in c2cdc13):
 
@@ -230,7 +230,7 @@ make pa_ctrl-image    # the picture of the routed pa_ctrl
 
 `.ci/run` checks the tools, the stress lists and the generated sequence, runs `make test`, prints signoff/pending, the wall time and the user time of the layout, extraction and sign-off, and fails unless both configurations end in SIGNOFF PASS or SIGNOFF OPEN (every failure listed as pending).
 
-CI meets its aim of 30 minutes on 8 cores and is still over its aim of 180 core-minutes of user time. The clean-clone run of commit aad5a27 on an otherwise idle machine took 28 min 56 s of wall time and 194.5 core-minutes of user time, against 34 min 47 s and 235.4 core-minutes for c2cdc13. An earlier run of commit 9c86461, whose abitx sign-off stopped on an error in its own configuration (out_of_reach named text, not records), took 28 min 20 s and 190.9 core-minutes. These changes saved time:
+CI is over both of its aims, 30 minutes on 8 cores and 180 core-minutes of user time. The clean-clone run of commit 306eb90, with the ramp block drawn into the feed and its benches, took 35 min 50 s and 210.2 core-minutes. The clean-clone run of commit aad5a27 on an otherwise idle machine took 28 min 56 s of wall time and 194.5 core-minutes of user time, against 34 min 47 s and 235.4 core-minutes for c2cdc13. An earlier run of commit 9c86461, whose abitx sign-off stopped on an error in its own configuration (out_of_reach named text, not records), took 28 min 20 s and 190.9 core-minutes. These changes saved time:
 - KLU solves the whole-amplifier benches (benches/harness.sp) about a third faster, with tb_pa's figures at tt the same to the last printed digit.
 - tb_pa reads its stress at the top supply alone with 5 ps steps, and its power, harmonics and turn-on at lower supplies and in the mismatch samples with 10 ps steps.
 - tb_pa's window of 20 periods opens 204 ns after en and the run ends 250 ns after en (a window of 40 periods ending 365 ns after en before). Output power and step moved by at most 0.004 dB at tt and ss, and the stress figures at 1.32 V were the same to the last printed digit.
