@@ -58,8 +58,9 @@ foreach node $lv_drain $lv_gate $lv_source $lv_bulk $hv_drain $hv_gate $hv_sourc
   save v($node)
 end
 
-* A whole ramp is about 5000 carrier periods. At reltol 1e-4 it would take about five hours,
-* so it runs at 1e-3, which moved tb_pa's figures by a few mV at tt and ss.
+* A whole ramp is about 5000 carrier periods. A start at reltol 1e-4 was on course for about
+* four hours, so it runs at 1e-3. That moved tb_pa's power by 0.002 dB and its turn-on by 5 mV
+* at tt and ss, and was not compared on stress peaks.
 option reltol=1e-3
 tran 5p $&t_stop 0 5p
 

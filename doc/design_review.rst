@@ -312,8 +312,8 @@ amplifier).
      - serious
      - The built ramp slews the feed through a Miller capacitor, so the fall takes 2.5 to
        3.4 us (10 to 90 percent) and the carrier is below 0.1 percent 7.1 us after ramp
-       falls at ss. pa_ctrl holds en for 600 clocks (12 us), which leaves 29 percent of
-       the time over at ss. tb_ramp drives the model's en with pa_ctrl's timing from the
+       falls at ss. pa_ctrl holds en for 600 clocks (12 us), which left at least 41 percent
+       of that time over in the sign-off run of 306eb90. tb_ramp drives the model's en with pa_ctrl's timing from the
        generated sequence, so any carrier left when en falls enters the splatter.
      - ramp_down_margin (at least 30 percent); splatter
    * - 26
@@ -330,9 +330,10 @@ amplifier).
        estimate) would add about -54 dB of splatter.
      - serious
      - Run on transistors: the whole amplifier with the feed held at zero and en high gave
-       -40.5 dBm at the load at tt in the high range, -50 dBc of the full carrier, which
-       adds less than -79 dB. The ramp levels of tb_model print the feed-through at every
-       corner.
+       -40.5 dBm at the load at tt in the high range, -50 dBc of the full carrier, in a
+       scratch run before the ramp block was in place. tb_model's zero level now prints it
+       at every corner: -45.0 dBc at ss to -51.7 dBc at tt in the sign-off run of 306eb90,
+       which adds less than -74 dB.
      - tb_model (feedthrough_dbc)
    * - 28
      - A planted fault of the gate capacitor at a tenth escapes both rows, because the
@@ -353,10 +354,11 @@ amplifier).
      - The loss budget leaves out the two new bond wires, and the plan quotes no
        efficiency or PAE margins.
      - minor
-     - The header and the bond wires cost 0.10 dB of output power and 1.7 points of drain
-       efficiency at tt, and 0.08 dB and 0.9 points at ss, in tb_pa runs of the extracted
-       core. The worst figures of those runs are 7.49 dBm (ss), 58.7 percent drain
-       efficiency (ff) and 42.5 percent PAE (ss).
+     - Against the sign-off run of aad5a27, the sign-off run of 306eb90 reads 0.07 to
+       0.08 dB less output power and 0.6 to 0.8 points less drain efficiency in the high
+       range at the three corners, for the header, the bond wires and C_feed together. The
+       worst figures are 7.50 dBm (ss), 58.7 percent drain efficiency (ff) and 42.7 percent
+       PAE (ss).
      - pout_hi, de_hi, pae_hi
    * - 31
      - The static-level runs could add 24 whole-amplifier transients, more than CI's

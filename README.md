@@ -66,7 +66,7 @@ A burst ramps its carrier up and down instead of keying it, so that its spectrum
 - The header is two lv pmos in series, because one lv device would hold the whole supply with the header off and the feed at zero. The bottom gate follows the top gate one hv threshold lower, so the off-state voltage splits between them. An hv pmos would need 6 to 14 times the width for the same on-resistance.
 - The top gate is slewed by a mirrored current of about 6.5 uA at tt into a 15.4 pF Miller capacitor to feed, so the feed rises and falls at a rate set by current over capacitance, soft at the threshold and in triode. The current comes from a 510 kohm rppd reference.
 - An hv nmos bleed holds the feed at zero whenever the top gate is high, against the header's leakage (12 uA at ff and 85 C).
-- The header and the two new bond wires cost 0.10 dB of output power and 1.7 points of drain efficiency at tt, and 0.08 dB and 0.9 points at ss (tb_pa runs of the extracted core).
+- Against the sign-off run of aad5a27, which had no header, the sign-off run of 306eb90 reads 0.08 dB less output power and 0.8 points less drain efficiency at tt, 0.07 dB and 0.6 points at ss, and 0.07 dB and 0.8 points at ff, in the high range. That is the header, the two new bond wires and C_feed together.
 
 The other benches hold ramp high from the start, so the header is fully on and every event runs at full power, the state that the ramp reaches a few us after en. tb_ramp runs the ramp itself: the extracted ramp block with the Verilog-A model's feed pin as its DC load (the model draws the stage's feed current for the present feed voltage), C_feed and the bond wires, through one burst with pa_ctrl's timing from benches/sequence.sp (ramp high for 100 us, en low 12 us after ramp falls). The carrier amplitude at the load is the model's, from its p_load, with the model's defaults (the fit at tt) at every corner. tb_ramp measures the envelope's 10 to 90 percent rise and fall (benches/measure/envelope_edges.ctl), the share of the burst's energy outside the band (benches/measure/splatter.ctl, an FFT of the envelope), the time left when the carrier is down to 0.1 percent, and the block's own device voltages at 1.32 V. Both measurements are tested on known answers (tests/cases/splatter.sp, tests/cases/envelope_edges.sp).
 
@@ -74,9 +74,9 @@ In the clean-clone sign-off run of commit 306eb90 (extracted core) the carrier's
 
 The stage's own stress and output power through a ramp rest on one argument: the ramp's edges last microseconds against a carrier period of 2.3 ns and a network that settles in tens of ns, so every carrier cycle in a ramp is the steady state at that feed level. tb_model holds the feed at static levels at 1.32 V at every corner (see Verilog-A model). In the same sign-off run the stage's devices saw at most 1.20 V lv drain-source, 1.84 V hv drain-source and 1.82 V hv drain-gate over those levels, and the model was within 0.22 dB of the transistors at half the supply.
 
-With the feed held at zero and en high, the carrier at the load is -40.5 dBm at tt in the high range (a scratch run of tb_pa with the board feed at 0 V), 50 dB below full power, so the en edges at the ends of a burst add less than -79 dB of splatter.
+With the feed held at zero and en high, the carrier at the load is 45.0 dB (ss) to 51.7 dB (tt) below full power in tb_model's zero level at 1.32 V (sign-off run of 306eb90), so the en edges at the ends of a burst add less than -74 dB of splatter.
 
-`make whole-ramp` runs the whole amplifier on transistors at tt and 1.32 V through one ramp-up and ramp-down (benches/tb_ramp_whole.sp, outside CI). It was started but not finished: at reltol 1e-3 it reached about 1.3 us of its 11 us in 26 minutes of CPU, and it stands in signoff/pending.
+`make whole-ramp` runs the whole amplifier on transistors at tt and 1.32 V through one ramp-up and ramp-down (benches/tb_ramp_whole.sp, outside CI). It has no result yet. A first start, at reltol 1e-4, was stopped after 26 minutes of CPU, when its memory held roughly a tenth of the run's time points, and a second start at 1e-3 was stopped before CI. It stands in signoff/pending.
 
 `make ramp-plots` draws the burst's envelope and spectrum at tt from tb_ramp:
 
@@ -93,7 +93,7 @@ model/abitx.va (module abitx_model, pins en range_hi vdd feed vss out) is compil
 - The stage runs from v_eff = feed - v_knee, where feed is the voltage that the ramp block gives the stage (the supply less the header's drop at full power). The power into the load is eta_net 8/(pi^2 + 4) v_eff^2 / r_ds x loss^2, with loss = r_ds / (r_ds + k_sw r_on), and the drain efficiency is eta_net (v_eff / VDD) loss.
 - The driver and buffer draw c_drv f0 (VDD - v_rail), c_drv for each range. v_rail is the fit's intercept (0.6 to 0.7 V), not the quiet rail's drop, which a run at ss read as 0.12 to 0.21 V.
 
-tb_model (benches/tb_model.tcl, a command bench) fits these at each corner. It runs the extracted switch alone (benches/tb_switch.sp) at 1.08, 1.2 and 1.32 V and at -40, 27 and 85 C for r_on, kv and tc of both ranges, and the whole amplifier (benches/model_point.sp, the extracted core, 20 periods after a 229 ns settling, 10 ps steps) at 1.08 and 1.32 V in both ranges at the corner's temperature for the rest. It then compiles the model, simulates it at 1.2 V (benches/model_check.sp), runs the whole amplifier there too, and prints the worse of the two ranges' errors as pout_error_db. The check holds out the whole amplifier at 1.2 V alone. The stage's points take the feed at the foot of L_feed and the current through L_feed, and the model is checked at the feed that the transistors had there. tb_model also runs benches/model_levels.sp, the whole amplifier in the high range at 1.32 V with the foot of L_feed held at a quarter, a half and three quarters of the supply and at zero (the header off), each level settled for 30 ns and read over 10 periods at a 5 ps step. The quarter and three-quarter levels join the fit, the half is held out as the mid-ramp check (row ramp_model_agreement), the zero level gives the feed-through, and the device stress over the level windows gives the rows ramp_stage_vds_lv, ramp_stage_vds_hv and ramp_stage_vdg_hv. The stack's own fit does see 1.2 V, because it runs the switch alone at all three supplies. The fit itself is benches/model_fit.tcl, tested by tests/cases/model_fit.tcl. The model file's defaults are the fit at tt. In the sign-off run of aad5a27, tb_model gave errors of 0.060, 0.420 and 0.063 dB at tt, ss and ff.
+tb_model (benches/tb_model.tcl, a command bench) fits these at each corner. It runs the extracted switch alone (benches/tb_switch.sp) at 1.08, 1.2 and 1.32 V and at -40, 27 and 85 C for r_on, kv and tc of both ranges, and the whole amplifier (benches/model_point.sp, the extracted core, 20 periods from 204 ns after en, 10 ps steps, reltol 1e-3) at 1.08 and 1.32 V in both ranges at the corner's temperature for the rest. It then compiles the model, simulates it at 1.2 V (benches/model_check.sp), runs the whole amplifier there too, and prints the worse of the two ranges' errors as pout_error_db. The check holds out the whole amplifier at 1.2 V alone. The stage's points take the feed at the foot of L_feed and the current through L_feed, and the model is checked at the feed that the transistors had there. tb_model also runs benches/model_levels.sp, the whole amplifier in the high range at 1.32 V with the foot of L_feed held at a quarter, a half and three quarters of the supply and at zero (the header off), each level settled for 30 ns and read over 10 periods at a 5 ps step. The quarter and three-quarter levels join the fit, the half is held out as the mid-ramp check (row ramp_model_agreement), the zero level gives the feed-through, and the device stress over the level windows gives the rows ramp_stage_vds_lv, ramp_stage_vds_hv and ramp_stage_vdg_hv. The stack's own fit does see 1.2 V, because it runs the switch alone at all three supplies. The fit itself is benches/model_fit.tcl, tested by tests/cases/model_fit.tcl. The model file's defaults are the fit at tt. In the sign-off run of 306eb90, tb_model gave errors at 1.2 V of 0.018, 0.402 and 0.082 dB at tt, ss and ff, and at mid-ramp of 0.022, 0.219 and 0.036 dB.
 
 Fitted parameters and the check at 1.2 V, from `make model-records` on commit e1eff80 (extracted core, circuits as in c2cdc13):
 
@@ -137,7 +137,7 @@ The benches take this sequence from benches/sequence.sp, which benches/sequence.
 | logic_reset | pa_ctrl in Icarus with unknown and random requests before and during reset, counting x and z outputs after it (benches/logic_reset.tcl) |
 | logic_flow | the kit's stock OpenROAD flow (flow/pa_ctrl.tcl, flow/config.mk) to a routed and filled 100 x 100 um block with a 20 ns clock, then OpenSTA on the routed design with the slow and the fast Liberty, one at a time, with a 5 % derate on cells and nets |
 
-The flow gives no routing violation, and with the 5 % derate a setup slack of 14.48 ns and a hold slack of 0.296 ns with the slow Liberty, and 14.79 ns and 0.125 ns with the fast one (clean-clone sign-off run of commit aad5a27). The picture is drawn from the flow's GDS by `make pa_ctrl-image`.
+The flow gives no routing violation, and with the 5 % derate a setup slack of 14.32 ns and a hold slack of 0.285 ns with the slow Liberty, and 14.72 ns and 0.120 ns with the fast one (clean-clone sign-off run of commit 306eb90). The picture is drawn from the flow's GDS by `make pa_ctrl-image`.
 
 ![pa_ctrl](doc/images/pa_ctrl.png)
 
@@ -145,54 +145,65 @@ The planted fault tests/faults/pa_ctrl_early_range.patch loads range_hi on the c
 
 ## Results
 
-The tables are the spec/table.md of the sign-off run (`make test`, called by `.ci/run` on a clean clone of commit aad5a27 with an empty HOME) made on 2026-12-24. The driver, the switch and the cascode bias are simulated from their extracted netlists (capacitance only, fingers merged into the drawn units), and the input buffer, the output capacitors, the macro's decoupling and the wires between blocks from their schematics and estimated loads. signoff's own table marks every row of signoff/abitx.toml "on the schematic", its wording for a configuration of kind models, although the netlists of that run were the extracted ones. Worst, least and greatest are taken over tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C), each stress row also at 1.32 V, and eight mismatch samples at tt. The 106 known-answer rows of the measurement, fit and step-bound tests were all met and are left out here.
+The tables are the spec/table.md of the sign-off run (`make test`, called by `.ci/run` on a clean clone of commit 306eb90 with an empty HOME) made on 2026-12-24. The driver, the switch, the cascode bias and the ramp block are simulated from their extracted netlists (capacitance only, fingers merged into the drawn units), and the input buffer, the output capacitors, the macro's decoupling and the wires between blocks from their schematics and estimated loads. signoff's own table marks every row of signoff/abitx.toml "on the schematic", its wording for a configuration of kind models, although the netlists of that run were the extracted ones. Worst, least and greatest are taken over tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C), each stress row also at 1.32 V, and eight mismatch samples at tt. The 131 known-answer rows of the measurement, fit and step-bound tests were all met and are left out here.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| High range output power into 50 ohm | at least 7 | 7.5698 | dBm | ss_1p08V_m40C | 7.5698 | 10.769 | met on the schematic |
-| High range drain efficiency | at least 40 | 59.521 | % | ff_1p32V_85C | 59.521 | 61.655 | met on the schematic |
-| High range PAE, driver and buffer counted, 1 mW input subtracted | at least 28 | 43.346 | % | ss_1p08V_m40C | 43.346 | 47.833 | met on the schematic |
-| High range supply power | at most 30 | 17.508 | mW | tt | 17.508 | 17.508 | met on the schematic |
-| High range PAE, stretch goal | at least 40 | 47.833 | % | tt | 47.833 | 47.833 | met on the schematic (stretch) |
-| Range step, high range over low range | at least 6.5, at most 9.5 | 7.5699 | dB | ss_1p08V_m40C | 7.5699 | 8.1479 | met on the schematic |
-| Second harmonic at the 50 ohm load, high range | at most -30 | -35.532 | dBc | ss_1p08V_m40C | -52.08 | -35.532 | met on the schematic |
-| Second harmonic at the 50 ohm load, low range | at most -30 | -34.654 | dBc | ss_1p08V_m40C | -50.704 | -34.654 | met on the schematic |
-| Peak drain-source voltage of every sg13_lv device, both ranges | at most 1.32 | 1.2423 | V | ss_1p08V_m40C vdd=1.32 | 1.1865 | 1.2423 | met on the schematic |
-| Peak drain-source voltage of every sg13_hv device, both ranges | at most 3.6 | 2.9025 | V | ss_1p08V_m40C vdd=1.32 | 2.4662 | 2.9025 | met on the schematic |
-| Peak drain-gate voltage of every sg13_hv device, both ranges | at most 3.6 | 2.6078 | V | ff_1p32V_85C vdd=1.32 | 2.3189 | 2.6078 | met on the schematic |
+| High range output power into 50 ohm | at least 7 | 7.4975 | dBm | ss_1p08V_m40C | 7.4975 | 10.699 | met on the schematic |
+| High range drain efficiency | at least 40 | 58.746 | % | ff_1p32V_85C | 58.746 | 60.846 | met on the schematic |
+| High range PAE, driver and buffer counted, 1 mW input subtracted | at least 28 | 42.707 | % | ss_1p08V_m40C | 42.707 | 47.062 | met on the schematic |
+| High range supply power | at most 30 | 17.44 | mW | tt | 17.44 | 17.44 | met on the schematic |
+| High range PAE, stretch goal | at least 40 | 47.062 | % | tt | 47.062 | 47.062 | met on the schematic (stretch) |
+| Range step, high range over low range | at least 6.5, at most 9.5 | 7.472 | dB | ss_1p08V_m40C | 7.472 | 8.086 | met on the schematic |
+| Second harmonic at the 50 ohm load, high range | at most -30 | -35.613 | dBc | ss_1p08V_m40C | -52.38 | -35.613 | met on the schematic |
+| Second harmonic at the 50 ohm load, low range | at most -30 | -34.66 | dBc | ss_1p08V_m40C | -50.752 | -34.66 | met on the schematic |
+| Peak drain-source voltage of every sg13_lv device, both ranges | at most 1.32 | 1.2428 | V | ss_1p08V_m40C vdd=1.32 | 1.1858 | 1.2428 | met on the schematic |
+| Peak drain-source voltage of every sg13_hv device, both ranges | at most 3.6 | 2.8873 | V | ss_1p08V_m40C vdd=1.32 | 2.4526 | 2.8873 | met on the schematic |
+| Peak drain-gate voltage of every sg13_hv device, both ranges | at most 3.6 | 2.5939 | V | ff_1p32V_85C vdd=1.32 | 2.3023 | 2.5939 | met on the schematic |
 | Whole circuit delivers the carrier, typical corner | at least 433.8, at most 434.04 | 433.92 | MHz | tt | 433.92 | 433.92 | met on the schematic |
-| Whole circuit delivers the carrier | at least 433.8, at most 434.04 | 433.89 | MHz | ss_1p08V_m40C | 433.89 | 433.92 | met on the schematic |
-| Range step over mismatch | at least 6.5, at most 9.5 | 7.8078 | dB | tt sample 5 | 7.8078 | 8.0858 | met on the schematic |
-| High range output power over mismatch | at least 7 | 9.6948 | dBm | tt sample 8 | 9.6948 | 9.7553 | met on the schematic |
+| Whole circuit delivers the carrier | at least 433.8, at most 434.04 | 433.9 | MHz | ss_1p08V_m40C | 433.9 | 433.92 | met on the schematic |
+| Range step over mismatch | at least 6.5, at most 9.5 | 7.699 | dB | tt sample 1 | 7.699 | 8.0461 | met on the schematic |
+| High range output power over mismatch | at least 7 | 9.6237 | dBm | tt sample 7 | 9.6237 | 9.6666 | met on the schematic |
 | Phase margin of the input buffer's self-bias loop | at least 60 | 66.115 | deg | ss_1p08V_m40C | 66.115 | 72.605 | met on the schematic |
 | Input buffer bias settled after power-up | at most 500 | 34.5 | ns | ss_1p08V_m40C | 13.7 | 34.5 | met on the schematic |
-| Cascode gate bias settled after enable | at most 200 | 172.19 | ns | ss_1p08V_m40C | 25.21 | 172.19 | met on the schematic |
-| Verilog-A model against the transistors, output power, worst of both ranges | at most 0.5 | 0.4195 | dB | ss_1p08V_m40C | 0.0597 | 0.4195 | met on the schematic |
+| Cascode gate bias settled after enable | at most 200 | 169.88 | ns | ss_1p08V_m40C | 25.21 | 169.88 | met on the schematic |
+| Verilog-A model against the transistors, output power, worst of both ranges | at most 0.5 | 0.4016 | dB | ss_1p08V_m40C | 0.0175 | 0.4016 | met on the schematic |
 | Failures in the control logic's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations of the control logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Setup slack at the slow corner | at least 0 | 14.477 | ns | tt | 14.477 | 14.477 | met |
-| Hold slack at the slow corner | at least 0 | 0.2963 | ns | tt | 0.2963 | 0.2963 | met |
-| Setup slack at the fast corner | at least 0 | 14.787 | ns | tt | 14.787 | 14.787 | met |
-| Hold slack at the fast corner | at least 0 | 0.1247 | ns | tt | 0.1247 | 0.1247 | met |
+| Setup slack at the slow corner | at least 0 | 14.322 | ns | tt | 14.322 | 14.322 | met |
+| Hold slack at the slow corner | at least 0 | 0.2845 | ns | tt | 0.2845 | 0.2845 | met |
+| Setup slack at the fast corner | at least 0 | 14.717 | ns | tt | 14.717 | 14.717 | met |
+| Hold slack at the fast corner | at least 0 | 0.1199 | ns | tt | 0.1199 | 0.1199 | met |
 | On-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
-| Peak lv drain-source voltage through carrier stops at 0 and 270 deg | at most 1.32 | 1.2941 | V | ss_1p08V_m40C vdd=1.32 | 1.246 | 1.2941 | met on the schematic |
-| Peak hv drain-source voltage through carrier stops at 0 and 270 deg | at most 3.6 | 3.2863 | V | ff_1p32V_85C vdd=1.32 | 2.7811 | 3.2863 | met on the schematic |
-| Peak hv drain-gate voltage through carrier stops at 0 and 270 deg | at most 3.6 | 2.3405 | V | ff_1p32V_85C vdd=1.32 | 2.1787 | 2.3405 | met on the schematic |
-| Supply current, enabled with no carrier | at most 2 | 1.2698 | mA | ff_1p32V_85C vdd=1.32 | 0.70465 | 1.2698 | met on the schematic |
-| Peak lv drain-source voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 1.32 | 1.288 | V | ss_1p08V_m40C vdd=1.32 | 1.2563 | 1.288 | met on the schematic |
-| Peak hv drain-source voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 3.6 | 3.0256 | V | ss_1p08V_m40C vdd=1.32 | 2.8283 | 3.0256 | met on the schematic |
-| Peak hv drain-gate voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 3.6 | 2.3395 | V | ss_1p08V_m40C vdd=1.32 | 2.2289 | 2.3395 | met on the schematic |
-| Peak lv drain-source voltage, a carrier restored after gaps of about 1 us and 28 ns | at most 1.32 | 1.2808 | V | ss_1p08V_m40C vdd=1.32 | 1.2126 | 1.2808 | met on the schematic |
-| Peak hv drain-source voltage, a carrier restored after gaps of about 1 us and 28 ns | at most 3.6 | 3.2863 | V | ff_1p32V_85C vdd=1.32 | 2.793 | 3.2863 | met on the schematic |
-| Peak hv drain-gate voltage, a carrier restored after gaps of about 1 us and 28 ns | at most 3.6 | 2.3405 | V | ff_1p32V_85C vdd=1.32 | 2.0938 | 2.3405 | met on the schematic |
-| Peak lv drain-source voltage, a carrier that first arrives about 1 us after en | at most 1.32 | 1.2808 | V | ss_1p08V_m40C vdd=1.32 | 1.2126 | 1.2808 | met on the schematic |
-| Peak hv drain-source voltage, a carrier that first arrives about 1 us after en | at most 3.6 | 2.9037 | V | ss_1p08V_m40C vdd=1.32 | 2.7909 | 2.9037 | met on the schematic |
-| Peak hv drain-gate voltage, a carrier that first arrives about 1 us after en | at most 3.6 | 2.2124 | V | ff_1p32V_85C vdd=1.32 | 2.0917 | 2.2124 | met on the schematic |
-| Settled cascode gate mean above VDD after enable | at least 100 | 123.12 | mV | ff_1p32V_85C | 123.12 | 519.05 | met on the schematic |
-| High range drain voltage where the switch starts to conduct | at least -0.3, at most 0.3 | 2.1632 | V | ff_1p32V_85C | 0.42047 | 2.1632 | missed on the schematic |
-| High range drain voltage where the switch starts to conduct, top supply | at least -0.3, at most 0.3 | 2.1632 | V | ff_1p32V_85C vdd=1.32 | 0.80488 | 2.1632 | missed on the schematic |
+| Peak lv drain-source voltage through carrier stops at 0 and 270 deg | at most 1.32 | 1.2951 | V | ss_1p08V_m40C vdd=1.32 | 1.246 | 1.2951 | met on the schematic |
+| Peak hv drain-source voltage through carrier stops at 0 and 270 deg | at most 3.6 | 3.3001 | V | ff_1p32V_85C vdd=1.32 | 2.7573 | 3.3001 | met on the schematic |
+| Peak hv drain-gate voltage through carrier stops at 0 and 270 deg | at most 3.6 | 2.3541 | V | ff_1p32V_85C vdd=1.32 | 2.1538 | 2.3541 | met on the schematic |
+| Supply current, enabled with no carrier | at most 2 | 1.2748 | mA | ff_1p32V_85C vdd=1.32 | 0.70768 | 1.2748 | met on the schematic |
+| Peak lv drain-source voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 1.32 | 1.288 | V | ss_1p08V_m40C vdd=1.32 | 1.2531 | 1.288 | met on the schematic |
+| Peak hv drain-source voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 3.6 | 2.9991 | V | ss_1p08V_m40C vdd=1.32 | 2.7922 | 2.9991 | met on the schematic |
+| Peak hv drain-gate voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 3.6 | 2.312 | V | ss_1p08V_m40C vdd=1.32 | 2.1886 | 2.312 | met on the schematic |
+| Peak lv drain-source voltage, a carrier restored after gaps of about 1 us and 28 ns | at most 1.32 | 1.28 | V | ss_1p08V_m40C vdd=1.32 | 1.2126 | 1.28 | met on the schematic |
+| Peak hv drain-source voltage, a carrier restored after gaps of about 1 us and 28 ns | at most 3.6 | 3.3001 | V | ff_1p32V_85C vdd=1.32 | 2.7468 | 3.3001 | met on the schematic |
+| Peak hv drain-gate voltage, a carrier restored after gaps of about 1 us and 28 ns | at most 3.6 | 2.3539 | V | ff_1p32V_85C vdd=1.32 | 2.0455 | 2.3539 | met on the schematic |
+| Peak lv drain-source voltage, a carrier that first arrives about 1 us after en | at most 1.32 | 1.28 | V | ss_1p08V_m40C vdd=1.32 | 1.2126 | 1.28 | met on the schematic |
+| Peak hv drain-source voltage, a carrier that first arrives about 1 us after en | at most 3.6 | 2.8685 | V | ss_1p08V_m40C vdd=1.32 | 2.7448 | 2.8685 | met on the schematic |
+| Peak hv drain-gate voltage, a carrier that first arrives about 1 us after en | at most 3.6 | 2.1684 | V | ff_1p32V_85C vdd=1.32 | 2.0435 | 2.1684 | met on the schematic |
+| Settled cascode gate mean above VDD after enable | at least 100 | 123 | mV | ff_1p32V_85C | 123 | 515.99 | met on the schematic |
+| High range drain voltage where the switch starts to conduct | at least -0.3, at most 0.3 | 2.1862 | V | ff_1p32V_85C | 0.42488 | 2.1862 | missed on the schematic |
+| High range drain voltage where the switch starts to conduct, top supply | at least -0.3, at most 0.3 | 2.1862 | V | ff_1p32V_85C vdd=1.32 | 0.84467 | 2.1862 | missed on the schematic |
 | Model's range step, switch fitted at the corner, stage at the model's defaults | at least 6.5, at most 9.5 | 7.5758 | dB | ff_1p32V_85C | 7.5758 | 8.2244 | met |
+| Verilog-A model against the transistors, output power at 1.32 V with the stage's feed held at half the supply | at most 0.5 | 0.219 | dB | ss_1p08V_m40C | 0.0223 | 0.219 | met on the schematic |
+| Peak lv drain-source voltage at 1.32 V, stage's feed held at static levels through a ramp | at most 1.32 | 1.1955 | V | ss_1p08V_m40C | 1.1559 | 1.1955 | met on the schematic |
+| Peak hv drain-source voltage at 1.32 V, stage's feed held at static levels through a ramp | at most 3.6 | 1.8373 | V | ff_1p32V_85C | 1.7096 | 1.8373 | met on the schematic |
+| Peak hv drain-gate voltage at 1.32 V, stage's feed held at static levels through a ramp | at most 3.6 | 1.8211 | V | ss_1p08V_m40C | 1.5856 | 1.8211 | met on the schematic |
+| Rise of the carrier's amplitude at the load, 10 to 90 percent | at least 1, at most 5 | 1.9336 | us | ff_1p32V_85C | 1.9336 | 3.5652 | met on the schematic |
+| Fall of the carrier's amplitude at the load, 90 to 10 percent | at least 1, at most 5 | 1.9183 | us | ff_1p32V_85C | 1.9183 | 3.3881 | met on the schematic |
+| Energy of one 100 us burst outside 433.05 to 434.79 MHz, as a share of the burst's energy | at most -50 | -59.797 | dB | ff_1p32V_85C | -69.196 | -59.797 | met on the schematic |
+| Share of pa_ctrl's ramp-down time left when the carrier is down to 0.1 percent | at least 30 | 40.977 | % | ss_1p08V_m40C | 40.977 | 61.625 | met on the schematic |
+| Peak drain-source voltage of the ramp block's lv devices through a burst | at most 1.32 | 0.85693 | V | ff_1p32V_85C vdd=1.32 | 0.80077 | 0.85693 | met on the schematic |
+| Peak drain-source voltage of the ramp block's hv devices through a burst | at most 3.6 | 1.3258 | V | ss_1p08V_m40C vdd=1.32 | 1.32 | 1.3258 | met on the schematic |
+| Peak drain-gate voltage of the ramp block's hv devices through a burst | at most 3.6 | 1.3317 | V | ss_1p08V_m40C vdd=1.32 | 1.3276 | 1.3317 | met on the schematic |
 
 The drawn blocks alone, from the same run of signoff/pa_core.toml, each loaded by its next stage:
 
@@ -201,7 +212,8 @@ The drawn blocks alone, from the same run of signoff/pa_core.toml, each loaded b
 | Switch on-resistance, both segments on at 20 mA, cascode gates at 1.45 V | at most 4 | 3.5234 | ohm | ff_1p32V_85C | 3.367 | 3.5234 | met |
 | Switch on-resistance as above, fast devices at 85 C and 1.08 V | at most 4 | 3.8762 | ohm | ff_1p32V_85C vdd=1.08 | 3.8762 | 3.8762 | met |
 | Slower 20 to 80 percent edge at the high segment's gate, driving the switch, fed by the input buffer | at most 120 | 88.2 | ps | ss_1p08V_m40C | 43 | 88.2 | met |
-| Cascode gate lift above VDD, clocked by the driver's pump stage | at least 100 | 124.16 | mV | ff_1p32V_85C | 124.16 | 472.13 | met |
+| Cascode gate lift above VDD, clocked by the driver's pump stage | at least 100 | 124.46 | mV | ff_1p32V_85C | 124.46 | 473.31 | met |
+| Ramp header on-resistance at 17 mA, both gates at full ramp | at most 0.8 | 0.75517 | ohm | ss_1p08V_m40C | 0.46418 | 0.75517 | met |
 | Worse cascode gate away from VDD after the shortest time with en low, from a low-range burst | at most 30 | 7.298 | mV | ss_1p08V_m40C | 0.045 | 7.298 | met |
 
 ## Running
@@ -267,8 +279,8 @@ benches/harness.sp holds the supplies, control, macro and board lines that the w
 
 ## Open items
 
-signoff/pending lists every row that is not met, with its figure and reason. Two project rows are missed on the extracted core: drain_on_hi and drain_on_hi_top. The stage still does not switch at zero voltage. Where the high segment's gate rises through the lv threshold, the drain is at 0.42 V at ss, 0.92 V at tt and 2.16 V at ff. The low segment turns on 110 to 300 ps ahead of the high one and pulls the drain down through its rppd to a floor of 0.12 to 0.45 V, and the stack's own capacitance with the trap is several times the class E shunt capacitance. The stack cannot shrink, because switch_ron is already at 3.4 to 3.9 ohm against its 4 ohm. Three attempts on the load network and the high chain are kept as records in doc/failures/turn_on/ and listed under out_of_reach in signoff/abitx.toml, so both rows are still run and printed. doc/failures/turn_on_floor.md gives the cause and what is left. Every row of the specification is met, and every carrier and enable row, including the restores after 144 ns, 28 ns and 1.04 us and a carrier that arrives 1.04 us after en, is met at every corner at 1.32 V. The model's error in the low range at ss is 0.42 dB against 0.5 dB (doc/failures/model_supply_law.md). CI's user time, 194.5 core-minutes, is over its aim of 180.
+signoff/pending lists every row that is not met, with its figure and reason. Two project rows are missed on the extracted core: drain_on_hi and drain_on_hi_top. The stage still does not switch at zero voltage. Where the high segment's gate rises through the lv threshold, the drain is at 0.42 V at ss, 0.96 V at tt and 2.19 V at ff (sign-off run of 306eb90). The low segment turns on 110 to 300 ps ahead of the high one and pulls the drain down through its rppd to a floor of 0.12 to 0.45 V, and the stack's own capacitance with the trap is several times the class E shunt capacitance. The stack cannot shrink, because switch_ron is already at 3.4 to 3.9 ohm against its 4 ohm. Three attempts on the load network and the high chain are kept as records in doc/failures/turn_on/ and listed under out_of_reach in signoff/abitx.toml, so both rows are still run and printed. doc/failures/turn_on_floor.md gives the cause and what is left. Every row of the specification is met, and every carrier and enable row, including the restores after 144 ns, 28 ns and 1.04 us and a carrier that arrives 1.04 us after en, is met at every corner at 1.32 V. The model's error in the low range at ss is 0.40 dB against 0.5 dB (doc/failures/model_supply_law.md). CI took 35 min 50 s and 210.2 core-minutes, over both of its aims. `make whole-ramp` has no recorded result (signoff/pending).
 
-`signoff run --release` on a clean clone of commit aad5a27 gave SIGNOFF PASS on signoff/pa_core.toml and SIGNOFF OPEN on signoff/abitx.toml, where the two turn-on rows are unmet and recorded as out of reach. `make crossings` (doc/crossings.md), `make model-records` and `make waveforms` were run on commit e1eff80, whose circuits are those of aad5a27.
+`signoff run --release` on a clean clone of commit aad5a27 gave SIGNOFF PASS on signoff/pa_core.toml and SIGNOFF OPEN on signoff/abitx.toml, where the two turn-on rows are unmet and recorded as out of reach. That release run predates the ramp block, and no release run was made on 306eb90. `make crossings` (doc/crossings.md), `make model-records` and `make waveforms` were run on commit e1eff80, whose circuits are those of aad5a27, before the ramp block was in the feed, and were not run again.
 
 Design failures met on the way are in doc/failures/, the reviews of the plan, the first circuit and the drawn core are in doc/design_review.rst, and the datasheet, with the device voltages against the kit's model-card marks and what is not characterised, is doc/datasheet.md.

@@ -7,7 +7,7 @@ Every figure below names its source:
 - **model**: the Verilog-A model (model/abitx.va) with the parameters that tb_model fitted at that corner;
 - **flow** and **Icarus**: pa_ctrl after the kit's OpenROAD flow, and in simulation.
 
-Unless a figure says otherwise, the extracted, flow and Icarus figures come from the sign-off run (`.ci/run`, which calls `make test`) on a clean clone of commit aad5a27 with an empty HOME, made on 2026-12-24, and the model figures from `make model-records` on commit e1eff80, whose circuits and model benches are those of aad5a27. Typical is tt (1.2 V, 27 C); the minimum and maximum are taken over tt, ss (1.08 V, -40 C, wcs passives) and ff (1.32 V, 85 C, bcs passives), and rows marked 1.32 V are run at 1.32 V at each of them.
+Unless a figure says otherwise, the extracted, flow and Icarus figures come from the sign-off run (`.ci/run`, which calls `make test`) on a clean clone of commit 306eb90 with an empty HOME, made on 2026-12-24, and the model figures from `make model-records` on commit e1eff80, whose circuits and model benches are those of aad5a27, before the ramp block was in the feed. The model's rows of the table below are from the 306eb90 run. Typical is tt (1.2 V, 27 C); the minimum and maximum are taken over tt, ss (1.08 V, -40 C, wcs passives) and ff (1.32 V, 85 C, bcs passives), and rows marked 1.32 V are run at 1.32 V at each of them.
 
 ## Pins
 
@@ -74,32 +74,39 @@ The board network that every bench uses, with Q = 30 on each inductor and on the
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output power, high range |  | 7.57 (ss) | 9.72 | 10.77 (ff) | dBm | extracted |
-| Output power, low range |  | 0.00 (ss) | 1.77 | 2.62 (ff) | dBm | extracted |
-| Range step |  | 7.57 (ss) | 7.95 | 8.15 (ff) | dB | extracted |
-| Range step, 8 mismatch samples | tt | 7.81 | | 8.09 | dB | extracted |
-| Output power, high range, 8 mismatch samples | tt | 9.69 | | 9.76 | dBm | extracted |
-| Drain efficiency, high range |  | 59.5 (ff) | 61.7 | 61.7 (tt) | % | extracted |
-| PAE, high range, 1 mW input subtracted |  | 43.3 (ss) | 47.8 | 47.8 (tt) | % | extracted |
-| Supply power, high range |  | 10.88 (ss) | 17.51 | 23.42 (ff) | mW | extracted |
-| Second harmonic at the load, high range |  | | -52.1 | -35.5 (ss) | dBc | extracted |
+| Output power, high range |  | 7.50 (ss) | 9.64 | 10.70 (ff) | dBm | extracted |
+| Output power, low range |  | 0.03 (ss) | 1.78 | 2.61 (ff) | dBm | extracted |
+| Range step |  | 7.47 (ss) | 7.86 | 8.09 (ff) | dB | extracted |
+| Range step, 8 mismatch samples | tt | 7.70 | | 8.05 | dB | extracted |
+| Output power, high range, 8 mismatch samples | tt | 9.62 | | 9.67 | dBm | extracted |
+| Drain efficiency, high range |  | 58.7 (ff) | 60.8 | 60.8 (tt) | % | extracted |
+| PAE, high range, 1 mW input subtracted |  | 42.7 (ss) | 47.1 | 47.1 (tt) | % | extracted |
+| Supply power, high range |  | 10.82 (ss) | 17.44 | 23.36 (ff) | mW | extracted |
+| Second harmonic at the load, high range |  | | -52.4 | -35.6 (ss) | dBc | extracted |
 | Second harmonic at the load, low range |  | | -50.8 | -34.7 (ss) | dBc | extracted |
 | Output frequency |  | 433.90 (ss) | 433.92 | 433.92 (tt) | MHz | extracted |
-| Drain at the high segment's turn-on (gate at the lv threshold) |  | 0.42 (ss) | 0.92 | 2.16 (ff) | V | extracted |
-| Drain slope at that instant |  | -15.6 (ff) | -14.0 | -1.0 (ss) | V/ns | extracted |
-| Supply current enabled, no carrier | 1.32 V | 0.70 (ss) | 0.96 | 1.27 (ff) | mA | extracted |
+| Drain at the high segment's turn-on (gate at the lv threshold) |  | 0.42 (ss) | 0.96 | 2.19 (ff) | V | extracted |
+| Drain slope at that instant |  | -15.4 (ff) | -14.0 | -1.0 (ss) | V/ns | extracted |
+| Supply current enabled, no carrier | 1.32 V | 0.71 (ss) | 0.96 | 1.27 (ff) | mA | extracted |
 | Input buffer bias settling after power-up |  | 13.7 (ff) | 21.7 | 34.5 (ss) | ns | schematic (buffer) |
 | Input buffer self-bias loop phase margin |  | 66.1 (ss) | 72.6 | 72.6 (tt) | deg | schematic (buffer) |
-| Cascode gate settling after en, from a low-range burst |  | 25.2 (ff) | 66.4 | 172.2 (ss) | ns | extracted |
-| Settled cascode lift above VDD |  | 123 (ff) | 305 | 519 (ss) | mV | extracted |
-| Output power, high range, against the model | 1.2 V | | | 0.13 | dB | model against extracted |
-| Output power, low range, against the model | 1.2 V | | | 0.42 | dB | model against extracted |
-| pa_ctrl setup slack, 5 % derate | slow / fast Liberty | 14.48 / 14.79 | | | ns | flow |
-| pa_ctrl hold slack, 5 % derate | slow / fast Liberty | 0.296 / 0.125 | | | ns | flow |
+| Cascode gate settling after en, from a low-range burst |  | 25.2 (ff) | 66.4 | 169.9 (ss) | ns | extracted |
+| Settled cascode lift above VDD |  | 123 (ff) | 305 | 516 (ss) | mV | extracted |
+| Output power, high range, against the model | 1.2 V | | | 0.08 | dB | model against extracted |
+| Output power, low range, against the model | 1.2 V | | | 0.40 | dB | model against extracted |
+| Carrier rise, 10 to 90 percent of the amplitude |  | 1.93 (ff) | 2.60 | 3.57 (ss) | us | extracted ramp block, model's amplitude |
+| Carrier fall, 90 to 10 percent |  | 1.92 (ff) | 2.49 | 3.39 (ss) | us | extracted ramp block, model's amplitude |
+| Energy of a 100 us burst outside 433.05 to 434.79 MHz |  | -69.2 (ss) | -64.3 | -59.8 (ff) | dB | extracted ramp block, model's amplitude |
+| Share of the 12 us ramp-down left when the carrier is down |  | 41 (ss) | 54 | 62 (ff) | % | extracted ramp block, model's amplitude |
+| Header on-resistance at 17 mA |  | 0.46 (ff) | 0.60 | 0.76 (ss) | ohm | extracted |
+| Ramp block current, ramp low |  | 2.1 (ss) | 3.0 | 16.2 (ff) | uA | extracted |
+| Output power at mid-ramp (feed at half of 1.32 V), against the model | 1.32 V | | | 0.22 | dB | model against extracted |
+| pa_ctrl setup slack, 5 % derate | slow / fast Liberty | 14.32 / 14.72 | | | ns | flow |
+| pa_ctrl hold slack, 5 % derate | slow / fast Liberty | 0.285 / 0.120 | | | ns | flow |
 | pa_ctrl routing violations | | | 0 | | | flow |
 | pa_ctrl bench failures, unknown outputs after reset | | | 0, 0 | | | Icarus |
 
-The rows of the input buffer come from its schematic, which is not drawn; every other analog row simulates the driver, the switch and the cascode bias from their extracted netlists. Output power at 1.32 V is 10.71 dBm at tt and 10.05 dBm at ss in the high range (tb_pa at 1.32 V, same run). The low range's power is printed by tb_pa and carries no row of its own, and the supply power's row (at most 30 mW) is set at tt alone.
+The rows of the input buffer come from its schematic, which is not drawn; every other analog row simulates the driver, the switch, the cascode bias and the ramp block from their extracted netlists. The ramp's rows take the carrier amplitude from the model's defaults (the fit at tt) against the feed that the extracted ramp block gives. Output power at 1.32 V is 10.64 dBm at tt and 9.99 dBm at ss in the high range (tb_pa at 1.32 V, same run). The low range's power is printed by tb_pa and carries no row of its own, and the supply power's row (at most 30 mW) is set at tt alone.
 
 ## Curves
 
@@ -109,11 +116,11 @@ Output power and drain efficiency of the model against supply at 27 C and agains
 
 ![Output power and drain efficiency against temperature](images/model_vs_temperature.png)
 
-The drain, the high segment's gate and cascode gate, and the load, over the last four carrier periods of a high-range run at the typical corner (extracted, `make waveforms` on commit e1eff80):
+The drain, the high segment's gate and cascode gate, and the load, over the last four carrier periods of a high-range run at the typical corner (extracted, `make waveforms` on commit e1eff80, before the ramp block was in the feed):
 
 ![Waveforms at the typical corner](images/waveforms_tt.png)
 
-The drain peaks at 2.83 V, and the trap gives it two humps in each period. Switching is not zero-voltage. Where the high segment's gate rises through the lv threshold (measured by a fixture in tb_pa at each corner), the drain is at 0.92 V and falling at 14 V/ns at tt, 0.42 V at ss and 2.16 V at ff (tb_pa, sign-off run), against the 0.3 V of the project's rows drain_on_hi and drain_on_hi_top. These stay open and are recorded as out of reach after three attempts on the load network and the high chain, because the stack, already at the on-resistance its own row allows, brings more capacitance to the drain than class E can absorb at this load. The efficiency rows are met with that loss included.
+The drain peaks at 2.83 V, and the trap gives it two humps in each period. Switching is not zero-voltage. Where the high segment's gate rises through the lv threshold (measured by a fixture in tb_pa at each corner), the drain is at 0.96 V and falling at 14 V/ns at tt, 0.42 V at ss and 2.19 V at ff (tb_pa, sign-off run), against the 0.3 V of the project's rows drain_on_hi and drain_on_hi_top. These stay open and are recorded as out of reach after three attempts on the load network and the high chain, because the stack, already at the on-resistance its own row allows, brings more capacitance to the drain than class E can absorb at this load. The efficiency rows are met with that loss included.
 
 The drawn core (`make images`) and pa_ctrl after the flow (`make pa_ctrl-image`):
 
@@ -128,14 +135,14 @@ The specification limits the drain-source voltage of every sg13_lv device to 1.3
 
 | Device, terminals | Specification | Kit's mark | Worst, tb_pa | Worst, carrier benches |
 |---|---|---|---|---|
-| sg13_lv, drain to source | 1.32 V | 1.6 V | 1.242 V (ss) | 1.294 V (ss) |
+| sg13_lv, drain to source | 1.32 V | 1.6 V | 1.243 V (ss) | 1.295 V (ss) |
 | sg13_lv, gate to drain or source | none | 1.6 V | 1.655 V (ss, input buffer's first inverter) | not measured |
 | sg13_lv, any terminal to bulk | none | 1.6 V | 1.927 V (ss, doubler device in the cascode bias) | not measured |
-| sg13_hv, drain to source | 3.6 V | 3.0 V | 2.90 V (ss, drain to the high mid node) | 3.29 V (ff, a carrier stop) |
-| sg13_hv, drain or source to gate | 3.6 V | 3.0 V | 2.61 V (ff) | 2.34 V (ff) |
-| sg13_hv, any terminal to bulk | none | 1.6 V (drain, source), 3.0 V (gate) | 3.61 V (tt, switch drain to vss) | not measured |
+| sg13_hv, drain to source | 3.6 V | 3.0 V | 2.89 V (ss, drain to the high mid node) | 3.30 V (ff, a carrier stop) |
+| sg13_hv, drain or source to gate | 3.6 V | 3.0 V | 2.59 V (ff) | 2.35 V (ff) |
+| sg13_hv, any terminal to bulk | none | 1.6 V (drain, source), 3.0 V (gate) | 3.59 V (ss, switch drain to vss) | not measured |
 
-Every limit of the specification is held in steady operation and through every carrier and enable event at 1.32 V. The highest hv drain-source voltage of those events, 3.29 V, comes after a carrier stop at 0 deg at ff; the restores are held under it by the restart hold-off (doc/failures/carrier_stop_ring.md). The kit's marks are exceeded in four places: the input buffer's first inverter has 1.65 V from gate to source or drain, because its gate swings with the carrier around its trip point; the lv nmos of the cascode doubler carry up to 1.93 V to bulk, recorded with its reason in doc/failures/cbias_doubler_bulk.md; the hv devices of the switch see the drain's peak against their bulk at vss; and at the carrier stops at ff the hv drain-source voltage passes 3.0 V. The specification sets no limit on the first three of these terminal pairs, and no reliability run was made.
+Every limit of the specification is held in steady operation and through every carrier and enable event at 1.32 V. The highest hv drain-source voltage of those events, 3.30 V, comes after a carrier stop at 0 deg at ff; the restores are held under it by the restart hold-off (doc/failures/carrier_stop_ring.md). The kit's marks are exceeded in four places: the input buffer's first inverter has 1.65 V from gate to source or drain, because its gate swings with the carrier around its trip point; the lv nmos of the cascode doubler carry up to 1.93 V to bulk, recorded with its reason in doc/failures/cbias_doubler_bulk.md; the hv devices of the switch see the drain's peak against their bulk at vss; and at the carrier stops at ff the hv drain-source voltage passes 3.0 V. The specification sets no limit on the first three of these terminal pairs, and no reliability run was made.
 
 ## Model
 
