@@ -11,8 +11,8 @@ abitx carrier restored after short gaps, high range
 
 * GAPS, IN NS
 * Each gap starts at carrier phase 0, and the carrier returns in phase. The three short ones
-* shorten one pulse of the buffer or take it out. The four longer ones end just before a
-* release of the restart hold-off of 10 ns at tt, 12 ns at ff and 16 ns at ss.
+* shorten one pulse of the buffer or take it out, and the four longer ones let the tank ring
+* most of the way down while the lift is still up.
 .param gap1=0.5
 .param gap2=0.7
 .param gap3=2.3

@@ -64,33 +64,38 @@ xenp en_n en_filtered vq vq sg13_lv_pmos w=1u l=0.13u ng=1
 xenn en_n en_filtered vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * RESTART HOLD-OFF
-* A carrier that returns after a gap, or first arrives after en, meets a tank at rest and a
-* decayed lift with the rail and buffer already at full strength, and the first high-segment
-* pulses then ring the hv cascode past 3.6 V. The high segment is therefore held off until the
+* A carrier that returns after a gap, or first arrives after en, meets a tank that has rung
+* down, and after a long gap a decayed lift, with the rail and buffer at full strength. The
+* first high-segment pulses then ring the hv cascode past 3.6 V, even after one missed pulse,
+* and at ff after one shortened pulse. The high segment is therefore held off until the
 * carrier has run on the low segment and the pump alone for tens of ns, which rings the tank
-* up through the low segment's rppd and pumps the lift back. A ramp of the whole stage would
-* have needed the rail or the buffer to be slowed, and both are shared with the en rise.
-* idle is emptied by every pulse of in and reaches the release a few carrier periods after the
-* last one, and ready then falls at once. A release of 25 to 40 ns let a 28 ns gap restart the
-* high segment at full strength (3.68 V on the hv cascode at ss and 1.32 V), so xcidle is
-* small. While en is low, idle is held at vss and ready at vq. At ss the buffer's first pulse
-* after en can come after the release, and the en rise is then held off too. Each resistor sits on the vq side of its switch. With the switch on the vq side, the
-* small node between them was kicked below vss when idle fell, and the switch saw 1.48 V.
-xridle vq idle_r vss rhigh w=0.5u l=75u                       ; about 200 kohm
-xidlesw idle en_n idle_r vq sg13_lv_pmos w=1u l=0.13u ng=1    ; no current from vq while disabled
+* up through the low segment's rppd and pumps the lift back.
+* gone trips once in has been low for about 1.45 ns at ff, 1.65 ns at tt and 1.95 ns at ss,
+* against 1.26 to 1.32 ns in steady operation. The switch sits on the vq side of xridle,
+* because on the idle side it lost its gate drive as idle rose and the release stretched to
+* 2.8 ns at ss. ready falls at once and charges again through xrready, which sets the
+* hold-off. While en is low, idle is held at vss and ready at vq.
+xidlesw idle_m en_n vq vq sg13_lv_pmos w=2u l=0.13u ng=1      ; no current from vq while disabled
+xridle idle_m idle vss rppd w=0.5u l=50u                      ; about 26 kohm
 xidlepre idle en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xidlereset idle in vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xcidle vq idle vq vq sg13_lv_pmos w=1u l=2.4u ng=1            ; gate capacitor, sets the release with xridle, inverted over its range
+xcidle vq idle vq vq sg13_lv_pmos w=1.9u l=2.4u ng=1          ; gate capacitor, sets the release with xridle
+xsensep gone_n idle vq vq sg13_lv_pmos w=1u l=0.13u ng=1
+xsensen gone_n idle vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xgonep gone gone_n vq vq sg13_lv_pmos w=1u l=0.13u ng=1
+xgonen gone gone_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xrready vq ready_r vss rhigh w=0.5u l=75u                     ; about 200 kohm
-xreadyp ready idle ready_r vq sg13_lv_pmos w=1u l=0.13u ng=1
-xreadyn ready idle vss vss sg13_lv_nmos w=2u l=0.13u ng=1     ; fast release
+xreadyp ready gone ready_r vq sg13_lv_pmos w=1u l=0.13u ng=1
+xreadyn ready gone vss vss sg13_lv_nmos w=6u l=0.13u ng=2     ; empties xcready while gone is still high
 xreadypre ready en vq vq sg13_lv_pmos w=1u l=0.13u ng=1
 xcready vq ready vq vq sg13_lv_pmos w=5u l=3u ng=1            ; gate capacitor, sets the hold-off with xrready
 
 * STACK KEEPERS
 * A NAND whose bottom device is off leaves its stack node floating, and the buffer's last
-* edges after en falls kicked it 0.15 V below vss. These hold it at vss while the chain is off.
-xkeephi nand_hi_stack sel_hi_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* edges after en falls kicked it 0.15 V below vss. These hold it at vss while en is low.
+* Switched by sel_hi_n, the high NAND's keepers gave in a path to vss past the select device,
+* and the high segment kept switching in the low range and in the hold-off.
+xkeephi nand_hi_stack en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xkeeplo nand_lo_stack en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xkeeppump nand_pump_stack en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
@@ -117,7 +122,7 @@ xnhip3 nand_hi fresh vq vq sg13_lv_pmos w=2u l=0.13u ng=1
 xnhin1 nand_hi in_filtered nand_hi_stack vss sg13_lv_nmos w=3u l=0.13u ng=1 ; three in series, widened to keep the duty
 xnhin3 nand_hi_stack fresh nand_hi_stack2 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xnhin2 nand_hi_stack2 sel_hi vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-xkeephi2 nand_hi_stack2 sel_hi_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xkeephi2 nand_hi_stack2 en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xcnandhi vss nand_hi vss vss sg13_lv_nmos w=2u l=1u ng=1       ; gate capacitor, loads the node against the kick from in
 
 xhi1p hi_1 nand_hi vq vq sg13_lv_pmos w=9.2u l=0.13u ng=2      ; P/N 2.3 for equal edges

@@ -257,8 +257,8 @@ names the sign-off run.
        full strength into a tank at rest with a decayed lift. The hv cascode saw 3.68 V at
        ss and 1.32 V after 144 ns and after 1.04 us.
      - serious
-     - The driver holds the high segment off once the carrier has been away for a few
-       periods, and lets it on again when the carrier has run on the low segment and the
+     - The driver holds the high segment off once the buffer's output has stayed low for
+       longer than between two pulses, and lets it on again when the carrier has run on the low segment and the
        pump long enough to bring the lift back. A first release of 25 to 40 ns left a 28 ns
        gap at 3.68 V, so the release was shortened. In the sign-off run the carrier rows
        read at most 3.29 V (a stop at 0 deg at ff), every restore and the late carrier at
@@ -282,7 +282,12 @@ names the sign-off run.
        input buffer. The turn-on is taken at the lv threshold that a fixture in tb_pa
        measures at the corner.
      - README; tb_driver, tb_cbias; tb_pa and the turn-on test
-
+   * - 32
+     - A one-period gap at tt, or a runt at ff, put 4.07 and 4.36 V on the hv cascode.
+     - serious
+     - The hold-off trips after 1.4 to 1.9 ns of in low, and the high NAND's keepers
+       follow en.
+     - carrier_short rows
 
 Review of the ramp plan
 -----------------------

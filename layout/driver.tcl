@@ -348,11 +348,11 @@ res_drop xrlate last late
 # Left of the rail switch, on its own vq rail and well. ready runs along the
 # top track to the select NAND, and en_n comes back along the one below it
 # from the en inverter's output drop.
-array set track {idle 4 ready_r 5 idle_r 6 en_n_hold 9 ready 10}
+array set track {idle 4 ready_r 5 idle_m 6 gone_n 7 gone 8 en_n_hold 9 ready 10}
 
-set x [resistor xridle rhigh 0.5 18.75 4 [expr {$port_left + 1.5}]]
-res_rail xridle first $rail_high
-res_drop xridle last idle_r
+set x [resistor xridle rppd 0.5 12.5 4 [expr {$port_left + 1.5}]]
+res_drop xridle first idle_m
+res_drop xridle last idle
 
 set x [resistor xrready rhigh 0.5 18.75 4 $x]
 res_rail xrready first $rail_high
@@ -368,18 +368,21 @@ gate xidlereset in
 rail xidlereset 1
 drop xidlereset 0 idle
 
-fet xcidle sg13_lv_pmos [expr {$hold_x + 9.6}] 1 1 2.4
+inverter xsense [expr {$hold_x + 5.3}] 1 1 1 1 idle gone_n
+inverter xgone [expr {$hold_x + 7.1}] 1 1 1 1 gone_n gone
+
+fet xcidle sg13_lv_pmos [expr {$hold_x + 9.6}] 1.9 1 2.4
 rail xcidle 0 1
 gate xcidle idle
 
 set hold_x [expr {$hold_x + 15.0}]
 fet xreadyp sg13_lv_pmos $hold_x 1 1
-fet xreadyn sg13_lv_nmos $hold_x 2 1
-gate xreadyp idle
-gate xreadyn idle
+fet xreadyn sg13_lv_nmos $hold_x 3 2
+gate xreadyp gone
+gate xreadyn gone
 drop xreadyp 0 ready_r
 drop xreadyp 1 ready
-rail xreadyn 0
+rail xreadyn 0 2
 drop xreadyn 1 ready
 
 fet xreadypre sg13_lv_pmos [expr {$hold_x + 1.6}] 1 1
@@ -387,12 +390,12 @@ gate xreadypre en
 rail xreadypre 0
 drop xreadypre 1 ready
 
-fet xidlesw sg13_lv_pmos [expr {$hold_x + 3.2}] 1 1
+fet xidlesw sg13_lv_pmos [expr {$hold_x + 3.2}] 2 1
 fet xidlepre sg13_lv_nmos [expr {$hold_x + 3.2}] 1 1
 gate xidlesw en_n_hold
 gate xidlepre en_n_hold
-drop xidlesw 0 idle_r
-drop xidlesw 1 idle
+rail xidlesw 0
+drop xidlesw 1 idle_m
 rail xidlepre 0
 drop xidlepre 1 idle
 
@@ -475,7 +478,7 @@ fet xnhin3 sg13_lv_nmos 90.8 3 1
 fet xkeephi2 sg13_lv_nmos 92.2 1 1
 fet xnhin2 sg13_lv_nmos 93.6 3 1
 foreach {name net} {xnhip1 in_filtered xnhin1 in_filtered xnhip3 fresh xnhin3 fresh
-        xnhip2 sel_hi xnhin2 sel_hi xkeephi sel_hi_n xkeephi2 sel_hi_n} {
+        xnhip2 sel_hi xnhin2 sel_hi xkeephi en_n xkeephi2 en_n} {
     gate $name $net
 }
 foreach name {xnhip1 xnhip3 xnhip2} {

@@ -19,7 +19,7 @@ abitx is a 433.92 MHz class E power amplifier macro on IHP SG13G2 for the transm
 | Block | Ports | Contents | Drawn |
 |---|---|---|---|
 | inbuf | in out en vdd vss | 1 pF cmim coupling, first inverter self-biased by rhigh with an rppd offset divider, second inverter with a low trip point so that a resting buffer holds the switches off, rail load with an hv diode shunt | no |
-| driver | in en range_hi g_hi g_lo pump pumpb vq vdd vss | quiet rail with its switch and standby divider, segment select, restart hold-off of the high segment after a carrier gap, on-time limit of the high segment, high chain for about 1 pF of gate, low chain, pump clocks | yes |
+| driver | in en range_hi g_hi g_lo pump pumpb vq vdd vss | quiet rail with its switch and standby divider, segment select, restart hold-off of the high segment after a missed or shortened pulse, on-time limit of the high segment, high chain for about 1 pF of gate, low chain, pump clocks | yes |
 | switch | g_hi g_lo cg_hi cg_lo drain vss | high segment 400u lv under 1600u hv with 2.5 pF on the mid node, low segment 120u lv and about 25 ohm of rppd under 1000u hv | yes |
 | casc_bias | cg_hi cg_lo drain pump pumpb en range_hi vdd vss | rhigh floor from VDD, cross-coupled doubler with 1 pF flying caps, precharge of the lift and both gate banks while disabled, hv and lv diode clamp that runs only while the pump does, gate banks of 15.4 pF and 5.1 pF, 54 fF coupling from the drain, range gating that pulls cg_hi to vss only while en is high in the low range | yes |
 | outcaps | drain tank trap vss | series tank capacitor C0, trap capacitor C2, shunt trim | no |
@@ -34,7 +34,7 @@ The cascode gates are lifted above VDD by the doubler, and the drain coupling is
 
 ## Using the macro
 
-- The carrier may arrive before or after en rises, and it may stop and return while en is high. Once the carrier has been away for a few periods the driver holds the high segment off, and when the carrier returns the low segment and the pump run alone until the cascode lift is back. At ss the buffer's first pulse after en can come after that release, and the en rise is then held off the same way.
+- The carrier may arrive before or after en rises, and it may stop and return while en is high. Once the buffer's output has stayed low for longer than between two pulses (about 1.45 ns at ff to 1.95 ns at ss, against 1.3 ns in steady operation), the driver holds the high segment off, and when the carrier returns the low segment and the pump run alone until the cascode lift is back. A gap that only shortens a pulse a little is not held off. Restores after gaps from 0.5 ns to 1.04 us are run at every corner (tb_carrier_short, tb_carrier_gap). When the buffer's first pulse after en comes later than that, the en rise is held off too.
 - A burst may end by en falling or by the carrier stopping, at any phase. The high segment's on-time limit keeps the last pulse from winding up the feed inductor.
 - range_hi must be steady while en is high. pa_ctrl keeps it so.
 - ramp rises with en and must fall at least 12 us before en (pa_ctrl's RAMP_DOWN), so that the carrier is down when the stage stops. The board needs its capacitor at the foot of L_feed (1 nF). A much larger one slows the ramp with the stage's DC load.
@@ -263,6 +263,7 @@ The largest parts are tb_pa (fourteen whole-amplifier runs, with the fast corner
 | tb_carrier | device stress through carrier stops at 0 and 270 deg with restores after 144 ns, and the no-carrier supply current |
 | tb_carrier_enable | device stress through stops at 180 and 90 deg with their restores, and an en toggle with the shortest time with en low |
 | tb_carrier_gap | device stress through a restore after a 1.04 us gap and one after a 28 ns gap |
+| tb_carrier_short | device stress through restores after gaps of 0.5, 0.7, 2.3, 9.5, 12.0, 15.0 and 16.0 ns, each from a stop at 0 deg |
 | tb_carrier_late | device stress with the carrier first arriving 1.04 us after en |
 | tb_ramp | the ramp block with the model's feed pin as its load through one 100 us burst: rise and fall of the carrier amplitude, splatter outside the band, time left when the carrier is down, header loss, idle current and the block's device stress |
 | tb_switch | the switch alone: on-resistance in both ranges and off-state drain capacitance |
@@ -279,7 +280,7 @@ benches/harness.sp holds the supplies, control, macro and board lines that the w
 
 ## Open items
 
-signoff/pending lists every row that is not met, with its figure and reason. Two project rows are missed on the extracted core: drain_on_hi and drain_on_hi_top. The stage still does not switch at zero voltage. Where the high segment's gate rises through the lv threshold, the drain is at 0.42 V at ss, 0.96 V at tt and 2.19 V at ff (sign-off run of 306eb90). The low segment turns on 110 to 300 ps ahead of the high one and pulls the drain down through its rppd to a floor of 0.12 to 0.45 V, and the stack's own capacitance with the trap is several times the class E shunt capacitance. The stack cannot shrink, because switch_ron is already at 3.4 to 3.9 ohm against its 4 ohm. Three attempts on the load network and the high chain are kept as records in doc/failures/turn_on/ and listed under out_of_reach in signoff/abitx.toml, so both rows are still run and printed. doc/failures/turn_on_floor.md gives the cause and what is left. Every row of the specification is met, and every carrier and enable row, including the restores after 144 ns, 28 ns and 1.04 us and a carrier that arrives 1.04 us after en, is met at every corner at 1.32 V. The model's error in the low range at ss is 0.40 dB against 0.5 dB (doc/failures/model_supply_law.md). CI took 35 min 50 s and 210.2 core-minutes, over both of its aims. `make whole-ramp` has no recorded result (signoff/pending).
+signoff/pending lists every row that is not met, with its figure and reason. Two project rows are missed on the extracted core: drain_on_hi and drain_on_hi_top. The stage still does not switch at zero voltage. Where the high segment's gate rises through the lv threshold, the drain is at 0.42 V at ss, 0.96 V at tt and 2.19 V at ff (sign-off run of 306eb90). The low segment turns on 110 to 300 ps ahead of the high one and pulls the drain down through its rppd to a floor of 0.12 to 0.45 V, and the stack's own capacitance with the trap is several times the class E shunt capacitance. The stack cannot shrink, because switch_ron is already at 3.4 to 3.9 ohm against its 4 ohm. Three attempts on the load network and the high chain are kept as records in doc/failures/turn_on/ and listed under out_of_reach in signoff/abitx.toml, so both rows are still run and printed. doc/failures/turn_on_floor.md gives the cause and what is left. Every row of the specification is met, and every carrier and enable row, including the restores after 144 ns, 28 ns and 1.04 us, those after gaps of 0.5 to 16 ns and a carrier that arrives 1.04 us after en, is met at every corner at 1.32 V. The model's error in the low range at ss is 0.40 dB against 0.5 dB (doc/failures/model_supply_law.md). CI took 35 min 50 s and 210.2 core-minutes, over both of its aims. `make whole-ramp` has no recorded result (signoff/pending).
 
 `signoff run --release` on a clean clone of commit aad5a27 gave SIGNOFF PASS on signoff/pa_core.toml and SIGNOFF OPEN on signoff/abitx.toml, where the two turn-on rows are unmet and recorded as out of reach. That release run predates the ramp block, and no release run was made on 306eb90. `make crossings` (doc/crossings.md), `make model-records` and `make waveforms` were run on commit e1eff80, whose circuits are those of aad5a27, before the ramp block was in the feed, and were not run again.
 

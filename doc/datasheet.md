@@ -52,7 +52,7 @@ pa_ctrl loads range_hi one clock after it first sees the synchronised en_req hig
 | Load | | 50 | | ohm |
 | pa_ctrl clock | | 50 | | MHz |
 
-The carrier may arrive before or after en rises, and may stop and return while en is high. Once the carrier has been away for a few periods the high segment is held off, and when the carrier returns the low segment and the cascode lift run alone first. A burst may end by en falling or by the carrier stopping at any phase.
+The carrier may arrive before or after en rises, and may stop and return while en is high. Once the buffer's output has stayed low for longer than between two pulses (1.45 to 1.95 ns over the corners), the high segment is held off, and when the carrier returns the low segment and the cascode lift run alone first. A gap that only shortens a pulse a little is not held off. Restores after gaps from 0.5 ns to 1.04 us stay within the device limits at every corner. A burst may end by en falling or by the carrier stopping at any phase.
 
 ## Application network
 
@@ -131,7 +131,7 @@ The drawn core (`make images`) and pa_ctrl after the flow (`make pa_ctrl-image`)
 
 ## Device voltages
 
-The specification limits the drain-source voltage of every sg13_lv device to 1.32 V, and the drain-source and drain-gate voltages of every sg13_hv device to 3.6 V. The kit's model cards carry their own marks (VDS_MAX and the like in the PSP parameter sets), which the simulator does not enforce. The worst figures are from tb_pa at 1.32 V at each corner, in both ranges, and from the four carrier benches (carrier stops at four phases and their restores after 144 ns, restores after 1.04 us and 28 ns, a carrier arriving 1.04 us after en, en toggled) at 1.32 V, on the extracted core.
+The specification limits the drain-source voltage of every sg13_lv device to 1.32 V, and the drain-source and drain-gate voltages of every sg13_hv device to 3.6 V. The kit's model cards carry their own marks (VDS_MAX and the like in the PSP parameter sets), which the simulator does not enforce. The worst figures are from tb_pa at 1.32 V at each corner, in both ranges, and from the four carrier benches (carrier stops at four phases and their restores after 144 ns, restores after 1.04 us and 28 ns and after gaps of 0.5 to 16 ns, a carrier arriving 1.04 us after en, en toggled) at 1.32 V, on the extracted core.
 
 | Device, terminals | Specification | Kit's mark | Worst, tb_pa | Worst, carrier benches |
 |---|---|---|---|---|

@@ -21,6 +21,7 @@ Each attempt was run through tb_carrier at ss, tt and ff with the supply at 1.32
 | 3, extracted | attempt 3 with the drawn core extracted, the rail shunt in the buffer and the low rppd at 25 ohm | 3.72, 3.66, 3.54 V | 3.00 V | 1.304 V at ss | |
 | 4, extracted | attempts 1 and 3, and the high segment held off after a gap until the carrier has run on the low segment (restart hold-off) | 2.98, 2.87, 3.28 V | 2.35 V at ff | 1.294 V at ss | yes |
 | 5, extracted | attempt 4 with a release of a few carrier periods, and a 28 ns gap added to tb_carrier_gap | 3.03, 2.87, 3.29 V | 2.34 V at ff | 1.294 V at ss | yes |
+| 6, extracted | a release of 1.4 to 1.9 ns from an rppd timer, and keepers of the high NAND switched by en (tb_carrier_short, gaps of 0.5 to 16 ns) | 2.99, 3.14, 3.07 V | 2.54 V at ff | 1.306 V at ss | yes |
 
 - Attempt 1 removed every stop peak: the worst stop now gives 3.24 V at ss and 2.85 V at ff. What remained were the restores at ss, up to 3.73 V. After 144 ns without a carrier the clamp had pulled the lift down to 1.33 V, so the first cycles ran with low cascode gates and low mid nodes. In a single restore with the lift held at 1.65 V the same restore gave 3.45 V.
 - Attempt 2 kept the lift up in the gaps but halved the clamp's duty while pumping. The lift rose at every corner, the high mid node followed it, and the lv switch saw 1.52 V at ff in tb_carrier and 1.42 V in tb_pa at ss and 1.32 V, where the range step also fell to 6.6 dB. It was dropped.
@@ -36,9 +37,21 @@ Attempt 4 holds the high segment off after a gap. In the driver, idle is emptied
 - A first sizing (600 fF on ready) held the high segment off for about 240 ns at ss and 150 ns at tt, measured from the carrier's arrival to sel_hi. The kept sizing has 2.7 times less capacitance on ready.
 - Gaps shorter than the release are not held off. At ss and 1.32 V, gaps of 19.6 ns and 28.8 ns ending at 0 deg gave 3.62 and 3.63 V with the first sizing, whose release is the same as the kept one.
 
+## Gaps shorter than the release
+
+With attempt 5 the release came 10 to 11 ns after the last pulse at tt, 12 to 13 ns at ff and 16 to 17 ns at ss, and a gap just shorter than that restarted the high segment at full strength into a tank that had mostly rung down. tb_carrier_short adds restores after gaps of 0.5, 0.7, 2.3, 9.5, 12.0, 15.0 and 16.0 ns, each from a stop at 0 deg, at 1.32 V. With attempt 5 it gave 3.66 V on the hv cascode at ss after 15.0 ns, 4.07 V at tt after 2.3 ns and 4.36 V at ff after 0.7 ns, and 1.41 and 1.44 V on the lv devices at tt and ff (signoff sim on the extracted core). Probe runs of single restores found three causes.
+
+- A gap of one carrier period takes out one buffer pulse, so in stays low for 3.5 ns instead of 1.3 ns. The tank and L_feed ring in that time, and the next pulse winds L_feed up to 50 mA against 32 to 35 mA in steady operation. No release of ten or more ns can catch that.
+- At ff a gap of 0.5 to 1.0 ns leaves in low for 1.6 to 2.0 ns and then gives a runt of 0.3 to 0.7 ns. With the high segment switching on the runt, the next pulse started with L_feed 14 mA above its steady value and the drain reached 5.4 V.
+- The high NAND's stack keepers were switched by sel_hi_n. With sel_hi low they tied the stack to vss below the in device, which then fought the select pmos, and g_hi kept switching at up to 1.16 V in the low range and through every hold-off. The hold-off only shortened the high segment's pulses.
+
+Attempt 6 mends all three. idle charges through 26 kohm of rppd from a switch on the vq side into an inverted pmos gate, and two inverters trip gone once in has been low for about 1.44 ns at ff, 1.64 ns at tt and 1.94 ns at ss (the extracted driver alone, fed pulses of 1.06 ns every 2.30 ns). Steady operation leaves in low for 1.26 to 1.32 ns. The first rppd sizing, with the switch on the idle side as before, tripped at 1.9 ns at ff and 2.8 ns at ss, because the switch lost its gate drive as idle rose. A 6 um nmos empties xcready while gone is still high, so a trip at the edge still holds off in full. The keepers now follow en_n, as those of the low and pump NANDs do. Runs of single restores at ff before the layout showed the margin on the low side: a 0.3 ns gap (in low for 1.44 ns, held off in part) gave 2.82 V and 1.256 V, and a 0.4 ns gap, held off only in part with a weaker xreadyn, 3.12 V and 1.326 V.
+
+With attempt 6 on the extracted core, tb_carrier_short gives at most 3.14 V on the hv cascode (tt, after the 0.5 ns gap), 2.54 V from drain to gate and 1.306 V on the lv devices (ss, the input buffer's second inverter, as in the other carrier benches). The other four carrier benches give at most 3.07 V, against 3.30 V before, and the idle current moved by at most 5 uA. Against the sign-off run of 306eb90, tb_pa at ss and 1.08 V lost 0.02 dB of output power and 0.15 points of PAE, and tb_cbias_start settles in 172.2 ns at ss as before (signoff sim runs on the extracted core).
+
 ## Result on the extracted core
 
-Attempts 1, 3, 4 and 5 are in the circuit. The runs below are signoff sim of the four carrier benches with attempt 4, on the extracted core at 1.32 V, high range (hv drain to source, worst device). The sign-off run with attempt 5 is in the table of attempts.
+Attempts 1, 3, 4, 5 and 6 are in the circuit. The runs below are signoff sim of the four carrier benches with attempt 4, on the extracted core at 1.32 V, high range (hv drain to source, worst device). The sign-off run with attempt 5 is in the table of attempts.
 
 | Bench | Event | ss | tt | ff |
 |---|---|---|---|---|
