@@ -288,6 +288,12 @@ names the sign-off run.
      - The hold-off trips after 1.4 to 1.9 ns of in low, and the high NAND's keepers
        follow en.
      - carrier_short rows
+   * - 33
+     - A carrier returning with 40 ps edges near its negative peak passes the lv limit in
+       the input buffer at ss.
+     - minor
+     - The documents name the benches' 90 ps edge and call faster returns failing.
+     - README; datasheet
 
 Review of the ramp plan
 -----------------------

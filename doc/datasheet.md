@@ -52,7 +52,7 @@ pa_ctrl loads range_hi one clock after it first sees the synchronised en_req hig
 | Load | | 50 | | ohm |
 | pa_ctrl clock | | 50 | | MHz |
 
-The carrier may arrive before or after en rises, and may stop and return while en is high. Once the buffer's output has stayed low for longer than between two pulses (1.45 to 1.95 ns over the corners), the high segment is held off, and when the carrier returns the low segment and the cascode lift run alone first. A gap that only shortens a pulse a little is not held off. Restores after gaps from 0.5 ns to 1.04 us stay within the device limits at every corner. A burst may end by en falling or by the carrier stopping at any phase.
+The carrier may arrive before or after en rises, and may stop and return while en is high, with edges of about 90 ps from 10 to 90 percent or slower, as in the carrier benches. A faster return near the carrier's negative peak is failing at ss and 1.32 V, where the input buffer's second inverter passes the lv limit. Once the buffer's output has stayed low for longer than between two pulses (1.45 to 1.95 ns over the corners), the high segment is held off, and when the carrier returns the low segment and the cascode lift run alone first. A gap that only shortens a pulse a little is not held off. Restores after gaps from 0.5 ns to 1.04 us stay within the device limits at every corner. A burst may end by en falling or by the carrier stopping at any phase.
 
 ## Application network
 
@@ -142,7 +142,7 @@ The specification limits the drain-source voltage of every sg13_lv device to 1.3
 | sg13_hv, drain or source to gate | 3.6 V | 3.0 V | 2.59 V (ff) | 2.35 V (ff) |
 | sg13_hv, any terminal to bulk | none | 1.6 V (drain, source), 3.0 V (gate) | 3.59 V (ss, switch drain to vss) | not measured |
 
-Every limit of the specification is held in steady operation and through every carrier and enable event at 1.32 V. The highest hv drain-source voltage of those events, 3.30 V, comes after a carrier stop at 0 deg at ff; the restores are held under it by the restart hold-off (doc/failures/carrier_stop_ring.md). The kit's marks are exceeded in four places: the input buffer's first inverter has 1.65 V from gate to source or drain, because its gate swings with the carrier around its trip point; the lv nmos of the cascode doubler carry up to 1.93 V to bulk, recorded with its reason in doc/failures/cbias_doubler_bulk.md; the hv devices of the switch see the drain's peak against their bulk at vss; and at the carrier stops at ff the hv drain-source voltage passes 3.0 V. The specification sets no limit on the first three of these terminal pairs, and no reliability run was made.
+Every limit of the specification is held in steady operation and through the events of the carrier benches at 1.32 V, whose carrier stops and returns with edges of about 90 ps from 10 to 90 percent. The highest hv drain-source voltage of those events, 3.30 V, comes after a carrier stop at 0 deg at ff; the restores are held under it by the restart hold-off (doc/failures/carrier_stop_ring.md). The kit's marks are exceeded in four places: the input buffer's first inverter has 1.65 V from gate to source or drain, because its gate swings with the carrier around its trip point; the lv nmos of the cascode doubler carry up to 1.93 V to bulk, recorded with its reason in doc/failures/cbias_doubler_bulk.md; the hv devices of the switch see the drain's peak against their bulk at vss; and at the carrier stops at ff the hv drain-source voltage passes 3.0 V. The specification sets no limit on the first three of these terminal pairs, and no reliability run was made.
 
 ## Model
 
