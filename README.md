@@ -45,9 +45,9 @@ Each block is one Magic Tcl script in layout/, run by `make layout`. The scripts
 
 | Block | Size | Wiring capacitance | Block row | Worst, extracted |
 |---|---|---|---|---|
-| driver | 180 x 187 um | 731 fF | 20 to 80 percent edge at g_hi into the switch, fed through the input buffer, at most 120 ps | 88.2 ps at ss |
+| driver | 180 x 187 um | 732 fF | 20 to 80 percent edge at g_hi into the switch, fed through the input buffer, at most 120 ps | 81.7 ps at ss |
 | switch | 261 x 54 um | 1516 fF | on-resistance at 20 mA, at most 4 ohm | 3.52 ohm at ff, 3.88 ohm at ff and 1.08 V |
-| casc_bias | 260 x 112 um | 477 fF | cascode lift above VDD, clocked by the driver's pump stage, at least 100 mV; both gates within 30 mV of VDD after the shortest time with en low | 124 mV at ff; 7.3 mV at ss |
+| casc_bias | 260 x 112 um | 477 fF | cascode lift above VDD, clocked by the driver's pump stage, at least 100 mV; both gates within 30 mV of VDD after the shortest time with en low | 123 mV at ff; 7.3 mV at ss |
 | feed_ramp | 258 x 160 um | 6951 fF | header on-resistance at 17 mA with both gates at full ramp, at most 0.8 ohm | 0.755 ohm at ss |
 
 ![driver](doc/images/driver.png)
@@ -93,7 +93,7 @@ model/abitx.va (module abitx_model, pins en range_hi vdd feed vss out) is compil
 - The stage runs from v_eff = feed - v_knee, where feed is the voltage that the ramp block gives the stage (the supply less the header's drop at full power). The power into the load is eta_net 8/(pi^2 + 4) v_eff^2 / r_ds x loss^2, with loss = r_ds / (r_ds + k_sw r_on), and the drain efficiency is eta_net (v_eff / VDD) loss.
 - The driver and buffer draw c_drv f0 (VDD - v_rail), c_drv for each range. v_rail is the fit's intercept (0.6 to 0.7 V), not the quiet rail's drop, which a run at ss read as 0.12 to 0.21 V.
 
-tb_model (benches/tb_model.tcl, a command bench) fits these at each corner. It runs the extracted switch alone (benches/tb_switch.sp) at 1.08, 1.2 and 1.32 V and at -40, 27 and 85 C for r_on, kv and tc of both ranges, and the whole amplifier (benches/model_point.sp, the extracted core, 20 periods from 204 ns after en, 10 ps steps, reltol 1e-3) at 1.08 and 1.32 V in both ranges at the corner's temperature for the rest. It then compiles the model, simulates it at 1.2 V (benches/model_check.sp), runs the whole amplifier there too, and prints the worse of the two ranges' errors as pout_error_db. The check holds out the whole amplifier at 1.2 V alone. The stage's points take the feed at the foot of L_feed and the current through L_feed, and the model is checked at the feed that the transistors had there. tb_model also runs benches/model_levels.sp, the whole amplifier in the high range at 1.32 V with the foot of L_feed held at a quarter, a half and three quarters of the supply and at zero (the header off), each level settled for 30 ns and read over 10 periods at a 5 ps step. The quarter and three-quarter levels join the fit, the half is held out as the mid-ramp check (row ramp_model_agreement), the zero level gives the feed-through, and the device stress over the level windows gives the rows ramp_stage_vds_lv, ramp_stage_vds_hv and ramp_stage_vdg_hv. The stack's own fit does see 1.2 V, because it runs the switch alone at all three supplies. The fit itself is benches/model_fit.tcl, tested by tests/cases/model_fit.tcl. The model file's defaults are the fit at tt. In the sign-off run of 306eb90, tb_model gave errors at 1.2 V of 0.018, 0.402 and 0.082 dB at tt, ss and ff, and at mid-ramp of 0.022, 0.219 and 0.036 dB.
+tb_model (benches/tb_model.tcl, a command bench) fits these at each corner. It runs the extracted switch alone (benches/tb_switch.sp) at 1.08, 1.2 and 1.32 V and at -40, 27 and 85 C for r_on, kv and tc of both ranges, and the whole amplifier (benches/model_point.sp, the extracted core, 20 periods from 204 ns after en, 10 ps steps, reltol 1e-3) at 1.08 and 1.32 V in both ranges at the corner's temperature for the rest. It then compiles the model, simulates it at 1.2 V (benches/model_check.sp), runs the whole amplifier there too, and prints the worse of the two ranges' errors as pout_error_db. The check holds out the whole amplifier at 1.2 V alone. The stage's points take the feed at the foot of L_feed and the current through L_feed, and the model is checked at the feed that the transistors had there. tb_model also runs benches/model_levels.sp, the whole amplifier in the high range at 1.32 V with the foot of L_feed held at a quarter, a half and three quarters of the supply and at zero (the header off), each level settled for 30 ns and read over 10 periods at a 5 ps step. The quarter and three-quarter levels join the fit, the half is held out as the mid-ramp check (row ramp_model_agreement), the zero level gives the feed-through, and the device stress over the level windows gives the rows ramp_stage_vds_lv, ramp_stage_vds_hv and ramp_stage_vdg_hv. The stack's own fit does see 1.2 V, because it runs the switch alone at all three supplies. The fit itself is benches/model_fit.tcl, tested by tests/cases/model_fit.tcl. The model file's defaults are the fit at tt. In the sign-off run of 7598d69, tb_model gave errors at 1.2 V of 0.089, 0.254 and 0.032 dB at tt, ss and ff, and at mid-ramp of 0.009, 0.210 and 0.024 dB.
 
 Fitted parameters and the check at 1.2 V, from `make model-records` on commit e1eff80 (extracted core, circuits as in c2cdc13):
 
@@ -145,29 +145,29 @@ The planted fault tests/faults/pa_ctrl_early_range.patch loads range_hi on the c
 
 ## Results
 
-The tables are the spec/table.md of the sign-off run (`make test`, called by `.ci/run` on a clean clone of commit 306eb90 with an empty HOME) made on 2026-12-24. The driver, the switch, the cascode bias and the ramp block are simulated from their extracted netlists (capacitance only, fingers merged into the drawn units), and the input buffer, the output capacitors, the macro's decoupling and the wires between blocks from their schematics and estimated loads. signoff's own table marks every row of signoff/abitx.toml "on the schematic", its wording for a configuration of kind models, although the netlists of that run were the extracted ones. Worst, least and greatest are taken over tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C), each stress row also at 1.32 V, and eight mismatch samples at tt. The 131 known-answer rows of the measurement, fit and step-bound tests were all met and are left out here.
+The tables are the spec/table.md of the sign-off run (`make test`, called by `.ci/run` on a clean clone of commit 7598d69 with an empty HOME) made on 2026-12-25. The driver, the switch, the cascode bias and the ramp block are simulated from their extracted netlists (capacitance only, fingers merged into the drawn units), and the input buffer, the output capacitors, the macro's decoupling and the wires between blocks from their schematics and estimated loads. signoff's own table marks every row of signoff/abitx.toml "on the schematic", its wording for a configuration of kind models, although the netlists of that run were the extracted ones. Worst, least and greatest are taken over tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C), each stress row also at 1.32 V, and eight mismatch samples at tt. The 131 known-answer rows of the measurement, fit and step-bound tests were all met and are left out here.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| High range output power into 50 ohm | at least 7 | 7.4975 | dBm | ss_1p08V_m40C | 7.4975 | 10.699 | met on the schematic |
-| High range drain efficiency | at least 40 | 58.746 | % | ff_1p32V_85C | 58.746 | 60.846 | met on the schematic |
-| High range PAE, driver and buffer counted, 1 mW input subtracted | at least 28 | 42.707 | % | ss_1p08V_m40C | 42.707 | 47.062 | met on the schematic |
-| High range supply power | at most 30 | 17.44 | mW | tt | 17.44 | 17.44 | met on the schematic |
-| High range PAE, stretch goal | at least 40 | 47.062 | % | tt | 47.062 | 47.062 | met on the schematic (stretch) |
-| Range step, high range over low range | at least 6.5, at most 9.5 | 7.472 | dB | ss_1p08V_m40C | 7.472 | 8.086 | met on the schematic |
-| Second harmonic at the 50 ohm load, high range | at most -30 | -35.613 | dBc | ss_1p08V_m40C | -52.38 | -35.613 | met on the schematic |
-| Second harmonic at the 50 ohm load, low range | at most -30 | -34.66 | dBc | ss_1p08V_m40C | -50.752 | -34.66 | met on the schematic |
-| Peak drain-source voltage of every sg13_lv device, both ranges | at most 1.32 | 1.2428 | V | ss_1p08V_m40C vdd=1.32 | 1.1858 | 1.2428 | met on the schematic |
-| Peak drain-source voltage of every sg13_hv device, both ranges | at most 3.6 | 2.8873 | V | ss_1p08V_m40C vdd=1.32 | 2.4526 | 2.8873 | met on the schematic |
-| Peak drain-gate voltage of every sg13_hv device, both ranges | at most 3.6 | 2.5939 | V | ff_1p32V_85C vdd=1.32 | 2.3023 | 2.5939 | met on the schematic |
+| High range output power into 50 ohm | at least 7 | 7.4745 | dBm | ss_1p08V_m40C | 7.4745 | 10.694 | met on the schematic |
+| High range drain efficiency | at least 40 | 58.8 | % | ff_1p32V_85C | 58.8 | 60.896 | met on the schematic |
+| High range PAE, driver and buffer counted, 1 mW input subtracted | at least 28 | 42.554 | % | ss_1p08V_m40C | 42.554 | 47.014 | met on the schematic |
+| High range supply power | at most 30 | 17.43 | mW | tt | 17.43 | 17.43 | met on the schematic |
+| High range PAE, stretch goal | at least 40 | 47.014 | % | tt | 47.014 | 47.014 | met on the schematic (stretch) |
+| Range step, high range over low range | at least 6.5, at most 9.5 | 7.4264 | dB | ss_1p08V_m40C | 7.4264 | 7.7881 | met on the schematic |
+| Second harmonic at the 50 ohm load, high range | at most -30 | -35.588 | dBc | ss_1p08V_m40C | -52.352 | -35.588 | met on the schematic |
+| Second harmonic at the 50 ohm load, low range | at most -30 | -34.613 | dBc | ss_1p08V_m40C | -50.845 | -34.613 | met on the schematic |
+| Peak drain-source voltage of every sg13_lv device, both ranges | at most 1.32 | 1.2411 | V | ss_1p08V_m40C vdd=1.32 | 1.1944 | 1.2411 | met on the schematic |
+| Peak drain-source voltage of every sg13_hv device, both ranges | at most 3.6 | 3.0423 | V | ff_1p32V_85C vdd=1.32 | 2.8817 | 3.0423 | met on the schematic |
+| Peak drain-gate voltage of every sg13_hv device, both ranges | at most 3.6 | 2.5982 | V | ff_1p32V_85C vdd=1.32 | 2.3269 | 2.5982 | met on the schematic |
 | Whole circuit delivers the carrier, typical corner | at least 433.8, at most 434.04 | 433.92 | MHz | tt | 433.92 | 433.92 | met on the schematic |
 | Whole circuit delivers the carrier | at least 433.8, at most 434.04 | 433.9 | MHz | ss_1p08V_m40C | 433.9 | 433.92 | met on the schematic |
-| Range step over mismatch | at least 6.5, at most 9.5 | 7.699 | dB | tt sample 1 | 7.699 | 8.0461 | met on the schematic |
-| High range output power over mismatch | at least 7 | 9.6237 | dBm | tt sample 7 | 9.6237 | 9.6666 | met on the schematic |
+| Range step over mismatch | at least 6.5, at most 9.5 | 7.4849 | dB | tt sample 8 | 7.4849 | 7.695 | met on the schematic |
+| High range output power over mismatch | at least 7 | 9.6036 | dBm | tt sample 4 | 9.6036 | 9.6463 | met on the schematic |
 | Phase margin of the input buffer's self-bias loop | at least 60 | 66.115 | deg | ss_1p08V_m40C | 66.115 | 72.605 | met on the schematic |
 | Input buffer bias settled after power-up | at most 500 | 34.5 | ns | ss_1p08V_m40C | 13.7 | 34.5 | met on the schematic |
-| Cascode gate bias settled after enable | at most 200 | 169.88 | ns | ss_1p08V_m40C | 25.21 | 169.88 | met on the schematic |
-| Verilog-A model against the transistors, output power, worst of both ranges | at most 0.5 | 0.4016 | dB | ss_1p08V_m40C | 0.0175 | 0.4016 | met on the schematic |
+| Cascode gate bias settled after enable | at most 200 | 172.19 | ns | ss_1p08V_m40C | 9.0766 | 172.19 | met on the schematic |
+| Verilog-A model against the transistors, output power, worst of both ranges | at most 0.5 | 0.2543 | dB | ss_1p08V_m40C | 0.0323 | 0.2543 | met on the schematic |
 | Failures in the control logic's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations of the control logic | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -176,27 +176,30 @@ The tables are the spec/table.md of the sign-off run (`make test`, called by `.c
 | Setup slack at the fast corner | at least 0 | 14.717 | ns | tt | 14.717 | 14.717 | met |
 | Hold slack at the fast corner | at least 0 | 0.1199 | ns | tt | 0.1199 | 0.1199 | met |
 | On-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
-| Peak lv drain-source voltage through carrier stops at 0 and 270 deg | at most 1.32 | 1.2951 | V | ss_1p08V_m40C vdd=1.32 | 1.246 | 1.2951 | met on the schematic |
-| Peak hv drain-source voltage through carrier stops at 0 and 270 deg | at most 3.6 | 3.3001 | V | ff_1p32V_85C vdd=1.32 | 2.7573 | 3.3001 | met on the schematic |
-| Peak hv drain-gate voltage through carrier stops at 0 and 270 deg | at most 3.6 | 2.3541 | V | ff_1p32V_85C vdd=1.32 | 2.1538 | 2.3541 | met on the schematic |
-| Supply current, enabled with no carrier | at most 2 | 1.2748 | mA | ff_1p32V_85C vdd=1.32 | 0.70768 | 1.2748 | met on the schematic |
-| Peak lv drain-source voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 1.32 | 1.288 | V | ss_1p08V_m40C vdd=1.32 | 1.2531 | 1.288 | met on the schematic |
-| Peak hv drain-source voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 3.6 | 2.9991 | V | ss_1p08V_m40C vdd=1.32 | 2.7922 | 2.9991 | met on the schematic |
-| Peak hv drain-gate voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 3.6 | 2.312 | V | ss_1p08V_m40C vdd=1.32 | 2.1886 | 2.312 | met on the schematic |
-| Peak lv drain-source voltage, a carrier restored after gaps of about 1 us and 28 ns | at most 1.32 | 1.28 | V | ss_1p08V_m40C vdd=1.32 | 1.2126 | 1.28 | met on the schematic |
-| Peak hv drain-source voltage, a carrier restored after gaps of about 1 us and 28 ns | at most 3.6 | 3.3001 | V | ff_1p32V_85C vdd=1.32 | 2.7468 | 3.3001 | met on the schematic |
-| Peak hv drain-gate voltage, a carrier restored after gaps of about 1 us and 28 ns | at most 3.6 | 2.3539 | V | ff_1p32V_85C vdd=1.32 | 2.0455 | 2.3539 | met on the schematic |
-| Peak lv drain-source voltage, a carrier that first arrives about 1 us after en | at most 1.32 | 1.28 | V | ss_1p08V_m40C vdd=1.32 | 1.2126 | 1.28 | met on the schematic |
-| Peak hv drain-source voltage, a carrier that first arrives about 1 us after en | at most 3.6 | 2.8685 | V | ss_1p08V_m40C vdd=1.32 | 2.7448 | 2.8685 | met on the schematic |
-| Peak hv drain-gate voltage, a carrier that first arrives about 1 us after en | at most 3.6 | 2.1684 | V | ff_1p32V_85C vdd=1.32 | 2.0435 | 2.1684 | met on the schematic |
-| Settled cascode gate mean above VDD after enable | at least 100 | 123 | mV | ff_1p32V_85C | 123 | 515.99 | met on the schematic |
-| High range drain voltage where the switch starts to conduct | at least -0.3, at most 0.3 | 2.1862 | V | ff_1p32V_85C | 0.42488 | 2.1862 | missed on the schematic |
-| High range drain voltage where the switch starts to conduct, top supply | at least -0.3, at most 0.3 | 2.1862 | V | ff_1p32V_85C vdd=1.32 | 0.84467 | 2.1862 | missed on the schematic |
+| Peak lv drain-source voltage through carrier stops at 0 and 270 deg | at most 1.32 | 1.2951 | V | ss_1p08V_m40C vdd=1.32 | 1.2613 | 1.2951 | met on the schematic |
+| Peak hv drain-source voltage through carrier stops at 0 and 270 deg | at most 3.6 | 3.0597 | V | ff_1p32V_85C vdd=1.32 | 2.9204 | 3.0597 | met on the schematic |
+| Peak hv drain-gate voltage through carrier stops at 0 and 270 deg | at most 3.6 | 2.5399 | V | ff_1p32V_85C vdd=1.32 | 2.2237 | 2.5399 | met on the schematic |
+| Supply current, enabled with no carrier | at most 2 | 1.2754 | mA | ff_1p32V_85C vdd=1.32 | 0.70771 | 1.2754 | met on the schematic |
+| Peak lv drain-source voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 1.32 | 1.288 | V | ss_1p08V_m40C vdd=1.32 | 1.2498 | 1.288 | met on the schematic |
+| Peak hv drain-source voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 3.6 | 3.0686 | V | ff_1p32V_85C vdd=1.32 | 2.9202 | 3.0686 | met on the schematic |
+| Peak hv drain-gate voltage through carrier stops at 180 and 90 deg and an enable toggle | at most 3.6 | 2.4884 | V | ff_1p32V_85C vdd=1.32 | 2.2234 | 2.4884 | met on the schematic |
+| Peak lv drain-source voltage, a carrier restored after gaps of about 1 us and 28 ns | at most 1.32 | 1.2868 | V | ff_1p32V_85C vdd=1.32 | 1.2449 | 1.2868 | met on the schematic |
+| Peak hv drain-source voltage, a carrier restored after gaps of about 1 us and 28 ns | at most 3.6 | 3.074 | V | ff_1p32V_85C vdd=1.32 | 2.8892 | 3.074 | met on the schematic |
+| Peak hv drain-gate voltage, a carrier restored after gaps of about 1 us and 28 ns | at most 3.6 | 2.5399 | V | ff_1p32V_85C vdd=1.32 | 2.0752 | 2.5399 | met on the schematic |
+| Peak lv drain-source voltage, a carrier restored after gaps of 0.5 to 16 ns | at most 1.32 | 1.3063 | V | ss_1p08V_m40C vdd=1.32 | 1.2614 | 1.3063 | met on the schematic |
+| Peak hv drain-source voltage, a carrier restored after gaps of 0.5 to 16 ns | at most 3.6 | 3.1439 | V | tt vdd=1.32 | 2.9865 | 3.1439 | met on the schematic |
+| Peak hv drain-gate voltage, a carrier restored after gaps of 0.5 to 16 ns | at most 3.6 | 2.5405 | V | ff_1p32V_85C vdd=1.32 | 2.1836 | 2.5405 | met on the schematic |
+| Peak lv drain-source voltage, a carrier that first arrives about 1 us after en | at most 1.32 | 1.2951 | V | ss_1p08V_m40C vdd=1.32 | 1.2267 | 1.2951 | met on the schematic |
+| Peak hv drain-source voltage, a carrier that first arrives about 1 us after en | at most 3.6 | 3.0725 | V | ff_1p32V_85C vdd=1.32 | 2.8866 | 3.0725 | met on the schematic |
+| Peak hv drain-gate voltage, a carrier that first arrives about 1 us after en | at most 3.6 | 2.4929 | V | ff_1p32V_85C vdd=1.32 | 2.073 | 2.4929 | met on the schematic |
+| Settled cascode gate mean above VDD after enable | at least 100 | 121.4 | mV | ff_1p32V_85C | 121.4 | 518.06 | met on the schematic |
+| High range drain voltage where the switch starts to conduct | at least -0.3, at most 0.3 | 2.1806 | V | ff_1p32V_85C | 0.42514 | 2.1806 | missed on the schematic |
+| High range drain voltage where the switch starts to conduct, top supply | at least -0.3, at most 0.3 | 2.1806 | V | ff_1p32V_85C vdd=1.32 | 0.83974 | 2.1806 | missed on the schematic |
 | Model's range step, switch fitted at the corner, stage at the model's defaults | at least 6.5, at most 9.5 | 7.5758 | dB | ff_1p32V_85C | 7.5758 | 8.2244 | met |
-| Verilog-A model against the transistors, output power at 1.32 V with the stage's feed held at half the supply | at most 0.5 | 0.219 | dB | ss_1p08V_m40C | 0.0223 | 0.219 | met on the schematic |
-| Peak lv drain-source voltage at 1.32 V, stage's feed held at static levels through a ramp | at most 1.32 | 1.1955 | V | ss_1p08V_m40C | 1.1559 | 1.1955 | met on the schematic |
-| Peak hv drain-source voltage at 1.32 V, stage's feed held at static levels through a ramp | at most 3.6 | 1.8373 | V | ff_1p32V_85C | 1.7096 | 1.8373 | met on the schematic |
-| Peak hv drain-gate voltage at 1.32 V, stage's feed held at static levels through a ramp | at most 3.6 | 1.8211 | V | ss_1p08V_m40C | 1.5856 | 1.8211 | met on the schematic |
+| Verilog-A model against the transistors, output power at 1.32 V with the stage's feed held at half the supply | at most 0.5 | 0.2102 | dB | ss_1p08V_m40C | 0.0088 | 0.2102 | met on the schematic |
+| Peak lv drain-source voltage at 1.32 V, stage's feed held at static levels through a ramp | at most 1.32 | 1.1936 | V | ss_1p08V_m40C | 1.153 | 1.1936 | met on the schematic |
+| Peak hv drain-source voltage at 1.32 V, stage's feed held at static levels through a ramp | at most 3.6 | 1.8353 | V | ff_1p32V_85C | 1.7078 | 1.8353 | met on the schematic |
+| Peak hv drain-gate voltage at 1.32 V, stage's feed held at static levels through a ramp | at most 3.6 | 1.8191 | V | ss_1p08V_m40C | 1.5837 | 1.8191 | met on the schematic |
 | Rise of the carrier's amplitude at the load, 10 to 90 percent | at least 1, at most 5 | 1.9336 | us | ff_1p32V_85C | 1.9336 | 3.5652 | met on the schematic |
 | Fall of the carrier's amplitude at the load, 90 to 10 percent | at least 1, at most 5 | 1.9183 | us | ff_1p32V_85C | 1.9183 | 3.3881 | met on the schematic |
 | Energy of one 100 us burst outside 433.05 to 434.79 MHz, as a share of the burst's energy | at most -50 | -59.797 | dB | ff_1p32V_85C | -69.196 | -59.797 | met on the schematic |
@@ -211,8 +214,8 @@ The drawn blocks alone, from the same run of signoff/pa_core.toml, each loaded b
 |---|---|---|---|---|---|---|---|
 | Switch on-resistance, both segments on at 20 mA, cascode gates at 1.45 V | at most 4 | 3.5234 | ohm | ff_1p32V_85C | 3.367 | 3.5234 | met |
 | Switch on-resistance as above, fast devices at 85 C and 1.08 V | at most 4 | 3.8762 | ohm | ff_1p32V_85C vdd=1.08 | 3.8762 | 3.8762 | met |
-| Slower 20 to 80 percent edge at the high segment's gate, driving the switch, fed by the input buffer | at most 120 | 88.2 | ps | ss_1p08V_m40C | 43 | 88.2 | met |
-| Cascode gate lift above VDD, clocked by the driver's pump stage | at least 100 | 124.46 | mV | ff_1p32V_85C | 124.46 | 473.31 | met |
+| Slower 20 to 80 percent edge at the high segment's gate, driving the switch, fed by the input buffer | at most 120 | 81.7 | ps | ss_1p08V_m40C | 43.2 | 81.7 | met |
+| Cascode gate lift above VDD, clocked by the driver's pump stage | at least 100 | 122.81 | mV | ff_1p32V_85C | 122.81 | 471.86 | met |
 | Ramp header on-resistance at 17 mA, both gates at full ramp | at most 0.8 | 0.75517 | ohm | ss_1p08V_m40C | 0.46418 | 0.75517 | met |
 | Worse cascode gate away from VDD after the shortest time with en low, from a low-range burst | at most 30 | 7.298 | mV | ss_1p08V_m40C | 0.045 | 7.298 | met |
 
@@ -242,7 +245,7 @@ make pa_ctrl-image    # the picture of the routed pa_ctrl
 
 `.ci/run` checks the tools, the stress lists and the generated sequence, runs `make test`, prints signoff/pending, the wall time and the user time of the layout, extraction and sign-off, and fails unless both configurations end in SIGNOFF PASS or SIGNOFF OPEN (every failure listed as pending).
 
-CI is over both of its aims, 30 minutes on 8 cores and 180 core-minutes of user time. The clean-clone run of commit 306eb90, with the ramp block drawn into the feed and its benches, took 35 min 50 s and 210.2 core-minutes. The clean-clone run of commit aad5a27 on an otherwise idle machine took 28 min 56 s of wall time and 194.5 core-minutes of user time, against 34 min 47 s and 235.4 core-minutes for c2cdc13. An earlier run of commit 9c86461, whose abitx sign-off stopped on an error in its own configuration (out_of_reach named text, not records), took 28 min 20 s and 190.9 core-minutes. These changes saved time:
+CI is over both of its aims, 30 minutes on 8 cores and 180 core-minutes of user time. The clean-clone run of commit 7598d69, which added tb_carrier_short (three runs of about 10 minutes each), took 34 min 20 s and 223.7 core-minutes. The clean-clone run of commit 306eb90, with the ramp block drawn into the feed and its benches, took 35 min 50 s and 210.2 core-minutes. The clean-clone run of commit aad5a27 on an otherwise idle machine took 28 min 56 s of wall time and 194.5 core-minutes of user time, against 34 min 47 s and 235.4 core-minutes for c2cdc13. An earlier run of commit 9c86461, whose abitx sign-off stopped on an error in its own configuration (out_of_reach named text, not records), took 28 min 20 s and 190.9 core-minutes. These changes saved time:
 - KLU solves the whole-amplifier benches (benches/harness.sp) about a third faster, with tb_pa's figures at tt the same to the last printed digit.
 - tb_pa reads its stress at the top supply alone with 5 ps steps, and its power, harmonics and turn-on at lower supplies and in the mismatch samples with 10 ps steps.
 - tb_pa's window of 20 periods opens 204 ns after en and the run ends 250 ns after en (a window of 40 periods ending 365 ns after en before). Output power and step moved by at most 0.004 dB at tt and ss, and the stress figures at 1.32 V were the same to the last printed digit.
@@ -250,7 +253,7 @@ CI is over both of its aims, 30 minutes on 8 cores and 180 core-minutes of user 
 - tb_driver runs at 5 ps (2 ps before), tb_cbias at 20 ps to 300 ns (5 ps to 400 ns), tb_cbias_precharge at 20 ps and tb_cbias_start at 20 ps after a 50 ns low-range burst. Each deck gives the comparison with its finer run beside its step.
 - The precharge fault is caught by a one-minute bench of the cascode bias alone, and the drawn blocks' sign-off runs on two cores beside the whole amplifier's.
 
-The largest parts are tb_pa (fourteen whole-amplifier runs, with the fast corner's own supply and its 1.32 V run the same deck run twice, because signoff runs each row's supply separately), the twelve carrier runs (four benches at three corners, each 0.8 to 1.7 us long, at 5 ps wherever the carrier runs), and tb_model (six whole-amplifier runs per corner, two at a time, so one core more than the slot signoff gives it). No row, corner or mismatch sample was dropped, and no step was coarsened where a peak is read.
+The largest parts are tb_pa (fourteen whole-amplifier runs, with the fast corner's own supply and its 1.32 V run the same deck run twice, because signoff runs each row's supply separately), the fifteen carrier runs (five benches at three corners, each 0.8 to 1.7 us long, at 5 ps wherever the carrier runs), and tb_model (six whole-amplifier runs per corner, two at a time, so one core more than the slot signoff gives it). No row, corner or mismatch sample was dropped, and no step was coarsened where a peak is read.
 
 ## Benches
 
@@ -280,7 +283,7 @@ benches/harness.sp holds the supplies, control, macro and board lines that the w
 
 ## Open items
 
-signoff/pending lists every row that is not met, with its figure and reason. Two project rows are missed on the extracted core: drain_on_hi and drain_on_hi_top. The stage still does not switch at zero voltage. Where the high segment's gate rises through the lv threshold, the drain is at 0.42 V at ss, 0.96 V at tt and 2.19 V at ff (sign-off run of 306eb90). The low segment turns on 110 to 300 ps ahead of the high one and pulls the drain down through its rppd to a floor of 0.12 to 0.45 V, and the stack's own capacitance with the trap is several times the class E shunt capacitance. The stack cannot shrink, because switch_ron is already at 3.4 to 3.9 ohm against its 4 ohm. Three attempts on the load network and the high chain are kept as records in doc/failures/turn_on/ and listed under out_of_reach in signoff/abitx.toml, so both rows are still run and printed. doc/failures/turn_on_floor.md gives the cause and what is left. Every row of the specification is met, and every carrier and enable row, including the restores after 144 ns, 28 ns and 1.04 us, those after gaps of 0.5 to 16 ns and a carrier that arrives 1.04 us after en, is met at every corner at 1.32 V. The model's error in the low range at ss is 0.40 dB against 0.5 dB (doc/failures/model_supply_law.md). CI took 35 min 50 s and 210.2 core-minutes, over both of its aims. `make whole-ramp` has no recorded result (signoff/pending).
+signoff/pending lists every row that is not met, with its figure and reason. Two project rows are missed on the extracted core: drain_on_hi and drain_on_hi_top. The stage still does not switch at zero voltage. Where the high segment's gate rises through the lv threshold, the drain is at 0.43 V at ss, 0.94 V at tt and 2.18 V at ff (sign-off run of 7598d69). The low segment turns on 110 to 300 ps ahead of the high one and pulls the drain down through its rppd to a floor of 0.12 to 0.45 V, and the stack's own capacitance with the trap is several times the class E shunt capacitance. The stack cannot shrink, because switch_ron is already at 3.4 to 3.9 ohm against its 4 ohm. Three attempts on the load network and the high chain are kept as records in doc/failures/turn_on/ and listed under out_of_reach in signoff/abitx.toml, so both rows are still run and printed. doc/failures/turn_on_floor.md gives the cause and what is left. Every row of the specification is met, and every carrier and enable row, including the restores after 144 ns, 28 ns and 1.04 us, those after gaps of 0.5 to 16 ns and a carrier that arrives 1.04 us after en, is met at every corner at 1.32 V. The model's error in the low range at ss is 0.25 dB against 0.5 dB (doc/failures/model_supply_law.md). CI took 34 min 20 s and 223.7 core-minutes, over both of its aims. `make whole-ramp` has no recorded result (signoff/pending).
 
 `signoff run --release` on a clean clone of commit aad5a27 gave SIGNOFF PASS on signoff/pa_core.toml and SIGNOFF OPEN on signoff/abitx.toml, where the two turn-on rows are unmet and recorded as out of reach. That release run predates the ramp block, and no release run was made on 306eb90. `make crossings` (doc/crossings.md), `make model-records` and `make waveforms` were run on commit e1eff80, whose circuits are those of aad5a27, before the ramp block was in the feed, and were not run again.
 

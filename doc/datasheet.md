@@ -7,7 +7,7 @@ Every figure below names its source:
 - **model**: the Verilog-A model (model/abitx.va) with the parameters that tb_model fitted at that corner;
 - **flow** and **Icarus**: pa_ctrl after the kit's OpenROAD flow, and in simulation.
 
-Unless a figure says otherwise, the extracted, flow and Icarus figures come from the sign-off run (`.ci/run`, which calls `make test`) on a clean clone of commit 306eb90 with an empty HOME, made on 2026-12-24, and the model figures from `make model-records` on commit e1eff80, whose circuits and model benches are those of aad5a27, before the ramp block was in the feed. The model's rows of the table below are from the 306eb90 run. Typical is tt (1.2 V, 27 C); the minimum and maximum are taken over tt, ss (1.08 V, -40 C, wcs passives) and ff (1.32 V, 85 C, bcs passives), and rows marked 1.32 V are run at 1.32 V at each of them.
+Unless a figure says otherwise, the extracted, flow and Icarus figures come from the sign-off run (`.ci/run`, which calls `make test`) on a clean clone of commit 7598d69 with an empty HOME, made on 2026-12-25, and the model figures from `make model-records` on commit e1eff80, whose circuits and model benches are those of aad5a27, before the ramp block was in the feed. The model's rows of the table below are from the 7598d69 run. Typical is tt (1.2 V, 27 C); the minimum and maximum are taken over tt, ss (1.08 V, -40 C, wcs passives) and ff (1.32 V, 85 C, bcs passives), and rows marked 1.32 V are run at 1.32 V at each of them.
 
 ## Pins
 
@@ -74,39 +74,39 @@ The board network that every bench uses, with Q = 30 on each inductor and on the
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output power, high range |  | 7.50 (ss) | 9.64 | 10.70 (ff) | dBm | extracted |
-| Output power, low range |  | 0.03 (ss) | 1.78 | 2.61 (ff) | dBm | extracted |
-| Range step |  | 7.47 (ss) | 7.86 | 8.09 (ff) | dB | extracted |
-| Range step, 8 mismatch samples | tt | 7.70 | | 8.05 | dB | extracted |
-| Output power, high range, 8 mismatch samples | tt | 9.62 | | 9.67 | dBm | extracted |
-| Drain efficiency, high range |  | 58.7 (ff) | 60.8 | 60.8 (tt) | % | extracted |
-| PAE, high range, 1 mW input subtracted |  | 42.7 (ss) | 47.1 | 47.1 (tt) | % | extracted |
-| Supply power, high range |  | 10.82 (ss) | 17.44 | 23.36 (ff) | mW | extracted |
+| Output power, high range |  | 7.47 (ss) | 9.64 | 10.69 (ff) | dBm | extracted |
+| Output power, low range |  | 0.05 (ss) | 2.09 | 2.91 (ff) | dBm | extracted |
+| Range step |  | 7.43 (ss) | 7.54 | 7.79 (ff) | dB | extracted |
+| Range step, 8 mismatch samples | tt | 7.48 | | 7.70 | dB | extracted |
+| Output power, high range, 8 mismatch samples | tt | 9.60 | | 9.65 | dBm | extracted |
+| Drain efficiency, high range |  | 58.8 (ff) | 60.9 | 60.9 (tt) | % | extracted |
+| PAE, high range, 1 mW input subtracted |  | 42.6 (ss) | 47.0 | 47.0 (tt) | % | extracted |
+| Supply power, high range |  | 10.79 (ss) | 17.43 | 23.36 (ff) | mW | extracted |
 | Second harmonic at the load, high range |  | | -52.4 | -35.6 (ss) | dBc | extracted |
-| Second harmonic at the load, low range |  | | -50.8 | -34.7 (ss) | dBc | extracted |
+| Second harmonic at the load, low range |  | | -50.8 | -34.6 (ss) | dBc | extracted |
 | Output frequency |  | 433.90 (ss) | 433.92 | 433.92 (tt) | MHz | extracted |
-| Drain at the high segment's turn-on (gate at the lv threshold) |  | 0.42 (ss) | 0.96 | 2.19 (ff) | V | extracted |
-| Drain slope at that instant |  | -15.4 (ff) | -14.0 | -1.0 (ss) | V/ns | extracted |
-| Supply current enabled, no carrier | 1.32 V | 0.71 (ss) | 0.96 | 1.27 (ff) | mA | extracted |
+| Drain at the high segment's turn-on (gate at the lv threshold) |  | 0.43 (ss) | 0.94 | 2.18 (ff) | V | extracted |
+| Drain slope at that instant |  | -15.3 (ff) | -13.8 | -1.0 (ss) | V/ns | extracted |
+| Supply current enabled, no carrier | 1.32 V | 0.71 (ss) | 0.96 | 1.28 (ff) | mA | extracted |
 | Input buffer bias settling after power-up |  | 13.7 (ff) | 21.7 | 34.5 (ss) | ns | schematic (buffer) |
 | Input buffer self-bias loop phase margin |  | 66.1 (ss) | 72.6 | 72.6 (tt) | deg | schematic (buffer) |
-| Cascode gate settling after en, from a low-range burst |  | 25.2 (ff) | 66.4 | 169.9 (ss) | ns | extracted |
-| Settled cascode lift above VDD |  | 123 (ff) | 305 | 516 (ss) | mV | extracted |
+| Cascode gate settling after en, from a low-range burst |  | 9.1 (ff) | 66.4 | 172.2 (ss) | ns | extracted |
+| Settled cascode lift above VDD |  | 121 (ff) | 303 | 518 (ss) | mV | extracted |
 | Output power, high range, against the model | 1.2 V | | | 0.08 | dB | model against extracted |
-| Output power, low range, against the model | 1.2 V | | | 0.40 | dB | model against extracted |
+| Output power, low range, against the model | 1.2 V | | | 0.25 | dB | model against extracted |
 | Carrier rise, 10 to 90 percent of the amplitude |  | 1.93 (ff) | 2.60 | 3.57 (ss) | us | extracted ramp block, model's amplitude |
 | Carrier fall, 90 to 10 percent |  | 1.92 (ff) | 2.49 | 3.39 (ss) | us | extracted ramp block, model's amplitude |
 | Energy of a 100 us burst outside 433.05 to 434.79 MHz |  | -69.2 (ss) | -64.3 | -59.8 (ff) | dB | extracted ramp block, model's amplitude |
 | Share of the 12 us ramp-down left when the carrier is down |  | 41 (ss) | 54 | 62 (ff) | % | extracted ramp block, model's amplitude |
 | Header on-resistance at 17 mA |  | 0.46 (ff) | 0.60 | 0.76 (ss) | ohm | extracted |
 | Ramp block current, ramp low |  | 2.1 (ss) | 3.0 | 16.2 (ff) | uA | extracted |
-| Output power at mid-ramp (feed at half of 1.32 V), against the model | 1.32 V | | | 0.22 | dB | model against extracted |
+| Output power at mid-ramp (feed at half of 1.32 V), against the model | 1.32 V | | | 0.21 | dB | model against extracted |
 | pa_ctrl setup slack, 5 % derate | slow / fast Liberty | 14.32 / 14.72 | | | ns | flow |
 | pa_ctrl hold slack, 5 % derate | slow / fast Liberty | 0.285 / 0.120 | | | ns | flow |
 | pa_ctrl routing violations | | | 0 | | | flow |
 | pa_ctrl bench failures, unknown outputs after reset | | | 0, 0 | | | Icarus |
 
-The rows of the input buffer come from its schematic, which is not drawn; every other analog row simulates the driver, the switch, the cascode bias and the ramp block from their extracted netlists. The ramp's rows take the carrier amplitude from the model's defaults (the fit at tt) against the feed that the extracted ramp block gives. Output power at 1.32 V is 10.64 dBm at tt and 9.99 dBm at ss in the high range (tb_pa at 1.32 V, same run). The low range's power is printed by tb_pa and carries no row of its own, and the supply power's row (at most 30 mW) is set at tt alone.
+The rows of the input buffer come from its schematic, which is not drawn; every other analog row simulates the driver, the switch, the cascode bias and the ramp block from their extracted netlists. The ramp's rows take the carrier amplitude from the model's defaults (the fit at tt) against the feed that the extracted ramp block gives. Output power at 1.32 V is 10.63 dBm at tt and 9.98 dBm at ss in the high range (tb_pa at 1.32 V, same run). The low range's power is printed by tb_pa and carries no row of its own, and the supply power's row (at most 30 mW) is set at tt alone.
 
 ## Curves
 
@@ -135,14 +135,14 @@ The specification limits the drain-source voltage of every sg13_lv device to 1.3
 
 | Device, terminals | Specification | Kit's mark | Worst, tb_pa | Worst, carrier benches |
 |---|---|---|---|---|
-| sg13_lv, drain to source | 1.32 V | 1.6 V | 1.243 V (ss) | 1.295 V (ss) |
+| sg13_lv, drain to source | 1.32 V | 1.6 V | 1.241 V (ss) | 1.306 V (ss, input buffer's second inverter) |
 | sg13_lv, gate to drain or source | none | 1.6 V | 1.655 V (ss, input buffer's first inverter) | not measured |
-| sg13_lv, any terminal to bulk | none | 1.6 V | 1.927 V (ss, doubler device in the cascode bias) | not measured |
-| sg13_hv, drain to source | 3.6 V | 3.0 V | 2.89 V (ss, drain to the high mid node) | 3.30 V (ff, a carrier stop) |
-| sg13_hv, drain or source to gate | 3.6 V | 3.0 V | 2.59 V (ff) | 2.35 V (ff) |
-| sg13_hv, any terminal to bulk | none | 1.6 V (drain, source), 3.0 V (gate) | 3.59 V (ss, switch drain to vss) | not measured |
+| sg13_lv, any terminal to bulk | none | 1.6 V | 1.934 V (ss, doubler device in the cascode bias) | not measured |
+| sg13_hv, drain to source | 3.6 V | 3.0 V | 3.04 V (ff, drain to the high mid node, after the en rise) | 3.14 V (tt, a restore after a 0.5 ns gap) |
+| sg13_hv, drain or source to gate | 3.6 V | 3.0 V | 2.60 V (ff) | 2.54 V (ff) |
+| sg13_hv, any terminal to bulk | none | 1.6 V (drain, source), 3.0 V (gate) | 4.02 V (ff, switch drain to vss) | not measured |
 
-Every limit of the specification is held in steady operation and through the events of the carrier benches at 1.32 V, whose carrier stops and returns with edges of about 90 ps from 10 to 90 percent. The highest hv drain-source voltage of those events, 3.30 V, comes after a carrier stop at 0 deg at ff; the restores are held under it by the restart hold-off (doc/failures/carrier_stop_ring.md). The kit's marks are exceeded in four places: the input buffer's first inverter has 1.65 V from gate to source or drain, because its gate swings with the carrier around its trip point; the lv nmos of the cascode doubler carry up to 1.93 V to bulk, recorded with its reason in doc/failures/cbias_doubler_bulk.md; the hv devices of the switch see the drain's peak against their bulk at vss; and at the carrier stops at ff the hv drain-source voltage passes 3.0 V. The specification sets no limit on the first three of these terminal pairs, and no reliability run was made.
+Every limit of the specification is held in steady operation and through the events of the carrier benches at 1.32 V, whose carrier stops and returns with edges of about 90 ps from 10 to 90 percent. The highest hv drain-source voltage of those events, 3.14 V, comes after a 0.5 ns gap at tt, and at ff every start of the high segment after a hold-off (the en rise and each restore) reads 3.04 to 3.07 V (doc/failures/carrier_stop_ring.md). The kit's marks are exceeded in four places: the input buffer's first inverter has 1.65 V from gate to source or drain, because its gate swings with the carrier around its trip point; the lv nmos of the cascode doubler carry up to 1.93 V to bulk, recorded with its reason in doc/failures/cbias_doubler_bulk.md; the hv devices of the switch see the drain's peak against their bulk at vss; and the hv drain-source voltage passes 3.0 V after a hold-off at ff and after the 0.5 ns gap at tt. The specification sets no limit on the first three of these terminal pairs, and no reliability run was made.
 
 ## Model
 

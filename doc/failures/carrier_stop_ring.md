@@ -47,7 +47,9 @@ With attempt 5 the release came 10 to 11 ns after the last pulse at tt, 12 to 13
 
 Attempt 6 mends all three. idle charges through 26 kohm of rppd from a switch on the vq side into an inverted pmos gate, and two inverters trip gone once in has been low for about 1.44 ns at ff, 1.64 ns at tt and 1.94 ns at ss (the extracted driver alone, fed pulses of 1.06 ns every 2.30 ns). Steady operation leaves in low for 1.26 to 1.32 ns. The first rppd sizing, with the switch on the idle side as before, tripped at 1.9 ns at ff and 2.8 ns at ss, because the switch lost its gate drive as idle rose. A 6 um nmos empties xcready while gone is still high, so a trip at the edge still holds off in full. The keepers now follow en_n, as those of the low and pump NANDs do. Runs of single restores at ff before the layout showed the margin on the low side: a 0.3 ns gap (in low for 1.44 ns, held off in part) gave 2.82 V and 1.256 V, and a 0.4 ns gap, held off only in part with a weaker xreadyn, 3.12 V and 1.326 V.
 
-With attempt 6 on the extracted core, tb_carrier_short gives at most 3.14 V on the hv cascode (tt, after the 0.5 ns gap), 2.54 V from drain to gate and 1.306 V on the lv devices (ss, the input buffer's second inverter, as in the other carrier benches). The other four carrier benches give at most 3.07 V, against 3.30 V before, and the idle current moved by at most 5 uA. Against the sign-off run of 306eb90, tb_pa at ss and 1.08 V lost 0.02 dB of output power and 0.15 points of PAE, and tb_cbias_start settles in 172.2 ns at ss as before (signoff sim runs on the extracted core).
+In the clean-clone sign-off run of 7598d69 (extracted core), tb_carrier_short gives at most 3.14 V on the hv cascode (tt, after the 0.5 ns gap), 2.54 V from drain to gate and 1.306 V on the lv devices (ss, the input buffer's second inverter, as in the other carrier benches). The worst of the four other carrier benches is 3.07 V, against 3.30 V before, and the idle current moved by at most 5 uA. tb_cbias_start settles in 172.2 ns at ss as before.
+
+Two figures moved the other way, because the high segment no longer switches in a hold-off. At ff every start of the high segment after a hold-off now reads 3.04 to 3.07 V, where the restore after 1.04 us read 2.68 V with attempt 4, and the en rise is held off too, so tb_pa's vds_hv at ff rose from below 2.89 V to 3.04 V and the drain's peak against vss to 4.02 V. In the low range g_hi no longer switches, and the low range gives 0.3 dB more power at tt and ff (step 7.43, 7.54 and 7.79 dB at ss, tt and ff, against 7.47 to 8.09 dB before). The model's worst error at 1.2 V fell from 0.40 to 0.25 dB (ss, low range). drain_on_hi is 2.18 V at ff, 0.94 V at tt and 0.43 V at ss, no worse than before.
 
 ## Result on the extracted core
 
