@@ -45,7 +45,7 @@ With attempt 5 the release came 10 to 11 ns after the last pulse at tt, 12 to 13
 - At ff a gap of 0.5 to 1.0 ns leaves in low for 1.6 to 2.0 ns and then gives a runt of 0.3 to 0.7 ns. With the high segment switching on the runt, the next pulse started with L_feed 14 mA above its steady value and the drain reached 5.4 V.
 - The high NAND's stack keepers were switched by sel_hi_n. With sel_hi low they tied the stack to vss below the in device, which then fought the select pmos, and g_hi kept switching at up to 1.16 V in the low range and through every hold-off. The hold-off only shortened the high segment's pulses.
 
-Attempt 6 mends all three. idle charges through 26 kohm of rppd from a switch on the vq side into an inverted pmos gate, and two inverters trip gone once in has been low for about 1.44 ns at ff, 1.64 ns at tt and 1.94 ns at ss (the extracted driver alone, fed pulses of 1.06 ns every 2.30 ns). Steady operation leaves in low for 1.26 to 1.32 ns. The first rppd sizing, with the switch on the idle side as before, tripped at 1.9 ns at ff and 2.8 ns at ss, because the switch lost its gate drive as idle rose. A 6 um nmos empties xcready while gone is still high, so a trip at the edge still holds off in full. The keepers now follow en_n, as those of the low and pump NANDs do. Runs of single restores at ff before the layout showed the margin on the low side: a 0.3 ns gap (in low for 1.44 ns, held off in part) gave 2.82 V and 1.256 V, and a 0.4 ns gap, held off only in part with a weaker xreadyn, 3.12 V and 1.326 V.
+Attempt 6 mends all three. idle charges through 26 kohm of rppd from a switch on the vq side into an inverted pmos gate, and two inverters trip gone once in has been low for about 1.43 ns at ff, 1.66 ns at tt and 1.95 ns at ss (probe runs outside CI of the drawn driver's extracted netlist alone, fed pulses of 1.06 ns every 2.30 ns). Steady operation leaves in low for 1.26 to 1.32 ns. The first rppd sizing, with the switch on the idle side as before, tripped at 1.9 ns at ff and 2.8 ns at ss, because the switch lost its gate drive as idle rose. A 6 um nmos empties xcready while gone is still high, so a trip at the edge still holds off in full. The keepers now follow en_n, as those of the low and pump NANDs do. Runs of single restores at ff before the layout showed the margin on the low side: a 0.3 ns gap (in low for 1.44 ns, held off in part) gave 2.82 V and 1.256 V, and a 0.4 ns gap, held off only in part with a weaker xreadyn, 3.12 V and 1.326 V.
 
 In the clean-clone sign-off run of 7598d69 (extracted core), tb_carrier_short gives at most 3.14 V on the hv cascode (tt, after the 0.5 ns gap), 2.54 V from drain to gate and 1.306 V on the lv devices (ss, the input buffer's second inverter, as in the other carrier benches). The worst of the four other carrier benches is 3.07 V, against 3.30 V before, and the idle current moved by at most 5 uA. tb_cbias_start settles in 172.2 ns at ss as before.
 
