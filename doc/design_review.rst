@@ -289,7 +289,7 @@ names the sign-off run.
        follow en.
      - carrier_short rows
    * - 33
-     - A carrier returning with 40 ps edges near its negative peak passes the lv limit in
+     - A carrier returning with 40 ps edges near its positive peak passes the lv limit in
        the input buffer at ss.
      - minor
      - The documents name the benches' 90 ps edge and call faster returns failing.

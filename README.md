@@ -34,7 +34,7 @@ The cascode gates are lifted above VDD by the doubler, and the drain coupling is
 
 ## Using the macro
 
-- The carrier may arrive before or after en rises, and it may stop and return while en is high, with edges of about 90 ps from 10 to 90 percent or slower, as in the carrier benches. A faster return near the carrier's negative peak is failing at ss and 1.32 V, where the input buffer's second inverter passes the lv limit. Once the buffer's output has stayed low for longer than between two pulses (about 1.45 ns at ff to 1.95 ns at ss, against 1.3 ns in steady operation, from probe runs outside CI of the extracted driver alone and of the whole amplifier), the driver holds the high segment off, and when the carrier returns the low segment and the pump run alone until the cascode lift is back. When the buffer's first pulse after en comes later than that, the en rise is held off too. A gap that only shortens a pulse a little is not held off. Restores after gaps from 0.5 ns to 1.04 us are run at every corner (tb_carrier_short, tb_carrier_gap).
+- The carrier may arrive before or after en rises, and it may stop and return while en is high, with edges of about 90 ps from 10 to 90 percent or slower, as in the carrier benches. A faster return near the carrier's positive peak is failing at ss and 1.32 V, where the input buffer's second inverter passes the lv limit. Once the buffer's output has stayed low for longer than between two pulses (about 1.45 ns at ff to 1.95 ns at ss, against 1.3 ns in steady operation, from probe runs outside CI of the extracted driver alone and of the whole amplifier), the driver holds the high segment off, and when the carrier returns the low segment and the pump run alone until the cascode lift is back. When the buffer's first pulse after en comes later than that, the en rise is held off too. A gap that only shortens a pulse a little is not held off. Restores after gaps from 0.5 ns to 1.04 us are run at every corner (tb_carrier_short, tb_carrier_gap).
 - A burst may end by en falling or by the carrier stopping, at any phase. The high segment's on-time limit keeps the last pulse from winding up the feed inductor.
 - range_hi must be steady while en is high. pa_ctrl keeps it so.
 - ramp rises with en and must fall at least 12 us before en (pa_ctrl's RAMP_DOWN), so that the carrier is down when the stage stops. The board needs its capacitor at the foot of L_feed (1 nF). A much larger one slows the ramp with the stage's DC load.

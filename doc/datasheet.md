@@ -52,7 +52,7 @@ pa_ctrl loads range_hi one clock after it first sees the synchronised en_req hig
 | Load | | 50 | | ohm |
 | pa_ctrl clock | | 50 | | MHz |
 
-The carrier may arrive before or after en rises, and may stop and return while en is high, with edges of about 90 ps from 10 to 90 percent or slower, as in the carrier benches. A faster return near the carrier's negative peak is failing at ss and 1.32 V, where the input buffer's second inverter passes the lv limit. Once the buffer's output has stayed low for longer than between two pulses (1.45 to 1.95 ns over the corners, from probe runs of the extracted driver outside CI), the high segment is held off, and when the carrier returns the low segment and the cascode lift run alone first. A gap that only shortens a pulse a little is not held off. Restores after gaps from 0.5 ns to 1.04 us stay within the device limits at every corner. A burst may end by en falling or by the carrier stopping at any phase.
+The carrier may arrive before or after en rises, and may stop and return while en is high, with edges of about 90 ps from 10 to 90 percent or slower, as in the carrier benches. A faster return near the carrier's positive peak is failing at ss and 1.32 V, where the input buffer's second inverter passes the lv limit. Once the buffer's output has stayed low for longer than between two pulses (1.45 to 1.95 ns over the corners, from probe runs of the extracted driver outside CI), the high segment is held off, and when the carrier returns the low segment and the cascode lift run alone first. A gap that only shortens a pulse a little is not held off. Restores after gaps from 0.5 ns to 1.04 us stay within the device limits at every corner. A burst may end by en falling or by the carrier stopping at any phase.
 
 ## Application network
 
