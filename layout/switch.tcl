@@ -50,10 +50,13 @@ proc mos {name device cx yd side args} {
 
 # Gate contacts of one unit joined on metal1, with a via1 strip and a
 # metal2 stub out to the bus edge. ye is the diffusion edge on that side.
+# The metal1 ends 0.24 um short of the substrate ring's, which is 0.5 um
+# wide beside it over the whole unit (M1.e: 0.22 um), and 0.06 um past
+# the via1 strip (V1.c1: 0.05 um).
 proc gate_strap {cx half ye side bus} {
     set s [expr {$side eq "top" ? 1 : -1}]
     set y0 [expr {$ye + $s * 0.14}]
-    set y1 [expr {$ye + $s * 0.80}]
+    set y1 [expr {$ye + $s * 0.76}]
     rect m1 [expr {$cx - $half}] [expr {min($y0, $y1)}] [expr {$cx + $half}] [expr {max($y0, $y1)}]
     set y0 [expr {$ye + $s * 0.40}]
     set y1 [expr {$ye + $s * 0.70}]
